@@ -1,0 +1,49 @@
+# ----------------------------------------------------------------------------
+# Makefile  liatrio build, tests and main job
+# ----------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+XSCHEMRC := xschem/xschemrc
+CELLS    := bias ldo ring band_bank lc_tank x3_buffer w0_squarer
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: build
+build: $(NETLISTS)
+
+# xschem exits 0 on a missing symbol, so the netlist is checked for the
+# subckt line and for its missing-symbol marker
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subckt"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "netlist of $* has a missing symbol"; rm -f $@; exit 1; }
+
+build/netlist/band_bank.spice: xschem/band_bank.tcl
+
+# ---------------------------------------------------------------- tests
+.PHONY: test check
+test:
+	tclsh tests/all.tcl
+
+check: build test
+
+# ---------------------------------------------------------------- main job
+# The whole macro at the typical corner, nominal devices only
+.PHONY: lo
+lo: build
+	signoff sim signoff/liatrio.toml lo --corner typ --samples 0
+
+# ---------------------------------------------------------------- sweeps
+# Single benches at one corner, for design work: make sim BENCH=tune CORNER=slow_cold
+BENCH  ?= lo
+CORNER ?= typ
+.PHONY: sim
+sim: build
+	signoff sim signoff/liatrio.toml $(BENCH) --corner $(CORNER) --samples 0
+
+.PHONY: clean
+clean:
+	rm -rf build

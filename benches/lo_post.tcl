@@ -1,0 +1,34 @@
+# ----------------------------------------------------------------------------
+# lo_post.tcl  lo bench figures from its steady window
+# ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] .. tcl window.tcl]
+cd $env(SIGNOFF_DIR)
+
+set wave [measure::read_table lo_wave.txt]
+set t    [measure::column $wave time]
+set lo   [measure::column $wave lo]
+set w0   [measure::column $wave w0]
+
+# whole window checked first
+set lo_pp [window::valid $wave [lindex $t 0] [lindex $t end]]
+
+# frequencies
+set f_lo [measure::frequency $t $lo -min_pp 0.05]
+set f_w0 [measure::frequency $t $w0 -min_pp 0.5]
+
+# spurs at 2 f0 and 4 f0
+set spectrum [measure::read_table lo_spectrum.txt]
+set spur610  [measure::spectrum_dbc $spectrum $f_lo [expr {2 * $f_w0}]]
+set spur1220 [measure::spectrum_dbc $spectrum $f_lo [expr {4 * $f_w0}]]
+
+# supply current, VDD and VDDD together
+set idd [measure::column $wave idd]
+set idd_mean [expr {[tcl::mathop::+ {*}$idd] / [llength $idd]}]
+
+puts [format "ratio = %.5f"          [measure::ratio $f_lo $f_w0]]
+puts [format "lock_mhz = %.3f"       [expr {$f_lo / 1e6}]]
+puts [format "amplitude_mvpp = %.1f" [expr {$lo_pp * 1e3}]]
+puts [format "spur610_dbc = %.2f"    $spur610]
+puts [format "spur1220_dbc = %.2f"   $spur1220]
+puts [format "idd_ma = %.4f"         [expr {$idd_mean * 1e3}]]
+puts [format "duty_pct = %.2f"       [measure::duty $t $w0]]
