@@ -1,0 +1,204 @@
+liatrio ldo_loop
+* ----------------------------------------------------------------------------
+* ldo_loop.sp  LDO loop gain, margins and supply rejection
+* ----------------------------------------------------------------------------
+
+* ---------------------------------------------------------------- core load
+* average current, incremental resistance and supply capacitance of the core
+.param i_light = 0.25m   r_light = 3.6k   c_light = 2p
+.param i_heavy = 0.70m   r_heavy = 1.3k   c_heavy = 2p
+.param vcore_nom = 0.9
+
+* ---------------------------------------------------------------- one load case
+.subckt loop_case sup refs ctrls ens iload=0.5m rload=2k cload=2p
+Rsup     sup     sup_r   1
+Lsup     sup_r   vdd     1n
+Rref     refs    vref    10k
+Iref     0       iref    10u
+Riref    iref    0       1Meg
+Ciref    iref    0       1p
+Rctrl    ctrls   vctrl   10k
+Cctrl    vctrl   0       20p
+Ren      ens     en      500
+Xbias    vdd vcore 0 iref vref vctrl en iota ibuf vtune run runb  bias
+Xldo     vdd vcore 0 vref en iota                                 ldo
+Xbuf     ibuf    ibuf    0 0     sg13_lv_nmos w=20u l=0.5u ng=4
+Crun     run     0       10f
+Crunb    runb    0       10f
+Rcore    vcore   0       {rload}
+Icore    vcore   0       {iload - vcore_nom/rload}
+Ccore    vcore   0       {cload}
+.ends
+
+* ---------------------------------------------------------------- sources
+Vsup     sup     0       dc {vdd} ac 0
+Vrefs    refs    0       0.6
+Vctrls   ctrls   0       0.5
+Vens     ens     0       {vdd}
+Xlight   sup refs ctrls ens  loop_case iload={i_light} rload={r_light} cload={c_light}
+Xheavy   sup refs ctrls ens  loop_case iload={i_heavy} rload={r_heavy} cload={c_heavy}
+
+* ---------------------------------------------------------------- loop break
+* FB lies inside ldo, so the loop is broken by calculation. AC currents into
+* VCORE and into FB give the two-port of the closed loop, the divider top
+* branch is subtracted from it through the replica below, and a Middlebrook
+* double injection between that branch and FB is solved on what remains.
+* DC and loading stay exactly those of the real cell.
+Ifb_l    0       xlight.xldo.fb  dc 0 ac 0
+Ifb_h    0       xheavy.xldo.fb  dc 0 ac 0
+Icore_l  0       xlight.vcore    dc 0 ac 0
+Icore_h  0       xheavy.vcore    dc 0 ac 0
+
+* Replica of R_TOP and C_FF in ldo. Keep its sizes equal to the cell's.
+Vtop_a   top_a   0       dc 0.9 ac 0
+Xtop_r   top_a   top_b   0       rppd w=0.5u l=97u b=0 m=1
+Xtop_c   top_a   top_b           cap_cmim w=20u l=20u m=1
+Vtop_b   top_b   0       dc 0.6
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------- operating point
+op
+let tail_l = 1e9
+let tail_h = 1e9
+let gate_l = 1e9
+let gate_h = 1e9
+let tail_l = v(xlight.xldo.tail)
+let tail_h = v(xheavy.xldo.tail)
+let gate_l = v(xlight.xldo.pg)
+let gate_h = v(xheavy.xldo.pg)
+if tail_l > 1e8 | tail_h > 1e8 | gate_l > 1e8 | gate_h > 1e8
+  echo "ldo_loop: no operating point"
+  quit 1
+end
+set tail_l = "$&tail_l"
+set tail_h = "$&tail_h"
+set gate_l = "$&gate_l"
+set gate_h = "$&gate_h"
+
+* ---------------------------------------------------------------- line regulation
+dc Vsup 1.14 1.32 0.01
+let line_l = 1e9
+let line_h = 1e9
+let last = length(v(xlight.vcore)) - 1
+let line_l = db(abs(v(xlight.vcore)[last] - v(xlight.vcore)[0]) / 0.18)
+let line_h = db(abs(v(xheavy.vcore)[last] - v(xheavy.vcore)[0]) / 0.18)
+if line_l > 1e8 | line_h > 1e8
+  echo "ldo_loop: no line sweep"
+  quit 1
+end
+set line_l = "$&line_l"
+set line_h = "$&line_h"
+
+* ---------------------------------------------------------------- rejection
+alter @Vsup[acmag] = 1
+ac lin 1 20meg 20meg
+let rej_l = 1e9
+let rej_h = 1e9
+let rej_l = db(v(xlight.vcore) / v(xlight.vdd))
+let rej_h = db(v(xheavy.vcore) / v(xheavy.vdd))
+if rej_l > 1e8 | rej_h > 1e8
+  echo "ldo_loop: no rejection figure"
+  quit 1
+end
+set rej_l = "$&rej_l"
+set rej_h = "$&rej_h"
+alter @Vsup[acmag] = 0
+
+* ---------------------------------------------------------------- loop gain
+* current into FB, replica driven in the same run
+alter @Ifb_l[acmag] = 1
+alter @Ifb_h[acmag] = 1
+alter @Vtop_a[acmag] = 1
+ac dec 40 1k 20g
+let z12_l = v(xlight.vcore)
+let z22_l = v(xlight.xldo.fb)
+let z12_h = v(xheavy.vcore)
+let z22_h = v(xheavy.xldo.fb)
+let g11 = -i(Vtop_a)
+let g12 = -i(Vtop_b)
+set fbplot = $curplot
+alter @Ifb_l[acmag] = 0
+alter @Ifb_h[acmag] = 0
+alter @Vtop_a[acmag] = 0
+
+* current into VCORE
+alter @Icore_l[acmag] = 1
+alter @Icore_h[acmag] = 1
+ac dec 40 1k 20g
+let z11_l = v(xlight.vcore)
+let z21_l = v(xlight.xldo.fb)
+let z11_h = v(xheavy.vcore)
+let z21_h = v(xheavy.xldo.fb)
+alter @Icore_l[acmag] = 0
+alter @Icore_h[acmag] = 0
+
+* two-port without the top branch, then voltage and current injection
+foreach case l h
+  let g11 = {$fbplot}.g11
+  let g12 = {$fbplot}.g12
+  let z12 = {$fbplot}.z12_{$case}
+  let z22 = {$fbplot}.z22_{$case}
+  let z11 = z11_{$case}
+  let z21 = z21_{$case}
+  let det = z11*z22 - z12*z21
+  let y11 = z22/det - g11
+  let y12 = -z12/det - g12
+  let y21 = -z21/det - g12
+  let y22 = z11/det - g11
+  let ca = y11 + g11
+  let cb = y12 + g12
+  let cc = y21 + g12
+  let cd = y22 + g11
+  let dd = ca*cd - cb*cc
+  let vy = (cc*y12 - ca*y22)/dd
+  let tv = -vy/(vy + 1)
+  let w1 = -cb/dd
+  let wx = ca/dd
+  let ti = (g12*w1 + g11*wx)/(y21*w1 + y22*wx)
+  let t = (tv*ti - 1)/(tv + ti + 2)
+  let tdb_{$case} = db(t)
+  let tph_{$case} = 180/pi*cph(t)
+end
+
+* ---------------------------------------------------------------- margins
+* A loop that starts near -180 deg has the wrong sign, so no margin is read.
+if abs(tph_l[0]) > 90 | abs(tph_h[0]) > 90 | tdb_l[0] < 0 | tdb_h[0] < 0
+  echo "ldo_loop: loop gain has the wrong sign or no gain"
+  quit 1
+end
+let ph_l = 1e9
+let ph_h = 1e9
+let gm_l = 1e9
+let gm_h = 1e9
+meas ac ph_l find tph_l when tdb_l=0 fall=1
+meas ac ph_h find tph_h when tdb_h=0 fall=1
+meas ac gm_l find tdb_l when tph_l=-180 fall=1
+meas ac gm_h find tdb_h when tph_h=-180 fall=1
+if ph_l > 1e8 | ph_h > 1e8 | gm_l > 1e8 | gm_h > 1e8
+  echo "ldo_loop: unity gain or -180 deg crossing not found"
+  quit 1
+end
+let pm_l = 180 + ph_l
+let pm_h = 180 + ph_h
+let gm_l = -gm_l
+let gm_h = -gm_h
+
+* ---------------------------------------------------------------- figures
+echo "load case light"
+echo "phase_margin_deg = $&pm_l"
+echo "gain_margin_db = $&gm_l"
+echo "rejection_20mhz_db = $rej_l"
+echo "line_regulation_db = $line_l"
+echo "tail_vds_v = $tail_l"
+echo "pass_gate_v = $gate_l"
+echo "load case heavy"
+echo "phase_margin_deg = $&pm_h"
+echo "gain_margin_db = $&gm_h"
+echo "rejection_20mhz_db = $rej_h"
+echo "line_regulation_db = $line_h"
+echo "tail_vds_v = $tail_h"
+echo "pass_gate_v = $gate_h"
+.endc
+.end
