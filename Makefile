@@ -42,8 +42,16 @@ BENCH  ?= lo
 CORNER ?= typ
 .PHONY: sim
 sim: build
-	signoff sim signoff/liatrio.toml $(BENCH) --corner $(CORNER) --samples 0
+	signoff sim signoff/liatrio.toml $(BENCH) --corner $(CORNER) --samples 0 \
+	  --out build/signoff/sim_$(BENCH)_$(CORNER)
 
 .PHONY: clean
 clean:
 	rm -rf build
+
+# Kit divide-by-2 toggle rate at slow_cold, outside CI
+.PHONY: divider
+divider:
+	@mkdir -p build/sweeps
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sweeps/
+	cd build/sweeps && ngspice -b ../../sweeps/divider_toggle.sp | grep '^clock'

@@ -65,7 +65,10 @@ let su_ramp[3] = vddv
 alter @vvdd[pwl] = su_ramp
 alter @ven[pwl] = su_ramp
 save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vdd_pin)
-tran 20p 400n 0 20p
+
+* With VDD at 0 V the operating point has no unique solution and ngspice
+* stalls in its stepping, so this run starts from every node at 0 V.
+tran 20p 400n 0 20p uic
 linearize v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vdd_pin)
 let lo   = v(lo_p) - v(lo_n)
 let a1b1 = v(xdut.a1) - v(xdut.b1)

@@ -6,7 +6,8 @@ S {}
 E {}
 T {------------------------------------------------------------
 bias.sch  bias mirrors, VCTRL converter and start release
-------------------------------------------------------------} -560 -420 0 0 0.4 0.4 {}
+------------------------------------------------------------
+Typed out by xschem/gen/bias_cell.py, do not edit by hand.} -560 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -500 -250 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -220 0 0 {name=p2 lab=VCORE}
 C {iopin.sym} -500 -190 0 0 {name=p3 lab=VSS}

@@ -6,7 +6,8 @@ S {}
 E {}
 T {------------------------------------------------------------
 ldo.sch  capless core regulator, VCORE 0.9 V
-------------------------------------------------------------} -560 -420 0 0 0.4 0.4 {}
+------------------------------------------------------------
+Typed out by xschem/gen/ldo_cell.py, do not edit by hand.} -560 -420 0 0 0.4 0.4 {}
 C {iopin.sym} -500 -250 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -500 -220 0 0 {name=p2 lab=VCORE}
 C {iopin.sym} -500 -190 0 0 {name=p3 lab=VSS}
@@ -24,7 +25,7 @@ C {lab_pin.sym} 20 -130 0 1 {name=l3 sig_type=std_logic lab=VSS}
 N 20 -190 60 -190 {lab=VSS}
 C {lab_pin.sym} 60 -190 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {takes IOTA, 10 uA} 110 -230 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN_TAIL l=1u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN_TAIL l=1u w=400u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 -30 20 -60 {lab=TAIL}
 C {lab_pin.sym} 20 -60 0 1 {name=l5 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=IOTA}
@@ -32,11 +33,11 @@ N 20 30 20 60 {lab=VSS}
 C {lab_pin.sym} 20 60 0 1 {name=l7 sig_type=std_logic lab=VSS}
 N 20 0 60 0 {lab=VSS}
 C {lab_pin.sym} 60 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {2.5 x MN_DIO, 25 uA in weak
-inversion, VDS near 0.24 V at ss -40 C} 110 -40 0 0 0.25 0.25 {layer=4}
+T {20 x MN_DIO, 200 uA for loop gain
+at 20 MHz, VDS near 0.12 V at ss -40 C} 110 -40 0 0 0.25 0.25 {layer=4}
 T {error amplifier
 ----------------------------------------} 560 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -190 0 0 {name=MN_FB l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -190 0 0 {name=MN_FB l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 640 -220 640 -250 {lab=MIR}
 C {lab_pin.sym} 640 -250 0 1 {name=l9 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 600 -190 0 0 {name=l10 sig_type=std_logic lab=FB}
@@ -44,8 +45,9 @@ N 640 -160 640 -130 {lab=TAIL}
 C {lab_pin.sym} 640 -130 0 1 {name=l11 sig_type=std_logic lab=TAIL}
 N 640 -190 680 -190 {lab=VSS}
 C {lab_pin.sym} 680 -190 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {weak inversion, gm/I near 22/V} 730 -230 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MN_REF l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrow pair, so little drain
+conductance reaches PG} 730 -230 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MN_REF l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 640 -30 640 -60 {lab=PG}
 C {lab_pin.sym} 640 -60 0 1 {name=l13 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 600 0 0 0 {name=l14 sig_type=std_logic lab=VREF}
@@ -53,7 +55,7 @@ N 640 30 640 60 {lab=TAIL}
 C {lab_pin.sym} 640 60 0 1 {name=l15 sig_type=std_logic lab=TAIL}
 N 640 0 680 0 {lab=VSS}
 C {lab_pin.sym} 680 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 190 0 0 {name=MP_MIR l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 190 0 0 {name=MP_MIR l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 640 160 640 130 {lab=VDD}
 C {lab_pin.sym} 640 130 0 1 {name=l17 sig_type=std_logic lab=VDD}
 N 640 220 640 250 {lab=MIR}
@@ -61,8 +63,9 @@ C {lab_pin.sym} 640 250 0 1 {name=l18 sig_type=std_logic lab=MIR}
 C {lab_pin.sym} 600 190 0 0 {name=l19 sig_type=std_logic lab=MIR}
 N 640 190 680 190 {lab=VDD}
 C {lab_pin.sym} 680 190 0 1 {name=l20 sig_type=std_logic lab=VDD}
-T {short L for a high mirror pole} 730 150 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 380 0 0 {name=MP_OUT l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {short L for a high mirror pole,
+width scaled with the tail} 730 150 0 0 0.25 0.25 {layer=4}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 380 0 0 {name=MP_OUT l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 640 350 640 320 {lab=VDD}
 C {lab_pin.sym} 640 320 0 1 {name=l21 sig_type=std_logic lab=VDD}
 N 640 410 640 440 {lab=PG}
@@ -118,12 +121,14 @@ T {cancels the pole of the divider
 with the MN_FB gate} 1970 340 0 0 0.25 0.25 {layer=4}
 T {decoupling
 ----------------------------------------} 2420 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2480 -190 0 0 {name=R_ZERO w=4u l=2.2u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2480 -190 0 0 {name=R_ZERO w=4u l=1.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 2480 -220 2480 -250 {lab=VCORE}
 C {lab_pin.sym} 2480 -250 0 1 {name=l41 sig_type=std_logic lab=VCORE}
 N 2480 -160 2480 -130 {lab=ZC}
 C {lab_pin.sym} 2480 -130 0 1 {name=l42 sig_type=std_logic lab=ZC}
-T {loop zero, 160 ohm} 2590 -230 0 0 0.25 0.25 {layer=4}
+T {loop zero, about 115 ohm, cut
+for phase margin at the higher
+OTA gain} 2590 -230 0 0 0.25 0.25 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 2480 0 0 0 {name=C_DIR model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 N 2480 -30 2480 -60 {lab=VCORE}
 C {lab_pin.sym} 2480 -60 0 1 {name=l43 sig_type=std_logic lab=VCORE}

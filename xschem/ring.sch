@@ -16,9 +16,11 @@ T {cross pair 5u/0.2u: holds A and B at 180 deg
 and wins over the in-phase mode} 1000 -20 0 0 0.25 0.25 {}
 T {drivers 7u/0.2u: sources on SA or SB, about 390 uA
 for both rings at 305 MHz with band code 4} 1000 180 0 0 0.25 0.25 {}
-T {hold devices 1u/0.13u on every node so all six see the same load.
-RUN drives only A1's nMOS and RUNB only B1's pMOS, which gives
-A1 - B1 = -VCORE at release and a defined start.} -40 640 0 0 0.25 0.25 {}
+T {hold devices on every node so all six see the same load.
+RUN drives the nMOS on A1 and B3 and RUNB the pMOS on B1. Both
+nMOS holds pull low against a cross-pair pMOS at most, so 4u/0.13u
+wins at every corner. Holding B3 low turns off B1's driver, so B1
+rises with VCORE and A1 - B1 = -VCORE at release.} -40 640 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=MTA1 l=0.5u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l1 lab=VCORE}
 C {lab_pin.sym} 20 -150 0 1 {name=l2 lab=VCORE}
@@ -109,36 +111,36 @@ C {lab_pin.sym} 1020 170 0 1 {name=l69 lab=B1}
 C {lab_pin.sym} 1020 200 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 1020 230 0 1 {name=l71 lab=SB}
 C {lab_pin.sym} 980 200 0 0 {name=l72 lab=B3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MHNA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MHNA1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l73 lab=A1}
 C {lab_pin.sym} 20 400 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 20 430 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} -20 400 0 0 {name=l76 lab=RUN}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MHNA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 400 0 0 {name=MHNA2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 1 {name=l77 lab=A2}
 C {lab_pin.sym} 220 400 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 220 430 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 180 400 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MHNA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=MHNA3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l81 lab=A3}
 C {lab_pin.sym} 420 400 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 420 430 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 380 400 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MHNB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MHNB1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l85 lab=B1}
 C {lab_pin.sym} 620 400 0 1 {name=l86 lab=VSS}
 C {lab_pin.sym} 620 430 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 580 400 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MHNB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=MHNB2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l89 lab=B2}
 C {lab_pin.sym} 820 400 0 1 {name=l90 lab=VSS}
 C {lab_pin.sym} 820 430 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 780 400 0 0 {name=l92 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MHNB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=MHNB3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 1 {name=l93 lab=B3}
 C {lab_pin.sym} 1020 400 0 1 {name=l94 lab=VSS}
 C {lab_pin.sym} 1020 430 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 980 400 0 0 {name=l96 lab=VSS}
+C {lab_pin.sym} 980 400 0 0 {name=l96 lab=RUN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 550 0 0 {name=MHPA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 520 0 1 {name=l97 lab=VCORE}
 C {lab_pin.sym} 20 550 0 1 {name=l98 lab=VCORE}

@@ -9,9 +9,9 @@ T {==============================================================
 ==============================================================} -700 -560 0 0 0.4 0.4 {}
 T {ports} -680 -440 0 0 0.3 0.3 {}
 T {input coupling} -240 -230 0 0 0.3 0.3 {}
-T {pair and loads} -20 -290 0 0 0.3 0.3 {}
+T {pair and loads} -20 -340 0 0 0.3 0.3 {}
 T {tail mirror} -520 20 0 0 0.3 0.3 {}
-T {replica half circuit} 560 -290 0 0 0.3 0.3 {}
+T {replica half circuit} 520 -400 0 0 0.3 0.3 {}
 T {28u x 28u, 1.18 pF each. About 0.9 of
 the tank swing reaches the gate.
 Bottom plate (c1) faces the gate to keep
@@ -25,7 +25,7 @@ tank load down.} -10 240 0 0 0.2 0.2 {}
 T {4u x 11u, 730 ohm. Sized for a gain
 of 2 at fast_hot into 200 fF, after
 drain capacitance and output
-conductance.} 60 -250 0 0 0.2 0.2 {}
+conductance.} 60 -290 0 0 0.2 0.2 {}
 T {90u/1u, 60 fingers of the M4
 unit, 30:1 to 900 uA. Long L keeps
 the ratio error under 12% at VDS
@@ -37,7 +37,7 @@ sits at the output common mode and
 tracks supply and resistor corners.
 VB settles slowly after IBUF starts
 (R5 with C1 and C2, about 55 ns), but
-the gain does not depend on it.} 680 -250 0 0 0.2 0.2 {}
+the gain does not depend on it.} 700 -350 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -660 -400 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -660 -370 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -640 -330 0 0 {name=p3 lab=SA}

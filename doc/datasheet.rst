@@ -1,0 +1,98 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  liatrio 915 MHz x3 LO macro datasheet
+.. ---------------------------------------------------------------------------
+
+===========================================
+liatrio 915 MHz multiply-by-3 LO hard macro
+===========================================
+
+1 Description
+=============
+
+liatrio is the local oscillator of the sub-GHz ISM-band radio of an SG13G2
+transceiver. Two single-ended three-stage rings, A and B, are held 180
+degrees apart by a cross-coupled pMOS pair in every stage. The three nMOS
+drivers of ring A share the source node SA and those of ring B share SB.
+Each ring draws three equally spaced current pulses per period, so its
+source node carries the third harmonic of the ring frequency f0 while the
+fundamental and second harmonic cancel (A Multiply-by-3 Coupled-Ring
+Oscillator for Low-Power Frequency Synthesis, Section II). A centre-tapped
+20 nH inductor with Q of 4 joins SA and SB and resonates at 915 MHz with a
+fixed cap_cmim. The LO is taken differentially across the tank and buffered
+into the mixer load. Stage 1 of ring A gives the f0 clock (W0) that closes the
+PLL, so no divider or multiplier runs at the LO rate.
+
+The macro is built from sg13_lv devices on a 1.14 to 1.32 V supply and works
+from -40 to 85 C. It contains no synthesised logic.
+
+2 Pins
+======
+
+The macro has the pins below. VDD and VDDD may differ by up to 0.18 V within
+their common range, and either may come up first.
+
+=========== ========= ========================== ==========================================
+Pin         Direction Level                      Function
+=========== ========= ========================== ==========================================
+VDD         supply    1.14 to 1.32 V             bias, LDO input, x3 buffer
+VDDD        supply    1.14 to 1.32 V             the six w0 squarers
+VSS         ground    0 V                        common ground and substrate
+VREF        input     0.600 V                    LDO reference, gate load only
+IREF        input     10 uA into the pin         bias current
+VCTRL       input     0 V to VDD                 tuning voltage, 0.2 to 0.8 V in lock
+EN          input     VDD CMOS                   high is on
+BAND[2:0]   input     VDD CMOS                   static band code, BAND[2] the MSB
+LO_P, LO_N  output    differential               x3 LO into 150 fF per side
+W0          output    VDDD CMOS                  f0 clock for the PLL divider
+=========== ========= ========================== ==========================================
+
+3 Blocks
+========
+
+The blocks, their levels and their supplies are listed below.
+
+============= ============= ======== ================================================
+Cell          Level         Supply   Contents
+============= ============= ======== ================================================
+bias          xschem leaf   VDD      IREF mirrors with series enable switches, VCTRL
+                                     converter and VTUNE sink, RUN release comparator
+ldo           xschem leaf   VDD      five-transistor OTA, 200u/0.5u pass device,
+                                     rppd divider, 137 pF cap_cmim decap
+ring          xschem leaf   VCORE    three stages of A and B drivers, cross pairs
+                                     and tuning devices, hold devices on six nodes
+band_bank     xschem leaf   VCORE    1, 2 and 4 units of 17 fF cap_cmim per node
+lc_tank       xschem leaf   none     20 nH centre-tapped inductor model, 1.18 pF
+x3_buffer     xschem leaf   VDD      AC-coupled nMOS pair with 730 ohm rppd loads
+w0_squarer    xschem leaf   VDDD     AC-coupled self-biased inverter, six copies
+liatrio_core  SPICE         VCORE    ring, band bank, squarer taps, wire estimates
+liatrio       SPICE                  the macro
+============= ============= ======== ================================================
+
+3.1 Why an LDO
+--------------
+
+The ring's frequency follows its own supply at about 1.3 GHz/V of x3 (push
+bench, typical corner). Run from VDD directly, the 0.18 V supply range would
+move the LO by over 200 MHz and a 20 mVpp supply ripple at 20 MHz would leave
+sidebands above -10 dBc. The capless LDO holds VCORE at 0.9 V from VREF and takes no
+compensation capacitor from the pass gate to VCORE, so the pass gate follows
+VDD at high frequency and the 20 MHz ripple is rejected by the gate as well
+as by the loop.
+
+3.2 Why a band bank
+-------------------
+
+The free-running ring moves by about 15% either way over the corners at a
+fixed code and VCTRL, while the fine tuning span is about 1.3. A 3-bit binary
+bank of cap_cmim units on every ring node moves f0 in steps smaller than the
+fine span, so that one code covers 902 to 928 MHz at each corner. The units
+hang on all six nodes alike to keep the rings symmetric, and each open unit's
+bottom plate is held at VCORE through a weak pMOS so that the ring swing
+cannot forward-bias the switch drain.
+
+3.3 Why an on-chip mixer load
+-----------------------------
+
+The x3 output drives the on-chip mixer's gates, 150 fF per side, rather than a
+50 ohm port. A resistively loaded pair is then enough to give a gain of about
+2.3 at 915 MHz, and the tank sees only the buffer's AC-coupled gates.
