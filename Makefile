@@ -55,3 +55,9 @@ divider:
 	@mkdir -p build/sweeps
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sweeps/
 	cd build/sweeps && ngspice -b ../../sweeps/divider_toggle.sp | grep '^clock'
+
+# Datasheet plots from a whole sign-off run (needs gnuplot)
+RUN ?= build/signoff/liatrio/spec
+.PHONY: plots
+plots:
+	tclsh scripts/plots.tcl $(RUN) doc/img
