@@ -56,14 +56,15 @@ Cell          Level         Supply   Contents
 ============= ============= ======== ================================================
 bias          xschem leaf   VDD      IREF mirrors with series enable switches, VCTRL
                                      converter and VTUNE sink, RUN release comparator
-ldo           xschem leaf   VDD      five-transistor OTA, 200u/0.5u pass device,
-                                     rppd divider, 137 pF cap_cmim decap
+ldo           xschem leaf   VDD      five-transistor OTA at 200 uA, 200u/0.5u pass
+                                     device, rppd divider, 137 pF cap_cmim decap
 ring          xschem leaf   VCORE    three stages of A and B drivers, cross pairs
                                      and tuning devices, hold devices on six nodes
 band_bank     xschem leaf   VCORE    1, 2 and 4 units of 17 fF cap_cmim per node
 lc_tank       xschem leaf   none     20 nH centre-tapped inductor model, 1.18 pF
 x3_buffer     xschem leaf   VDD      AC-coupled nMOS pair with 730 ohm rppd loads
-w0_squarer    xschem leaf   VDDD     AC-coupled self-biased inverter, six copies
+w0_squarer    xschem leaf   VDDD     AC-coupled inverter self-biased through a
+                                     replica, six copies
 liatrio_core  SPICE         VCORE    ring, band bank, squarer taps, wire estimates
 liatrio       SPICE                  the macro
 ============= ============= ======== ================================================

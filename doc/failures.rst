@@ -39,6 +39,17 @@ current. Its VTUNE diode was fed by two equal and opposite current sources,
 so the diode carried nothing and the tuning devices were off. The bench now
 sinks the tuning current from the diode alone.
 
+1.4 Start state not held
+------------------------
+
+With 1u/0.13u hold devices, RUN holding A1 low and RUNB holding B1 at VCORE,
+A1 minus B1 read +0.26 V at release instead of about -0.9 V (startup bench,
+typ). B1's pMOS hold fought B1's own 7u driver, whose gate B3 sat high, and
+the driver won. The rings still started, but from a state that was not the
+one intended. RUN now also holds B3 low, which turns B1's driver off, and
+the nMOS holds are 4u/0.13u on all six nodes. A1 minus B1 is -0.86 V at
+release at the three corners.
+
 2 Benches
 =========
 
@@ -74,3 +85,66 @@ Vectors made with ``let`` after the first transient belong to that plot and
 are not seen from the plot that ``linearize`` makes, so the ripple windows
 had no start times. Such vectors are now made before the first transient, in
 the constant plot.
+
+3 Supply paths
+==============
+
+3.1 Ripple sideband over the limit
+----------------------------------
+
+The first LDO (25 uA OTA tail) rejected only -20.5 dB at 20 MHz, and the
+20 mVpp ripple left x3 sidebands of -28.3 dBc at typ against -30 dBc. The
+pass device couples its gate to VCORE, so the gate follows VDD to within
+about 11% only, and the loop had less than 4 dB of gain left at 20 MHz. A
+capacitor from the pass gate to VDD (0.9 to 7 pF) made the gate track VDD
+but dropped the loop gain at 20 MHz below 0 dB and the phase margin to
+57 deg. A wider pass device (400u at L of 0.5 or 1 um) coupled more of the
+ripple into VCORE or lost loop gain. A halved zero resistor dropped the phase
+margin to 37 to 47 deg. The kept fix runs the OTA at 200 uA with a narrow
+16u pair and a 115 ohm zero resistor, which leaves 10 to 15 dB of loop gain
+at 20 MHz, -28.3 dB of rejection at worst and sidebands of -34.1 dBc (typ),
+-31.4 dBc (slow_cold) and -34.1 dBc (fast_hot). The LDO now draws about
+210 uA, against 30 uA in the first budget.
+
+3.2 Pushing through VDDD
+------------------------
+
+With VDD and VDDD moved apart, x3 pushed 22.3 MHz/V at fast_hot against
+20 MHz/V. About -8 MHz/V came through VDDD at every corner. The squarer's
+feedback resistor carried 305 MHz current from the first inverter's output
+back to its gate, and that current grows with VDDD, so the load on the ring
+node followed VDDD. A smaller coupling cap, a capacitor at the gate, a
+smaller or longer first inverter each left most of the term or broke the
+duty or the swing. The resistor now returns to a replica inverter with its
+input tied to its output, which sits at the same trip point and carries no
+305 MHz current. The VDDD part fell to -1.6 MHz/V at fast_hot and the
+opposite-rail pushing to 16.0 MHz/V.
+
+3.3 Duty at slow_cold
+---------------------
+
+The replica bias of 3.2 no longer servoes the average of the first
+inverter's output to its trip point, so the ring's unequal rise and fall
+reach the duty, which reads 43.6% at slow_cold against the 45% stretch
+limit. A low-pass from the first inverter's output into the feedback
+resistor would keep the servo at DC and block the 305 MHz current. It has
+not been tried.
+
+4 Bench start-up
+================
+
+4.1 Lock search before the ring ran
+-----------------------------------
+
+At slow_cold the rings are released about 114 ns after EN, so the first
+search window at 150 ns saw fewer than four edges and ngspice voided the
+run. The search now waits in 25 ns steps until the ring runs, and one more
+step for its frequency to settle.
+
+4.2 Supply ramp from 0 V
+------------------------
+
+The VDD ramp run started from an operating point with VDD at 0 V. ngspice's
+gmin and source stepping failed there and its transient operating point
+had not finished after ten CPU minutes. The ramp run now starts from every
+node at 0 V (uic), which is the state the ramp describes.
