@@ -29,9 +29,10 @@ set release [lindex [measure::crossings $t [measure::column $wave run] \
 set vcore90 [lindex [measure::crossings $t [measure::column $wave vcore] \
     0.81 rise] 0]
 
-# ring difference just before release
+# VCORE and the ring difference just before release
 set index [lsearch -bisect -real $t $release]
-set a1b1_release [lindex [measure::column $wave a1b1] $index]
+set a1b1_release  [lindex [measure::column $wave a1b1] $index]
+set vcore_release [lindex [measure::column $wave vcore] $index]
 
 # bias settled: the buffer's mirror node within 2% of its final value
 set ibuf  [measure::column $wave ibuf]
@@ -48,6 +49,7 @@ puts [format "w0_t90_ns = %.2f"      [expr {[envelope_t90 $wave w0 $enable 0.05]
 puts [format "vcore90_ns = %.2f"     [expr {($vcore90 - $enable) * 1e9}]]
 puts [format "release_ns = %.2f"     [expr {($release - $enable) * 1e9}]]
 puts [format "a1b1_release_v = %.3f" $a1b1_release]
+puts [format "vcore_release_v = %.3f" $vcore_release]
 puts [format "bias_settle_ns = %.2f" [expr {($settle - $enable) * 1e9}]]
 
 # VDD ramp with EN high, timed from VDD at 90%

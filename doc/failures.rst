@@ -148,3 +148,15 @@ The VDD ramp run started from an operating point with VDD at 0 V. ngspice's
 gmin and source stepping failed there and its transient operating point
 had not finished after ten CPU minutes. The ramp run now starts from every
 node at 0 V (uic), which is the state the ramp describes.
+
+4.3 Planted slip that the start-up row missed
+---------------------------------------------
+
+With RUN made to follow EN (the planted fault), the rings were released with
+VCORE at 0 V and A1 minus B1 at -0.01 V, yet x3 still reached 90% of its
+amplitude 111 ns after EN at typ. The hold devices differ in their off gate
+voltages, and that asymmetry is enough for ngspice to leave the symmetric
+state, so the t90 row cannot tell a proper release from a slipped one. The
+startup bench now prints VCORE at release, and the row startup_release
+(at least 0.81 V) fails on the slip (0.00 V) and passes on the design
+(0.865 V at typ).
