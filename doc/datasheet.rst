@@ -97,3 +97,30 @@ cannot forward-bias the switch drain.
 The x3 output drives the on-chip mixer's gates, 150 fF per side, rather than a
 50 ohm port. A resistively loaded pair is then enough to give a gain of about
 2.3 at 915 MHz, and the tank sees only the buffer's AC-coupled gates.
+
+4 Performance
+=============
+
+All figures of this section are from ngspice on the schematic of the whole
+macro, in the CI run of commit 8e17ac4 named in the README (section 1), which
+also lists every row of the specification with its worst corner. The plots
+were made from that run's bench folders by ``make plots``.
+
+The x3 frequency against VCTRL at the band code that each corner's search
+chose (typ code 4, slow_cold code 2, fast_hot code 7) is shown below. The
+grey box is the 902 to 928 MHz band over the 0.2 to 0.8 V lock range.
+
+.. image:: img/tune.png
+
+The start-up from EN at 5 ns at typ, band code 4 and the lock point's VCTRL,
+is shown below. VCORE reaches 90% 57 ns after EN, the start state is released
+at 85 ns and x3 reaches 90% of its final amplitude at 112 ns.
+
+.. image:: img/startup.png
+
+The LO spectrum at the mixer load at the lock point (typ, nominal devices,
+163.84 ns window with a Hanning window) is shown below. The spurs at 2 f0 and
+4 f0 sit near -70 dBc without mismatch. With the kit's mismatch models the
+worst of 20 samples is -43.8 dBc at 610 MHz and -38.4 dBc at 1220 MHz.
+
+.. image:: img/spectrum.png

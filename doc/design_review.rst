@@ -12,7 +12,7 @@ liatrio design review log
 The plan was reviewed before design work by working concrete cases through
 it. The table below keeps each finding with its failing case, its severity,
 the fix and the run that covers it. Results are from ngspice on the
-schematic (``signoff sim`` and the CI run named in the README, section 3).
+schematic, in the CI run of commit 8e17ac4 named in the README (section 1).
 
 .. list-table::
    :header-rows: 1
@@ -30,18 +30,20 @@ schematic (``signoff sim`` and the CI run named in the README, section 3).
      - serious
      - RUN releases the hold once VCORE is above 90%. RUN holds A1 and B3
        low and RUNB holds B1 at VCORE, so A1 minus B1 is -VCORE at release.
-     - startup prints a1b1_release_v: -0.864 V (typ), -0.861 V
-       (slow_cold), -0.862 V (fast_hot). The VDD ramp with EN high reaches
-       t90 in 139, 187 and 93 ns. The planted fault that lets RUN follow
-       EN must fail startup (faults check of the CI run).
+     - startup prints a1b1_release_v: -0.862 V (typ), -0.861 V
+       (slow_cold), -0.862 V (fast_hot), with VCORE at 0.864 to 0.866 V
+       at release. The VDD ramp with EN high reaches t90 in 149, 187 and
+       94 ns (row startup_ramp). The planted fault that lets RUN follow EN
+       fails the row startup_release (VCORE 0.00 V at release), and the
+       faults check passed.
    * - R2
      - Tuning pMOS driven from VCTRL cut off above VCORE minus VT, so the
        benches ran where tuning is dead.
      - serious
      - VCTRL drives a degenerated long-channel converter whose current is
        mirrored into the tuning devices from VCORE.
-     - tune prints the slope at 0.3, 0.5 and 0.7 V: 308, 423, 522 MHz/V
-       (typ), 184, 538, 772 (slow_cold), 342, 368, 365 (fast_hot). push
+     - tune prints the slope at 0.3, 0.5 and 0.7 V: 320, 409, 463 MHz/V
+       (typ), 195, 495, 693 (slow_cold), 347, 363, 341 (fast_hot). push
        and ripple run at the lock point.
    * - R3
      - With typ at the floor of its fine range the fast corner rests on the
@@ -49,17 +51,18 @@ schematic (``signoff sim`` and the CI run named in the README, section 3).
      - serious
      - 17 fF units, a fine span of about 1.3 and typ centred near code 4 at
        VCTRL 0.5 V.
-     - tune met band_low and band_high at typ (code 4, 839 to 1090 MHz),
-       slow_cold (code 2, 838 to 1136 MHz) and fast_hot (code 7, 858 to
-       1073 MHz). The crossings with ff at -40 C and ss at 85 C were not
+     - tune met band_low and band_high at typ (code 4, 820 to 1058 MHz),
+       slow_cold (code 2, 813 to 1090 MHz) and fast_hot (code 7, 844 to
+       1055 MHz). The crossings with ff at -40 C and ss at 85 C were not
        run and stand in the pending list.
    * - R4
      - The ring's own dF3/dVCORE was set too low, so pushing and ripple
        would miss.
      - serious
      - Drivers at L of 0.2 um, the LDO sized for the measured figure.
-     - push prints ring_df3_dvcore_mhz_per_v: 1325 MHz/V at typ. pushing
-       10.75 MHz/V at typ. The ripple row misses (R6).
+     - push prints ring_df3_dvcore_mhz_per_v: 1303 MHz/V (typ), 1542
+       (slow_cold), 1222 (fast_hot). pushing met at 8.93, 9.66 and
+       16.02 MHz/V.
    * - R5
      - A dead LO or an in-phase mode would still give t90, band and ratio
        figures.
@@ -74,32 +77,37 @@ schematic (``signoff sim`` and the CI run named in the README, section 3).
      - serious
      - No capacitor from the pass gate to VCORE, a series zero in the
        decap.
-     - ldo_loop: phase margin 71.8 deg and gain margin 25.3 dB at typ. The
-       20 MHz rejection of -20.5 dB leaves the ripple sideband at
-       -28.3 dBc against -30 dBc, which stands in the pending list.
+     - ldo_loop: phase margin 63.8 deg and gain margin 19.1 dB at worst
+       (slow_cold). The first LDO rejected -20.5 dB at 20 MHz and left the
+       sideband at -28.3 dBc. With the OTA at 200 uA the rejection is
+       -28.3 dB at worst and ripple met at -33.7, -31.2 and -34.8 dBc.
    * - R7
      - At slow_cold a 13.5 nH tank gave 160 to 180 mVpp at the mixer load.
      - serious
      - 20 nH differential inductor, buffer gain above 2.
-     - lo amplitude at slow_cold: 453 mVpp.
+     - lo amplitude at slow_cold: 454.9 mVpp.
    * - R8
      - The CPU time of the benches was underestimated.
      - moderate
-     - Searches of about 0.3 us, faults on the short startup bench.
-     - The README states the ngspice rate, each bench's CPU time and the
-       CI wall time.
+     - Band search and VCTRL search of about 0.35 us, the planted fault
+       on the startup bench.
+     - About 4.5 CPU minutes per simulated microsecond of the whole
+       macro. The CI run took 23 min 14 s on 8 cores and 144 CPU minutes
+       (README, section 4).
    * - R9
      - VDD and VDDD can push with opposite signs and cancel.
      - moderate
      - push moves the rails together and apart, ripple drives them in
        phase and in antiphase.
-     - push at typ: -5.4 MHz/V together, 10.75 MHz/V apart. ripple at typ:
-       -28.3 dBc in phase, -28.4 dBc in antiphase.
+     - push together and apart: 8.41 and 8.93 MHz/V (typ), 6.30 and
+       9.66 (slow_cold), 12.88 and 16.02 (fast_hot). ripple in phase and
+       in antiphase: -33.7 and -35.4 dBc (typ), -31.2 and -33.5
+       (slow_cold), -34.8 and -35.4 (fast_hot).
    * - R10
      - A bench at the nearest code can sit half a step outside the band.
      - moderate
      - Benches run at the lock point, 915 MHz.
-     - lo prints lock_mhz: 915.0 MHz (typ), 914.6 (slow_cold), 914.5
+     - lo prints lock_mhz: 915.03 MHz (typ), 914.68 (slow_cold), 914.98
        (fast_hot). The model's amplitude against frequency is not built
        yet.
    * - R11
@@ -107,18 +115,21 @@ schematic (``signoff sim`` and the CI run named in the README, section 3).
      - moderate
      - The IREF diode stays biased while EN is low, mirrors are switched in
        series.
-     - startup prints bias_settle_ns: 14.8 ns (typ), 14.0 ns (slow_cold).
+     - startup prints bias_settle_ns: 14.8 ns (typ), 14.0 ns (slow_cold),
+       15.7 ns (fast_hot).
    * - R12
      - A short OTA pair at slow_cold leaves the tail no headroom.
      - moderate
      - Pair and tail at L of 1 um, tail in weak inversion.
-     - ldo_loop prints tail_vds_v and pass_gate_v at every corner.
+     - ldo_loop prints tail_vds_v: 0.119 V at slow_cold and heavy load,
+       lower than the 0.24 V first aimed at because the OTA now runs at
+       200 uA, and pass_gate_v: 0.51 V there.
    * - R13
      - A railed VCTRL could fold the curve back or stop the ring.
      - moderate
      - The converter bounds the tuning current at both ends.
-     - tune rows tune_vctrl0, tune_vctrl_vdd and tune_monotonic met at the
-       three corners.
+     - tune rows tune_vctrl0 (814 MHz at worst), tune_vctrl_vdd
+       (1152 MHz at worst) and tune_monotonic met at the three corners.
 
 2 Later cases on the plan
 =========================
@@ -141,12 +152,12 @@ held for the plan and both are fixed in the benches.
        numeric limit of 1800 MHz on x3 at VDD, set from the kit
        divide-by-2 (``make divider``, 1.2 GHz clock divided at ss, -40 C,
        1.14 V).
-     - tune_monotonic at -0.22 MHz (typ), -0.47 MHz (slow_cold), +3.6 MHz
-       (fast_hot). x3 at VDD: 1142, 1198 and 1116 MHz.
+     - tune_monotonic at -0.21 MHz (typ), -0.53 MHz (slow_cold), +3.33 MHz
+       (fast_hot). x3 at VDD: 1107, 1152 and 1094 MHz.
    * - VCTRL through 10 kohm and 20 pF settles with 200 ns, so a search step
        drifts into the next window and hides real pushing.
      - VCTRL is driven through 500 ohm into 20 pF. Each step waits until
        the pin is within 50 uV of its source, and a window whose pin sits
        more than 0.1 mV off fails.
-     - window.test covers the pin check. All windows of the runs above
+     - window.test covers the pin check. Every window of the CI run
        passed it.

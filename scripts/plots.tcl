@@ -4,12 +4,13 @@
 # ----------------------------------------------------------------------------
 # Usage: tclsh scripts/plots.tcl SPEC_FOLDER OUT_FOLDER
 # SPEC_FOLDER holds BENCH/CORNER run folders (build/signoff/liatrio/spec after
-# a whole run). Writes tune.png, startup.png and spectrum.png through gnuplot.
+# a whole run). Writes tune.png, startup.png and spectrum.png through gnuplot,
+# with their data in build/plots.
 
 source [file join [file dirname [file normalize [info script]]] .. tcl window.tcl]
 lassign $argv spec out
 file mkdir $out
-set data [file join $out data]
+set data build/plots
 file mkdir $data
 
 proc gnuplot {script} {
@@ -33,13 +34,13 @@ foreach corner {typ slow_cold fast_hot} {
     close $channel
     lappend curves "'$path' using 1:2 with linespoints title '$corner'"
 }
-gnuplot "set terminal pngcairo size 640,400 font ',10'
+gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $out tune.png]'
 set xlabel 'VCTRL (V)'
 set ylabel 'x3 frequency (MHz)'
 set grid
 set key left top
-set object 1 rect from 0.2,902 to 0.8,928 fillstyle transparent solid 0.15 noborder
+set object 1 rect from 0.2,902 to 0.8,928 fillcolor rgb '#d0d0d0' fillstyle solid 0.5 noborder behind
 plot [join $curves ,]"
 
 # ---------------------------------------------------------------- start-up
@@ -55,7 +56,7 @@ foreach time [measure::column $wave time] lo [measure::column $wave lo] \
     incr index
 }
 close $channel
-gnuplot "set terminal pngcairo size 640,400 font ',10'
+gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $out startup.png]'
 set xlabel 'time after the start of the run (ns)'
 set ylabel 'mV'
@@ -74,7 +75,7 @@ foreach frequency [measure::column $spectrum frequency] value $values {
     puts $channel "[expr {$frequency / 1e6}] [expr {20 * log10(max($value, 1e-12) / $peak)}]"
 }
 close $channel
-gnuplot "set terminal pngcairo size 640,400 font ',10'
+gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $out spectrum.png]'
 set xlabel 'frequency (MHz)'
 set ylabel 'dBc'
