@@ -61,3 +61,14 @@ RUN ?= build/signoff/liatrio/spec
 .PHONY: plots
 plots:
 	tclsh scripts/plots.tcl $(RUN) doc/img
+
+# Crossings of the specification's ranges, outside CI: fast devices and
+# passives cold, slow devices and passives hot, fast and hot at low VDD
+.PHONY: crossings
+crossings: build
+	signoff sim signoff/liatrio.toml tune --corner fast_hot --samples 0 \
+	  --at temp=-40 --out build/signoff/crossing_ff_cold
+	signoff sim signoff/liatrio.toml tune --corner slow_cold --samples 0 \
+	  --at temp=85 --out build/signoff/crossing_ss_hot
+	signoff sim signoff/liatrio.toml lo --corner fast_hot --samples 0 \
+	  --at vdd=1.14 --out build/signoff/crossing_ff_hot_low

@@ -53,8 +53,10 @@ schematic, in the CI run of commit 8e17ac4 named in the README (section 1).
        VCTRL 0.5 V.
      - tune met band_low and band_high at typ (code 4, 820 to 1058 MHz),
        slow_cold (code 2, 813 to 1090 MHz) and fast_hot (code 7, 844 to
-       1055 MHz). The crossings with ff at -40 C and ss at 85 C were not
-       run and stand in the pending list.
+       1055 MHz). Outside CI (``make crossings``), ff at -40 C with bcs
+       passives met every tune row at code 7 (848 to 1055 MHz), and ss at
+       85 C with wcs passives met the band rows at code 2 (821 to
+       1084 MHz) but missed tune_monotonic (listed in the pending list).
    * - R4
      - The ring's own dF3/dVCORE was set too low, so pushing and ripple
        would miss.

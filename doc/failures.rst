@@ -160,3 +160,15 @@ state, so the t90 row cannot tell a proper release from a slipped one. The
 startup bench now prints VCORE at release, and the row startup_release
 (at least 0.81 V) fails on the slip (0.00 V) and passes on the design
 (0.865 V at typ).
+
+5 Crossings
+===========
+
+5.1 Tuning curve falls below cut-in at ss, 85 C
+-----------------------------------------------
+
+At ss, 85 C with wcs passives (``make crossings``), x3 reads 815.41 MHz with
+VCTRL at 0 V and 814.37 MHz at 0.1 V, a fall of 1.04 MHz against the 1 MHz
+allowed by tune_monotonic. Both points lie below the converter's cut-in,
+where only the offset current tunes the ring, and the band rows are met.
+The cause has not been traced yet, and the case stands in the pending list.

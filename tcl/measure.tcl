@@ -311,17 +311,22 @@ proc measure::crossings {t v level edge {from ""} {to ""}} {
 # Frequency, amplitude and duty
 # ----------------------------------------------------------------------------
 
-proc measure::frequency {t v args} {
+# Options -from, -to and -min_pp, then the rising mid-level crossings of the
+# window. Returns the crossings and the window's samples.
+proc measure::WindowRises {who t v arguments} {
     variable min_pp
-    set options [Options frequency $args \
+    set options [Options $who $arguments \
         [dict create -from "" -to "" -min_pp $min_pp]]
     set floor [dict get $options -min_pp]
-    Scalar frequency -min_pp $floor
-    Trace frequency $t $v
-    lassign [Window frequency $t $v \
+    Scalar $who -min_pp $floor
+    Trace $who $t $v
+    lassign [Window $who $t $v \
         [dict get $options -from] [dict get $options -to]] t v
+    list [Rises [CycleEdges $who $t $v "" $floor]] $v
+}
 
-    set rises [Rises [CycleEdges frequency $t $v "" $floor]]
+proc measure::frequency {t v args} {
+    set rises [lindex [WindowRises frequency $t $v $args] 0]
     set cycles [expr {[llength $rises] - 1}]
     if {$cycles < 4} {
         Fail frequency "only [expr {max($cycles, 0)}] whole cycles in the\
@@ -336,16 +341,7 @@ proc measure::frequency {t v args} {
 
 # The time of a cycle is the midpoint between its two rising crossings.
 proc measure::cycle_pp {t v args} {
-    variable min_pp
-    set options [Options cycle_pp $args \
-        [dict create -from "" -to "" -min_pp $min_pp]]
-    set floor [dict get $options -min_pp]
-    Scalar cycle_pp -min_pp $floor
-    Trace cycle_pp $t $v
-    lassign [Window cycle_pp $t $v \
-        [dict get $options -from] [dict get $options -to]] t v
-
-    set rises [Rises [CycleEdges cycle_pp $t $v "" $floor]]
+    lassign [WindowRises cycle_pp $t $v $args] rises v
     if {[llength $rises] < 2} {
         Fail cycle_pp "no whole cycle in the window"
     }

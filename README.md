@@ -141,8 +141,10 @@ forced 10 mV either side of 0.9 V, are listed below.
 | fast_hot | 1192.4 MHz | +29.5% | 7 | 1222 MHz/V |
 
 The fast corner already needs the top code, so the band plan has no room
-left on that side, and the ff, -40 C crossing with bcs passives (not run yet)
-may need a larger bank unit or a smaller fixed node capacitance. The decap
+left on that side. The ff, -40 C crossing with bcs passives (`make
+crossings`, schematic) still lands at code 7 with 848 to 1055 MHz, but any
+more spread would need a larger bank unit or a smaller fixed node
+capacitance. The decap
 was not re-sized from dF3/dVCORE. The ring's 1.2 to 1.5 GHz/V is below the
 3 GHz/V that the LDO was budgeted for, and the ripple sideband is set by the
 LDO's rejection at 20 MHz, which a 200 uA OTA brought to -28.3 dB at worst.
