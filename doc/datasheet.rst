@@ -83,8 +83,9 @@ as by the loop.
 3.2 Why a band bank
 -------------------
 
-The free-running ring moves by about 15% either way over the corners at a
-fixed code and VCTRL, while the fine tuning span is about 1.3. A 3-bit binary
+At a fixed code and VCTRL the free-running ring moves by -23% to +30% over
+the corners, while the fine tuning span over VCTRL 0.2 to 0.8 V is 1.25 to
+1.34. A 3-bit binary
 bank of cap_cmim units on every ring node moves f0 in steps smaller than the
 fine span, so that one code covers 902 to 928 MHz at each corner. The units
 hang on all six nodes alike to keep the rings symmetric, and each open unit's
