@@ -103,7 +103,7 @@ The x3 output drives the on-chip mixer's gates, 150 fF per side, rather than a
 =============
 
 All figures of this section are from ngspice on the schematic of the whole
-macro, in the CI run of commit 8e17ac4 named in the README (section 1), which
+macro, in the CI run of commit 702ff0e named in the README (section 1), which
 also lists every row of the specification with its worst corner. The plots
 were made from that run's bench folders by ``make plots``.
 

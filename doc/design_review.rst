@@ -12,7 +12,7 @@ liatrio design review log
 The plan was reviewed before design work by working concrete cases through
 it. The table below keeps each finding with its failing case, its severity,
 the fix and the run that covers it. Results are from ngspice on the
-schematic, in the CI run of commit 8e17ac4 named in the README (section 1).
+schematic, in the CI run of commit 702ff0e named in the README (section 1).
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ schematic, in the CI run of commit 8e17ac4 named in the README (section 1).
      - Band search and VCTRL search of about 0.35 us, the planted fault
        on the startup bench.
      - About 4.5 CPU minutes per simulated microsecond of the whole
-       macro. The CI run took 23 min 14 s on 8 cores and 144 CPU minutes
+       macro. The CI run took 25 min 44 s on 8 cores and 152 CPU minutes
        (README, section 4).
    * - R9
      - VDD and VDDD can push with opposite signs and cancel.

@@ -24,8 +24,10 @@ devices, from -40 to 85 C.
 
 ## 1 Results
 
-The table below comes from the CI run of commit 8e17ac4 (`bash .ci/run` on a
-clean clone with an empty HOME, 2026-12-25, 23 min 14 s wall). Every figure
+The table below comes from the CI run of commit 702ff0e (`bash .ci/run` on a
+clean clone with an empty HOME, 2026-12-25, 25 min 44 s wall, exit status 0).
+An earlier run of commit 8e17ac4, before a refactor of the measurement
+helpers, gave the same table. Every figure
 is from ngspice on the schematic of the whole macro, since no block is drawn
 yet, at the corners typ, slow_cold and fast_hot. The spur rows take the worst
 of 20 fixed-seed mismatch samples at typ. The rows from tune_vctrl0 on are the
@@ -107,24 +109,24 @@ slack) do not apply to it.
 ## 4 Simulation cost
 
 The whole macro runs at about 4.5 CPU minutes per simulated microsecond in
-ngspice 45 on one thread (lo bench at typ: 180 s for 0.66 us). The table gives
+ngspice 45 on one thread (lo bench at typ: 186 s for 0.66 us). The table gives
 each bench's simulated time and the time of each of its single-threaded runs
 in the CI run above. The runs went eight at a time on eight cores, so each
 time is close to the run's CPU time.
 
 | Bench | Simulated time at typ | typ | slow_cold | fast_hot |
 |---|---|---|---|---|
-| lo | 0.66 us | 180 s | 183 s | 125 s |
-| lo, 20 mismatch samples at typ | 0.66 us each | 178 s on average | | |
-| tune | 1.37 us | 406 s | 399 s | 327 s |
-| push (macro and forced-VCORE core) | 0.82 us | 392 s | 411 s | 287 s |
-| ripple (20 ps step) | 1.21 us | 307 s | 299 s | 232 s |
-| startup (three runs) | 1.30 us | 293 s | 273 s | 230 s |
+| lo | 0.66 us | 186 s | 185 s | 128 s |
+| lo, 20 mismatch samples at typ | 0.66 us each | 175 s on average | | |
+| tune | 1.37 us | 382 s | 376 s | 314 s |
+| push (macro and forced-VCORE core) | 0.82 us | 457 s | 480 s | 337 s |
+| ripple (20 ps step) | 1.21 us | 357 s | 337 s | 264 s |
+| startup (three runs) | 1.30 us | 334 s | 314 s | 253 s |
 | ldo_loop | .ac only | under 2 s | under 2 s | under 2 s |
 
-CI took 23 min 14 s of wall time and 144 CPU minutes on 8 cores: 18 min for
-the spec check and 5 min for the planted fault, which reruns startup at the
-three corners. On a 2-core machine the same run would take about 75 minutes.
+CI took 25 min 44 s of wall time and 152 CPU minutes on 8 cores: 19 min for
+the spec check and 6.5 min for the planted fault, which reruns startup at the
+three corners. On a 2-core machine the same run would take about 80 minutes.
 
 ## 5 Ring spread and band plan
 
