@@ -73,31 +73,33 @@ liatrio       SPICE                  the macro
 --------------
 
 The ring's frequency follows its own supply at about 1.3 GHz/V of x3 (push
-bench, typical corner). Run from VDD directly, the 0.18 V supply range would
-move the LO by over 200 MHz and a 20 mVpp supply ripple at 20 MHz would leave
-sidebands above -10 dBc. The capless LDO holds VCORE at 0.9 V from VREF and takes no
+bench, typical corner, schematic, in the CI run of section 4). Run from VDD
+directly, by hand calculation, the 0.18 V supply range would move the LO by
+over 200 MHz and a 20 mVpp supply ripple at 20 MHz would leave sidebands above
+-10 dBc. The capless LDO holds VCORE at 0.9 V from VREF and takes no
 compensation capacitor from the pass gate to VCORE, so the pass gate follows
-VDD at high frequency and the 20 MHz ripple is rejected by the gate as well
-as by the loop.
+VDD at high frequency and the 20 MHz ripple is rejected by the gate as well as
+by the loop.
 
 3.2 Why a band bank
 -------------------
 
-At a fixed code and VCTRL the free-running ring moves by -23% to +30% over
-the corners, while the fine tuning span over VCTRL 0.2 to 0.8 V is 1.25 to
-1.34. A 3-bit binary
-bank of cap_cmim units on every ring node moves f0 in steps smaller than the
-fine span, so that one code covers 902 to 928 MHz at each corner. The units
-hang on all six nodes alike to keep the rings symmetric, and each open unit's
-bottom plate is held at VCORE through a weak pMOS so that the ring swing
-cannot forward-bias the switch drain.
+At a fixed code and VCTRL the free-running ring moves by -23% to +30% over the
+corners, while the fine tuning span over VCTRL 0.2 to 0.8 V is 1.25 to 1.34
+(tune bench, schematic, in the CI run of section 4). A 3-bit binary bank of
+cap_cmim units on every ring node moves f0 in steps smaller than the fine
+span, so that one code covers 902 to 928 MHz at each corner. The units hang on
+all six nodes alike to keep the rings symmetric, and each open unit's bottom
+plate is held at VCORE through a weak pMOS so that the ring swing cannot
+forward-bias the switch drain.
 
 3.3 Why an on-chip mixer load
 -----------------------------
 
 The x3 output drives the on-chip mixer's gates, 150 fF per side, rather than a
 50 ohm port. A resistively loaded pair is then enough to give a gain of about
-2.3 at 915 MHz, and the tank sees only the buffer's AC-coupled gates.
+2.3 at 915 MHz (the buffer's schematic alone at typ, 456 mVpp out for 200 mVpp
+in, 200 fF per side), and the tank sees only the buffer's AC-coupled gates.
 
 4 Performance
 =============
