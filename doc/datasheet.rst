@@ -105,7 +105,7 @@ in, 200 fF per side), and the tank sees only the buffer's AC-coupled gates.
 =============
 
 All figures of this section are from ngspice on the schematic of the whole
-macro, in the CI run of commit 702ff0e named in the README (section 1), which
+macro, in the CI run of commit 921567c named in the README (section 1), which
 also lists every row of the specification with its worst corner. The plots
 were made from that run's bench folders by ``make plots``.
 

@@ -12,7 +12,7 @@ liatrio design review log
 The plan was reviewed before design work by working concrete cases through
 it. The table below keeps each finding with its failing case, its severity,
 the fix and the run that covers it. Results are from ngspice on the
-schematic, in the CI run of commit 702ff0e named in the README (section 1).
+schematic, in the CI run of commit 921567c named in the README (section 1).
 
 .. list-table::
    :header-rows: 1

@@ -24,10 +24,11 @@ devices, from -40 to 85 C.
 
 ## 1 Results
 
-The table below comes from the CI run of commit 702ff0e (`bash .ci/run` on a
-clean clone with an empty HOME, 2026-12-25, 25 min 44 s wall, exit status 0).
-An earlier run of commit 8e17ac4, before a refactor of the measurement
-helpers, gave the same table. Every figure
+The table below comes from the CI run of commit 921567c (`bash .ci/run` on a
+clean clone with an empty HOME, 2026-12-25, 28 min 3 s wall, exit status 0).
+The runs of commits 8e17ac4 and 702ff0e, before a refactor of the
+measurement helpers and a comment change in a bench script, gave the same
+table. Every figure
 is from ngspice on the schematic of the whole macro, since no block is drawn
 yet, at the corners typ, slow_cold and fast_hot. The spur rows take the worst
 of 20 fixed-seed mismatch samples at typ. The rows from tune_vctrl0 on are the
@@ -111,7 +112,8 @@ slack) do not apply to it.
 The whole macro runs at about 4.5 CPU minutes per simulated microsecond in
 ngspice 45 on one thread (lo bench at typ: 186 s for 0.66 us). The table gives
 each bench's simulated time and the time of each of its single-threaded runs
-in the CI run above. The runs went eight at a time on eight cores, so each
+in the CI run of commit 702ff0e, which gave the same figures as the run
+above. The runs went eight at a time on eight cores, so each
 time is close to the run's CPU time.
 
 | Bench | Simulated time at typ | typ | slow_cold | fast_hot |
@@ -124,7 +126,8 @@ time is close to the run's CPU time.
 | startup (three runs) | 1.30 us | 334 s | 314 s | 253 s |
 | ldo_loop | .ac only | under 2 s | under 2 s | under 2 s |
 
-CI took 25 min 44 s of wall time and 152 CPU minutes on 8 cores: 19 min for
+That run took 25 min 44 s of wall time and 152 CPU minutes on 8 cores (the
+run of commit 921567c took 28 min 3 s and 164 CPU minutes): 19 min for
 the spec check and 6.5 min for the planted fault, which reruns startup at the
 three corners. On a 2-core machine the same run would take about 80 minutes.
 
