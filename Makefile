@@ -3,17 +3,27 @@
 # ----------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := xschem/xschemrc
+KIT_RC   := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS    := bias ldo ring band_bank lc_tank x3_buffer w0_squarer
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: build
+# a failed recipe never leaves its target behind
+.DELETE_ON_ERROR:
+
+.PHONY: build kit
 build: $(NETLISTS)
+
+kit:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is empty"; exit 1; }
+	@test -f "$(KIT_RC)" || { echo "no $(PDK) kit under PDK_ROOT=$(PDK_ROOT) ($(KIT_RC) is missing)"; exit 1; }
+	@echo "kit: $(PDK_ROOT)/$(PDK)"
 
 # xschem exits 0 on a missing symbol, so the netlist is checked for the
 # subckt line and for its missing-symbol marker
-build/netlist/%.spice: xschem/%.sch xschem/%.sym
+build/netlist/%.spice: xschem/%.sch xschem/%.sym | kit
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
@@ -34,7 +44,10 @@ check: build test
 # The whole macro at the typical corner, nominal devices only
 .PHONY: lo
 lo: build
-	signoff sim signoff/liatrio.toml lo --corner typ --samples 0
+	@echo "lo bench at typ, about 3 minutes on one core"
+	signoff sim signoff/liatrio.toml lo --corner typ --samples 0 \
+	  --out build/signoff/lo_typ > build/lo_typ.log
+	@tclsh tcl/summary.tcl build/signoff/lo_typ lo typ
 
 # ---------------------------------------------------------------- sweeps
 # Single benches at one corner, for design work: make sim BENCH=tune CORNER=slow_cold
@@ -49,9 +62,15 @@ sim: build
 clean:
 	rm -rf build
 
+# The ring's own dF3/dVCORE on a forced VCORE, outside CI
+.PHONY: ring_vcore
+ring_vcore: build
+	signoff sim signoff/liatrio.toml ring_vcore --corner $(CORNER) --samples 0 \
+	  --out build/signoff/ring_vcore_$(CORNER)
+
 # Kit divide-by-2 toggle rate at slow_cold, outside CI
 .PHONY: divider
-divider:
+divider: kit
 	@mkdir -p build/sweeps
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sweeps/
 	cd build/sweeps && ngspice -b ../../sweeps/divider_toggle.sp | grep '^clock'

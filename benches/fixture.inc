@@ -3,9 +3,11 @@
 * ----------------------------------------------------------------------------
 * Supplies come through 1 ohm and 1 nH, VREF through 10 kohm, IREF from a
 * source with 1 Mohm and 1 pF, EN and BAND from 200 ps CMOS edges through
-* 500 ohm. VCTRL is driven through 500 ohm into 20 pF, so the pin settles in
-* 10 ns steps and a window can wait until it sits within 0.1 mV of its source.
-* A bench sets the sources vvdd, vvddd and ven with its own waveforms.
+* 500 ohm. VCTRL is driven through 500 ohm into 20 pF. A bench sets the
+* sources vvdd, vvddd and ven with its own waveforms.
+
+* BAND changes only through band_set.ngs, which gives each source a new PWL
+* with a 200 ps edge, because alter on a DC source steps it ideally.
 
 .include spice/liatrio.spice
 
@@ -29,9 +31,9 @@ lvddd   vddd_mid   vddd_pin   1n
 
 * enable and band code 4
 ren     en_src     en_pin     500
-vband0  band0_src  0          0
-vband1  band1_src  0          0
-vband2  band2_src  0          {vdd}
+vband0  band0_src  0          pwl(0 0 1 0)
+vband1  band1_src  0          pwl(0 0 1 0)
+vband2  band2_src  0          pwl(0 {vdd} 1 {vdd})
 rband0  band0_src  band0_pin  500
 rband1  band1_src  band1_pin  500
 rband2  band2_src  band2_pin  500

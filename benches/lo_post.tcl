@@ -4,13 +4,22 @@
 source [file join [file dirname [file normalize [info script]]] .. tcl window.tcl]
 cd $env(SIGNOFF_DIR)
 
+# settling rule
+# The steady window's halves must agree within 0.25 MHz, an eighth of the
+# lock row's 2 MHz, so the lock frequency is read from a settled ring.
+set settle_tolerance 0.25e6
+
 set wave [measure::read_table lo_wave.txt]
 set t    [measure::column $wave time]
 set lo   [measure::column $wave lo]
 set w0   [measure::column $wave w0]
 
-# whole window checked first
-set lo_pp [window::valid $wave [lindex $t 0] [lindex $t end]]
+# lock point and window checks
+window::lock lock.txt
+set from   [lindex $t 0]
+set to     [lindex $t end]
+set lo_pp  [window::valid $wave $from $to]
+window::settled $wave $from [expr {($from + $to) / 2}] $to $settle_tolerance
 
 # frequencies
 set f_lo [measure::frequency $t $lo -min_pp 0.05]
@@ -22,7 +31,7 @@ set spur610  [measure::spectrum_dbc $spectrum $f_lo [expr {2 * $f_w0}]]
 set spur1220 [measure::spectrum_dbc $spectrum $f_lo [expr {4 * $f_w0}]]
 
 # supply current, VDD and VDDD together
-set idd [measure::column $wave idd]
+set idd      [measure::column $wave idd]
 set idd_mean [expr {[tcl::mathop::+ {*}$idd] / [llength $idd]}]
 
 puts [format "ratio = %.5f"          [measure::ratio $f_lo $f_w0]]

@@ -19,58 +19,74 @@ ven     en_src    0        pwl(0 0 5n 0 5.2n {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
+set x3_window = $ROOT/benches/x3_window.ngs
+set x3_settle = $ROOT/benches/x3_settle.ngs
+set band_set  = $ROOT/benches/band_set.ngs
 save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 
 * window starts, kept in the constant plot so that later plots see them
-let rp_from1 = 0
-let rp_from2 = 0
+let window_start = vector(3) * 0
+let window_size  = vector(3) * 0
 
 * start-up and lock search
-let lk_t = 150e-9
+let lock_time = 150e-9
 stop when time = 150n
 tran 20p 1.5u 0 20p
 source $ROOT/benches/band_code.ngs
 source $ROOT/benches/lock_point.ngs
-echo "lock_code = $&lk_code"
-echo "lock_vctrl_v = $&lk_vctrl"
+echo "lock_code = $&band_code"
+echo "lock_vctrl_v = $&lock_vctrl"
 
-* in phase, then antiphase; each window of 16384 points at 20 ps (3 MHz
-* bins, so the 20 MHz sidebands sit 6.5 bins from the carrier) follows
-* 30 ns of ripple
+* drift before the ripple
+* The allowed FM moves a window by up to 0.25 MHz once the ripple runs, so
+* settling is judged here, on two 15 ns windows within 75 kHz, inside the
+* post script's 0.1 MHz rule.
+let settle_tolerance = 75e3
+source $x3_settle
+let window_start[0] = settle_from
+let window_size[0]  = floor(2 * window_length / 20e-12 + 0.5)
+
+* In phase, then antiphase. Each window of 16384 points at 20 ps follows
+* 30 ns of ripple. Its 3 MHz bins put the 20 MHz sidebands 6.5 bins from
+* the carrier, clear of the carrier's own skirt.
 alter vgate dc = 1
 alter vgated dc = 1
-let rp_from1 = lk_t + 30e-9
-let lk_t = rp_from1 + 16384 * 20e-12
-stop when time = $&lk_t
+let window_start[1] = lock_time + 30e-9
+let window_size[1]  = 16384
+let lock_time = window_start[1] + 16384 * 20e-12
+stop when time = $&lock_time
 resume
 alter vgated dc = -1
-let rp_from2 = lk_t + 30e-9
-let lk_t = rp_from2 + 16384 * 20e-12
-stop when time = $&lk_t
+let window_start[2] = lock_time + 30e-9
+let window_size[2]  = 16384
+let lock_time = window_start[2] + 16384 * 20e-12
+stop when time = $&lock_time
 resume
 
 linearize v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
-set rp_plot = $curplot
-foreach rp_case 1 2
-  setplot $rp_plot
-  let rp_n1 = floor(rp_from$rp_case / 20e-12 + 0.5)
-  let rp_n2 = rp_n1 + 16383
-  let w_time = time[rp_n1, rp_n2]
-  let w_lo   = v(lo_p)[rp_n1, rp_n2] - v(lo_n)[rp_n1, rp_n2]
-  let w_ring = v(xdut.a1)[rp_n1, rp_n2] - v(xdut.b1)[rp_n1, rp_n2]
-  let w_pin  = v(vctrl_pin)[rp_n1, rp_n2]
-  let w_src  = v(vctrl_src)[rp_n1, rp_n2]
+set run_plot = $curplot
+foreach window_case 0 1 2
+  setplot $run_plot
+  let sample_first = floor(window_start[$window_case] / 20e-12 + 0.5)
+  let sample_last  = sample_first + window_size[$window_case] - 1
+  let w_time = time[sample_first, sample_last]
+  let w_lo   = v(lo_p)[sample_first, sample_last] - v(lo_n)[sample_first, sample_last]
+  let w_ring = v(xdut.a1)[sample_first, sample_last] - v(xdut.b1)[sample_first, sample_last]
+  let w_pin  = v(vctrl_pin)[sample_first, sample_last]
+  let w_src  = v(vctrl_src)[sample_first, sample_last]
   setplot new
-  let time = {$rp_plot}.w_time
-  let lo   = {$rp_plot}.w_lo
-  let a1b1 = {$rp_plot}.w_ring
-  let vpin = {$rp_plot}.w_pin
-  let vsrc = {$rp_plot}.w_src
+  let time = {$run_plot}.w_time
+  let lo   = {$run_plot}.w_lo
+  let a1b1 = {$run_plot}.w_ring
+  let vpin = {$run_plot}.w_pin
+  let vsrc = {$run_plot}.w_src
   settype time time
   setscale time
-  wrdata ripple_wave_$rp_case lo a1b1 vpin vsrc
-  fft lo
-  wrdata ripple_spectrum_$rp_case mag(lo)
+  wrdata ripple_wave_$window_case lo a1b1 vpin vsrc
+  if $window_case > 0
+    fft lo
+    wrdata ripple_spectrum_$window_case mag(lo)
+  end
 end
 .endc
 .end

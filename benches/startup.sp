@@ -1,45 +1,47 @@
-startup: x3 and w0 start-up after enable, and on a VDD ramp
+startup: x3 and w0 start-up after enable, and on supply ramps
 * ----------------------------------------------------------------------------
-* startup.sp  x3 and w0 start-up after enable and on a VDD ramp
+* startup.sp  x3 and w0 start-up after enable and on supply ramps
 * ----------------------------------------------------------------------------
 .include benches/fixture.inc
-.csparam vddv = {vdd}
+.csparam vddv  = {vdd}
+.csparam vdddv = {vddd}
 
 vvdd    vdd_src   0  pwl(0 {vdd} 1 {vdd})
-vvddd   vddd_src  0  {vddd}
+vvddd   vddd_src  0  pwl(0 {vddd} 1 {vddd})
 ven     en_src    0  pwl(0 0 5n 0 5.2n {vdd})
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
+set x3_window = $ROOT/benches/x3_window.ngs
+set x3_settle = $ROOT/benches/x3_settle.ngs
+set band_set  = $ROOT/benches/band_set.ngs
+save v(xdut.a1) v(vctrl_pin) v(vctrl_src)
 
 * lock point settings, kept in the constant plot for the later runs
-let su_bit0  = 0
-let su_bit1  = 0
-let su_bit2  = 0
-let su_vctrl = 0
-let su_ramp  = vector(4)
+let lock_code     = 0
+let lock_setting  = 0
+let ramp_first    = vector(6) * 0
+let ramp_second   = vector(8) * 0
 
 * lock point first, in a run of its own
-let lk_t = 150e-9
+let lock_time = 150e-9
 stop when time = 150n
-tran 20p 700n 0 20p
+tran 20p 900n 0 20p
 source $ROOT/benches/band_code.ngs
 source $ROOT/benches/lock_point.ngs
-echo "lock_code = $&lk_code"
-echo "lock_vctrl_v = $&lk_vctrl"
-let su_bit0 = vddv * (lk_code % 2)
-let su_bit1 = vddv * (floor(lk_code / 2) % 2)
-let su_bit2 = vddv * floor(lk_code / 4)
-let su_vctrl = lk_vctrl
+echo "lock_code = $&band_code"
+echo "lock_vctrl_v = $&lock_vctrl"
+let lock_code    = band_code
+let lock_setting = lock_vctrl
 
-* enable from cold at the lock point
+* ---------------------------------------------------------------- enable
+* from cold at the lock point
 reset
-alter vband0 dc = $&su_bit0
-alter vband1 dc = $&su_bit1
-alter vband2 dc = $&su_bit2
-alter vctrl dc = $&su_vctrl
+let band_next = lock_code
+let lock_time = 1e-12
+source $band_set
+alter vctrl dc = $&lock_setting
 save v(lo_p) v(lo_n) v(w0) v(xdut.a1) v(xdut.b1) v(en_pin) v(xdut.run)
 + v(xdut.vcore) v(xdut.ibuf)
 tran 20p 400n 0 20p
@@ -54,25 +56,52 @@ let vcore = v(xdut.vcore)
 let ibuf  = v(xdut.ibuf)
 wrdata startup_wave.txt lo a1b1 w0 en run vcore ibuf
 
-* VDD ramp over 200 ns with EN tied to it
-reset
-alter vband0 dc = $&su_bit0
-alter vband1 dc = $&su_bit1
-alter vband2 dc = $&su_bit2
-alter vctrl dc = $&su_vctrl
-let su_ramp[2] = 200e-9
-let su_ramp[3] = vddv
-alter @vvdd[pwl] = su_ramp
-alter @ven[pwl] = su_ramp
-save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vdd_pin)
-
+* ---------------------------------------------------------------- supply ramps
+* Each supply ramps from 0 V over 200 ns, the second starting 50 ns after
+* the first, with EN tied to VDD. vector(n) counts 0 to n-1, so the PWL
+* vectors start from zeros before they are filled.
 * With VDD at 0 V the operating point has no unique solution and ngspice
-* stalls in its stepping, so this run starts from every node at 0 V.
-tran 20p 400n 0 20p uic
-linearize v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vdd_pin)
-let lo   = v(lo_p) - v(lo_n)
-let a1b1 = v(xdut.a1) - v(xdut.b1)
-let vdd  = v(vdd_pin)
-wrdata ramp_wave.txt lo a1b1 vdd
+* stalls in its stepping, so these runs start from every node at 0 V.
+* case 1 has VDD first, case 2 VDDD first
+foreach ramp_case 1 2
+  reset
+  let band_next = lock_code
+  let lock_time = 1e-12
+  source $band_set
+  alter vctrl dc = $&lock_setting
+  let ramp_first[2]  = 200e-9
+  let ramp_first[4]  = 1
+  let ramp_second[2] = 50e-9
+  let ramp_second[4] = 250e-9
+  let ramp_second[6] = 1
+  if $ramp_case = 1
+    let ramp_first[3]  = vddv
+    let ramp_first[5]  = vddv
+    let ramp_second[5] = vdddv
+    let ramp_second[7] = vdddv
+    alter @vvdd[pwl]  = ramp_first
+    alter @ven[pwl]   = ramp_first
+    alter @vvddd[pwl] = ramp_second
+  else
+    let ramp_first[3]  = vdddv
+    let ramp_first[5]  = vdddv
+    let ramp_second[5] = vddv
+    let ramp_second[7] = vddv
+    alter @vvddd[pwl] = ramp_first
+    alter @vvdd[pwl]  = ramp_second
+    alter @ven[pwl]   = ramp_second
+  end
+  save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vdd_pin) v(vddd_pin) v(xdut.run) v(xdut.vcore)
+  tran 20p 600n 0 20p uic
+  linearize v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vdd_pin) v(vddd_pin) v(xdut.run) v(xdut.vcore)
+  let lo    = v(lo_p) - v(lo_n)
+  let a1b1  = v(xdut.a1) - v(xdut.b1)
+  let vdd   = v(vdd_pin)
+  let vddd  = v(vddd_pin)
+  let en    = v(vdd_pin)
+  let run   = v(xdut.run)
+  let vcore = v(xdut.vcore)
+  wrdata ramp_$ramp_case.txt lo a1b1 vdd vddd en run vcore
+end
 .endc
 .end

@@ -12,35 +12,38 @@ ven     en_src    0  pwl(0 0 5n 0 5.2n {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
+set x3_window = $ROOT/benches/x3_window.ngs
+set x3_settle = $ROOT/benches/x3_settle.ngs
+set band_set  = $ROOT/benches/band_set.ngs
 save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 
 * start-up and band code
-let lk_t = 150e-9
+let lock_time = 150e-9
 stop when time = 150n
-tran 10p 1.5u 0 20p
+tran 10p 2u 0 20p
 source $ROOT/benches/band_code.ngs
-echo "band_code = $&lk_code"
+echo "band_code = $&band_code"
 
-* VCTRL points from 0 V to VDD. Each step waits until the pin is within
-* 50 uV of its source (10 ns time constant of 500 ohm and 20 pF), then
-* measures over 15 ns
-let tn_points = vector(12) * 0.1
-let tn_points[9]  = 1.0
-let tn_points[10] = 0.5 * (1.0 + vddv)
-let tn_points[11] = vddv
-let tn_index = 0
-let tn_last  = 0.5
-echo "vctrl from to" > tune_points.txt
-while tn_index < 12
-  let tn_v = tn_points[tn_index]
-  alter vctrl dc = $&tn_v
-  let lk_t = lk_t + 10e-9 * ln(abs(tn_v - tn_last) / 50e-6 + 1) + 15e-9
-  let tn_last = tn_v
-  stop when time = $&lk_t
-  resume
-  let tn_from = lk_t - 15e-9
-  echo "$&tn_v $&tn_from $&lk_t" >> tune_points.txt
-  let tn_index = tn_index + 1
+* VCTRL points from 0 V to VDD
+* Each point is read once two 20 ns windows agree within 75 kHz, inside the
+* post script's 0.1 MHz rule. Three ring periods fit a 20 ns window down to
+* 200 MHz of ring frequency (600 MHz of x3).
+let window_length    = 20e-9
+let settle_tolerance = 75e3
+let settle_limit     = 12
+let tune_points = vector(12) * 0.1
+let tune_points[9]  = 1.0
+let tune_points[10] = 0.5 * (1.0 + vddv)
+let tune_points[11] = vddv
+let tune_index = 0
+echo "vctrl from middle to" > tune_points.txt
+while tune_index < 12
+  let tune_vctrl = tune_points[tune_index]
+  alter vctrl dc = $&tune_vctrl
+  source $x3_settle
+  echo "tune: VCTRL $&tune_vctrl V, x3 $&x3_frequency Hz after $&settle_count windows"
+  echo "$&tune_vctrl $&settle_from $&settle_mid $&lock_time" >> tune_points.txt
+  let tune_index = tune_index + 1
 end
 
 linearize v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)

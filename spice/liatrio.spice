@@ -5,6 +5,7 @@
 * joins SA and SB, so the x3 LO is taken differentially from the tank.
 
 .include liatrio_core.spice
+.include liatrio_routes.spice
 
 .subckt liatrio VDD VDDD VSS VREF IREF VCTRL EN BAND2 BAND1 BAND0 LO_P LO_N W0
 
@@ -19,4 +20,7 @@ xtank  SA SB VSS  lc_tank
 
 * x3 output
 xbuf   VDD VSS SA SB LO_P LO_N IBUF  x3_buffer
+
+* route estimates
+xroute LO_P LO_N VCORE VTUNE RUN RUNB IOTA IBUF VSS  liatrio_routes
 .ends liatrio

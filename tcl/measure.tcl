@@ -118,7 +118,8 @@ proc measure::Window {who t v from to} {
 # Tables
 # ----------------------------------------------------------------------------
 
-proc measure::read_table {path} {
+# A waveform needs 3 rows, a table of points may ask for fewer.
+proc measure::read_table {path {rows_min 3}} {
     variable number_pattern
     if {![file isfile $path]} {
         Fail read_table "no such file \"$path\""
@@ -183,8 +184,9 @@ proc measure::read_table {path} {
     if {![llength $names]} {
         Fail read_table "\"$path\" is empty"
     }
-    if {$rows < 3} {
-        Fail read_table "\"$path\" has $rows data rows, at least 3 are needed"
+    if {$rows < $rows_min} {
+        Fail read_table "\"$path\" has $rows data rows, at least $rows_min\
+            are needed"
     }
 
     set table [dict create names $names]

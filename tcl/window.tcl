@@ -6,6 +6,10 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval window {
     # VCTRL pin against its source at a valid window
     variable pin_offset_max 1e-4
+
+    # lock point
+    variable lock_target     915e6
+    variable lock_offset_max 2e6
 }
 
 # Applies the validity rule of the benches to the window from..to of a wave
@@ -42,6 +46,40 @@ proc window::x3_frequency {wave from to} {
     valid $wave $from $to
     measure::frequency [measure::column $wave time] \
         [measure::column $wave lo] -from $from -to $to -min_pp 0.05
+}
+
+# x3 frequency of the window middle..to, once it agrees with the window
+# from..middle within tolerance (Hz); a window still drifting fails
+proc window::settled {wave from middle to tolerance} {
+    measure::Scalar settled tolerance $tolerance
+    if {$tolerance <= 0} {
+        error "window::settled: tolerance $tolerance is not positive"
+    }
+    set first [x3_frequency $wave $from $middle]
+    set last  [x3_frequency $wave $middle $to]
+    set drift [expr {$last - $first}]
+    if {abs($drift) > $tolerance} {
+        error [format "window::settled: x3 moves %.1f kHz between the windows\
+            at %g and %g s, more than %.1f kHz" [expr {$drift / 1e3}] \
+            $from $middle [expr {$tolerance / 1e3}]]
+    }
+    return $last
+}
+
+# Lock frequency that lock_point.ngs wrote, in Hz. A lock more than 2 MHz
+# from 915 MHz fails, so no figure is judged away from the lock point.
+proc window::lock {path} {
+    variable lock_target
+    variable lock_offset_max
+    set table [measure::read_table $path 1]
+    set frequency [lindex [measure::column $table frequency] end]
+    measure::Scalar lock frequency $frequency
+    if {abs($frequency - $lock_target) > $lock_offset_max} {
+        error [format "window::lock: x3 locked at %.3f MHz, more than %.1f MHz\
+            from %.1f MHz" [expr {$frequency / 1e6}] \
+            [expr {$lock_offset_max / 1e6}] [expr {$lock_target / 1e6}]]
+    }
+    return $frequency
 }
 
 # value of a dict keyed by voltages, found within 1 uV

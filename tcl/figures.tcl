@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------------
+# figures.tcl  bench figures from measured points and waves
+# ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] window.tcl]
+
+namespace eval figures {
+    # tuning window of the band rows
+    variable band_vctrl_low  0.2
+    variable band_vctrl_high 0.8
+}
+
+proc figures::Fail {who message} {
+    return -code error -errorcode [list FIGURES $who] "figures::$who: $message"
+}
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+# t90 of the per-cycle envelope of a wave column after t_start. The final
+# amplitude is the mean over the last 50 ns, which must itself be valid.
+proc figures::envelope_t90 {wave signal t_start min_pp} {
+    set t [measure::column $wave time]
+    set v [measure::column $wave $signal]
+    set late [expr {[lindex $t end] - 50e-9}]
+    if {$late <= $t_start} {
+        Fail envelope_t90 "the wave ends within 50 ns of $t_start s"
+    }
+    set cycles [measure::cycle_pp $t $v -from $t_start -min_pp $min_pp]
+    set final [measure::amplitude_pp $t $v -from $late -min_pp $min_pp -mean]
+    measure::t90 [dict get $cycles times] [dict get $cycles amplitudes] \
+        $t_start $final
+}
+
+# Enable edge, RUN's falling edge (the release) and the sample just before
+# it, from a wave with columns en, run, vcore and a1b1. Both edges are taken
+# at half of the highest EN sample.
+proc figures::release {wave} {
+    set t     [measure::column $wave time]
+    set en    [measure::column $wave en]
+    set run   [measure::column $wave run]
+    set high  [measure::worst $en -max]
+    if {$high <= 0} {
+        Fail release "EN never rises above 0 V"
+    }
+    set enable  [lindex [measure::crossings $t $en [expr {$high / 2}] rise] 0]
+    set release [lindex [measure::crossings $t $run [expr {$high / 2}] fall] 0]
+    if {$release < $enable} {
+        Fail release "RUN falls at $release s, before enable at $enable s"
+    }
+    set index [expr {max([lsearch -bisect -real $t $release], 0)}]
+    dict create enable $enable release $release \
+        vcore [lindex [measure::column $wave vcore] $index] \
+        a1b1 [lindex [measure::column $wave a1b1] $index]
+}
+
+# ----------------------------------------------------------------------------
+# Tuning curve
+# ----------------------------------------------------------------------------
+
+# Figures of a curve given as {vctrl frequency ...} in rising VCTRL order:
+# band ends over 0.2 to 0.8 V, the largest fall between neighbouring points,
+# and the frequencies at the ends of the pin range, all in MHz.
+proc figures::tune {curve} {
+    variable band_vctrl_low
+    variable band_vctrl_high
+    if {[llength $curve] % 2 || [llength $curve] < 6} {
+        Fail tune "the curve needs at least 3 {vctrl frequency} pairs"
+    }
+    measure::Numbers tune curve $curve
+    set vctrl [lmap {v f} $curve {set v}]
+    measure::Increasing tune VCTRL $vctrl
+    if {[llength [lsort -unique -real $vctrl]] != [llength $vctrl]} {
+        Fail tune "VCTRL repeats a point"
+    }
+
+    set band {}
+    foreach {v f} $curve {
+        if {$v >= $band_vctrl_low - 1e-6 && $v <= $band_vctrl_high + 1e-6} {
+            lappend band [expr {$f / 1e6}]
+        }
+    }
+    if {[llength $band] < 2} {
+        Fail tune "fewer than 2 points between $band_vctrl_low and\
+            $band_vctrl_high V"
+    }
+
+    set steps {}
+    foreach {v1 f1} [lrange $curve 0 end-2] {v2 f2} [lrange $curve 2 end] {
+        lappend steps [expr {($f2 - $f1) / 1e6}]
+    }
+    dict create \
+        fmin_mhz     [measure::worst $band -min] \
+        fmax_mhz     [measure::worst $band -max] \
+        min_step_mhz [measure::worst $steps -min] \
+        f_first_mhz  [expr {[lindex $curve 1] / 1e6}] \
+        f_last_mhz   [expr {[lindex $curve end] / 1e6}]
+}
+
+# Slope in MHz/V at centre from the points 0.1 V either side
+proc figures::tune_slope {curve centre} {
+    set table [dict create {*}$curve]
+    set low   [expr {$centre - 0.1}]
+    set high  [expr {$centre + 0.1}]
+    measure::slope [list $low $high] [list \
+        [expr {[window::at $table $low] / 1e6}] \
+        [expr {[window::at $table $high] / 1e6}]]
+}
+
+# ----------------------------------------------------------------------------
+# Pushing
+# ----------------------------------------------------------------------------
+
+# Four supply points in the push bench's order: VDD and VDDD together low
+# and high, then VDD high with VDDD low and the reverse. Slopes are against
+# VDD in MHz/V; pushing is the larger magnitude.
+proc figures::pushing {vdd vddd f3_mhz} {
+    if {[llength $vdd] != 4 || [llength $vddd] != 4 || [llength $f3_mhz] != 4} {
+        Fail pushing "needs 4 points of VDD, VDDD and x3, got [llength $vdd],\
+            [llength $vddd] and [llength $f3_mhz]"
+    }
+    measure::Numbers pushing VDD $vdd
+    measure::Numbers pushing VDDD $vddd
+    measure::Numbers pushing x3 $f3_mhz
+    lassign $vdd vdd0 vdd1 vdd2 vdd3
+    lassign $vddd vddd0 vddd1 vddd2 vddd3
+    if {abs($vdd0 - $vddd0) > 1e-6 || abs($vdd1 - $vddd1) > 1e-6} {
+        Fail pushing "the first two points must move VDD and VDDD together"
+    }
+    if {($vdd2 - $vdd3) * ($vddd2 - $vddd3) >= 0} {
+        Fail pushing "the last two points must move VDD and VDDD apart"
+    }
+    set together [measure::slope [lrange $vdd 0 1] [lrange $f3_mhz 0 1]]
+    set opposite [measure::slope [lrange $vdd 2 3] [lrange $f3_mhz 2 3]]
+    dict create together $together opposite $opposite \
+        pushing [measure::worst [list [expr {abs($together)}] \
+            [expr {abs($opposite)}]] -max]
+}

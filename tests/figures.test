@@ -1,0 +1,189 @@
+# ----------------------------------------------------------------------------
+# figures.test  known-answer tests of the bench figures
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. tcl figures.tcl]
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+proc within {expected actual} {
+    lassign $expected value tolerance
+    expr {abs($actual - $value) <= $tolerance}
+}
+customMatch within within
+
+proc table {columns} {
+    set table [dict create names [dict keys $columns]]
+    dict for {name values} $columns {
+        dict set table $name $values
+    }
+    return $table
+}
+
+# 915 MHz LO of 0.4 Vpp over 150 ns at 10 ps, its envelope rising linearly
+# from zero at start to full at start + rise
+proc start_wave {start rise} {
+    set pi [expr {acos(-1)}]
+    set time {}
+    set lo {}
+    for {set index 0} {$index <= 15000} {incr index} {
+        set t [expr {$index * 10e-12}]
+        set envelope [expr {min(max(($t - $start) / $rise, 0.0), 1.0)}]
+        lappend time $t
+        lappend lo [expr {0.2 * $envelope * sin(2 * $pi * 915e6 * $t)}]
+    }
+    table [dict create time $time lo $lo]
+}
+
+# EN rising at 5 ns, VCORE rising 0 to 0.9 V over 5 to 45 ns, RUN high
+# from 10 ns until it falls at fall_at, the rings apart after release
+proc release_wave {fall_at {run_rises 0}} {
+    set time {}
+    foreach name {en run vcore a1b1} {
+        set $name {}
+    }
+    for {set index 0} {$index <= 1000} {incr index} {
+        set t [expr {$index * 0.1e-9}]
+        lappend time $t
+        lappend en [expr {$t < 5e-9 ? 0.0 : 1.2}]
+        set high [expr {$t >= 10e-9 && $t < $fall_at}]
+        if {$run_rises} {
+            set high [expr {$t >= $fall_at}]
+        }
+        lappend run [expr {$high ? 1.2 : 0.0}]
+        lappend vcore [expr {min(max(($t - 5e-9) / 40e-9, 0.0), 1.0) * 0.9}]
+        lappend a1b1 [expr {$t < $fall_at ? 0.0 : 1.5}]
+    }
+    table [dict create time $time en $en run $run vcore $vcore a1b1 $a1b1]
+}
+
+# ----------------------------------------------------------------------------
+# Start-up
+# ----------------------------------------------------------------------------
+
+test envelope-1.1 {linear envelope over 50 ns reaches 90% at 45 ns} -body {
+    figures::envelope_t90 [start_wave 10e-9 50e-9] lo 10e-9 0.01
+} -match within -result {45e-9 1.2e-9}
+
+test envelope-1.2 {timed from a later start} -body {
+    figures::envelope_t90 [start_wave 10e-9 50e-9] lo 30e-9 0.01
+} -match within -result {25e-9 1.2e-9}
+
+test envelope-2.1 {a dead wave fails} -body {
+    figures::envelope_t90 [start_wave 10e-9 1] lo 10e-9 0.01
+} -returnCodes error -match glob -result *
+
+test envelope-2.2 {a start within 50 ns of the end fails} -body {
+    figures::envelope_t90 [start_wave 10e-9 50e-9] lo 120e-9 0.01
+} -returnCodes error -match glob -result {*within 50 ns*}
+
+test envelope-2.3 {a missing column fails} -body {
+    figures::envelope_t90 [start_wave 10e-9 50e-9] w0 10e-9 0.01
+} -returnCodes error -match glob -result {*no column "w0"*}
+
+test release-1.1 {release at 50 ns with VCORE up} -body {
+    set release [figures::release [release_wave 50e-9]]
+    list [format %.2f [expr {[dict get $release enable] * 1e9}]] \
+        [format %.2f [expr {[dict get $release release] * 1e9}]] \
+        [format %.3f [dict get $release vcore]] \
+        [format %.1f [dict get $release a1b1]]
+} -result {4.95 49.95 0.900 0.0}
+
+test release-1.2 {early release reads VCORE at half} -body {
+    dict get [figures::release [release_wave 25e-9]] vcore
+} -match within -result {0.45 0.03}
+
+test release-2.1 {RUN that only rises has no release} -body {
+    figures::release [release_wave 50e-9 1]
+} -returnCodes error -match glob -result {*no fall crossing*}
+
+test release-2.2 {a wave without RUN fails} -body {
+    figures::release [table [dict create time {0 1 2} en {0 1 1}]]
+} -returnCodes error -match glob -result {*no column "run"*}
+
+# ----------------------------------------------------------------------------
+# Tuning curve
+# ----------------------------------------------------------------------------
+
+set rising {0.0 800e6 0.1 800.2e6 0.2 850e6 0.3 880e6 0.4 900e6
+            0.5 915e6 0.6 930e6 0.7 945e6 0.8 960e6 1.2 1100e6}
+
+test tune-1.1 {band ends, ends of the pin range, no fall} -body {
+    set figures [figures::tune $rising]
+    lmap name {fmin_mhz fmax_mhz min_step_mhz f_first_mhz f_last_mhz} {
+        format %.1f [dict get $figures $name]
+    }
+} -result {850.0 960.0 0.2 800.0 1100.0}
+
+test tune-1.2 {a dip near 0 V is the worst step} -body {
+    dict get [figures::tune [lreplace $rising 3 3 799e6]] min_step_mhz
+} -match within -result {-1.0 1e-9}
+
+test tune-1.3 {a dip near VDD is the worst step} -body {
+    dict get [figures::tune [lreplace $rising 19 19 958e6]] min_step_mhz
+} -match within -result {-2.0 1e-9}
+
+test tune-1.4 {slope at 0.5 V} -body {
+    figures::tune_slope $rising 0.5
+} -match within -result {150 1e-6}
+
+test tune-2.1 {a garbled frequency fails} -body {
+    figures::tune [lreplace $rising 5 5 NaN]
+} -returnCodes error -match glob -result {*non-number "NaN"}
+
+test tune-2.2 {points out of VCTRL order fail} -body {
+    figures::tune {0.0 800e6 0.5 915e6 0.3 880e6 0.8 960e6}
+} -returnCodes error -match glob -result {*decreases*}
+
+test tune-2.3 {an odd list fails} -body {
+    figures::tune {0.0 800e6 0.5 915e6 0.8}
+} -returnCodes error -match glob -result {*pairs*}
+
+# ----------------------------------------------------------------------------
+# Pushing
+# ----------------------------------------------------------------------------
+
+set supply_vdd  {1.14 1.32 1.32 1.14}
+set supply_vddd {1.14 1.32 1.14 1.32}
+
+test pushing-1.1 {together worse} -body {
+    set figures [figures::pushing $supply_vdd $supply_vddd \
+        {915.0 917.7 915.9 914.1}]
+    lmap name {together opposite pushing} {
+        format %.2f [dict get $figures $name]
+    }
+} -result {15.00 10.00 15.00}
+
+test pushing-1.2 {opposite worse} -body {
+    set figures [figures::pushing $supply_vdd $supply_vddd \
+        {915.0 916.8 918.6 914.1}]
+    lmap name {together opposite pushing} {
+        format %.2f [dict get $figures $name]
+    }
+} -result {10.00 25.00 25.00}
+
+test pushing-1.3 {falling frequency gives a positive magnitude} -body {
+    dict get [figures::pushing $supply_vdd $supply_vddd \
+        {917.7 915.0 915.0 915.0}] pushing
+} -match within -result {15 1e-9}
+
+test pushing-2.1 {three points fail} -body {
+    figures::pushing {1.14 1.32 1.32} {1.14 1.32 1.14} {915 916 917}
+} -returnCodes error -match glob -result {*needs 4 points*}
+
+test pushing-2.2 {a first pair that is not together fails} -body {
+    figures::pushing {1.14 1.32 1.32 1.14} {1.32 1.14 1.14 1.32} \
+        {915 916 917 918}
+} -returnCodes error -match glob -result {*together*}
+
+test pushing-2.3 {a garbled frequency fails} -body {
+    figures::pushing $supply_vdd $supply_vddd {915 916 failed 918}
+} -returnCodes error -match glob -result {*non-number "failed"*}
+
+cleanupTests

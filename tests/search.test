@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# search.test  lock search scripts on stand-in ring nodes
+# ----------------------------------------------------------------------------
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+
+proc within {expected actual} {
+    lassign $expected value tolerance
+    expr {abs($actual - $value) <= $tolerance}
+}
+customMatch within within
+
+# Runs a case deck from the project root and returns its exit code and the
+# figures it echoed as a dict. ngspice missing is an error, never a pass.
+proc search {name} {
+    global root here
+    set deck [file join $here cases search_$name.sp]
+    set code [catch {
+        exec -ignorestderr {*}[list sh -c "cd '$root' && ngspice -b '$deck' 2>&1"]
+    } output options]
+    if {$code && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        error "ngspice did not run: $output"
+    }
+    set status [expr {$code ? [lindex [dict get $options -errorcode] 2] : 0}]
+    set figures [dict create status $status]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
+            dict set figures $name $value
+        } elseif {[regexp {^(x3_\w+: .*)$} $line - message]} {
+            dict set figures message $message
+        }
+    }
+    return $figures
+}
+
+test search-1.1 {a steady ring settles in two windows at 915 MHz} -body {
+    set figures [search steady]
+    list [dict get $figures status] [dict get $figures windows] \
+        [format %.3f [expr {[dict get $figures settled] / 1e6}]]
+} -result {0 2 915.000}
+
+test search-1.2 {an offset decaying over 20 ns settles within 0.25 MHz} -body {
+    set figures [search settling]
+    list [dict get $figures status] \
+        [expr {[dict get $figures windows] > 2}] \
+        [expr {abs([dict get $figures settled] - 915e6) < 0.25e6}]
+} -result {0 1 1}
+
+test search-2.1 {a ring drifting 0.9 MHz per window stops the run} -body {
+    set figures [search drifting]
+    list [dict get $figures status] [dict exists $figures settled] \
+        [dict get $figures message]
+} -match glob -result {1 0 {x3_settle: x3 still moves *}}
+
+test search-2.2 {a ring that stops leaves no stale frequency} -body {
+    set figures [search stopping]
+    list [dict get $figures status] [dict exists $figures settled] \
+        [dict get $figures message]
+} -match glob -result {1 0 {x3_window: fewer than 3 ring periods*}}
+
+test search-3.1 {a band change moves every bit with a 200 ps edge} -body {
+    set figures [search band]
+    list [dict get $figures code] \
+        [format %.0f [expr {[dict get $figures band0_edge] * 1e12}]] \
+        [format %.2f [expr {[dict get $figures band0_rise] * 1e9}]] \
+        [format %.2f [expr {[dict get $figures band2_fall] * 1e9}]]
+} -result {3 160 50.10 50.10}
+
+cleanupTests
