@@ -75,6 +75,12 @@ divider: kit
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sweeps/
 	cd build/sweeps && ngspice -b ../../sweeps/divider_toggle.sp | grep '^clock'
 
+# Tank inductor Q at 610, 915 and 1220 MHz, outside CI
+.PHONY: inductor
+inductor:
+	@mkdir -p build/sweeps
+	cd build/sweeps && ngspice -b ../../sweeps/inductor_q.sp | grep -A5 '^Index'
+
 # Datasheet plots from a whole sign-off run (needs gnuplot)
 RUN ?= build/signoff/liatrio/spec
 .PHONY: plots

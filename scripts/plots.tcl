@@ -7,7 +7,7 @@
 # a whole run). Writes tune.png, startup.png and spectrum.png through gnuplot,
 # with their data in build/plots.
 
-source [file join [file dirname [file normalize [info script]]] .. tcl window.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tcl figures.tcl]
 lassign $argv spec out
 file mkdir $out
 set data build/plots
@@ -27,9 +27,12 @@ foreach corner {typ slow_cold fast_hot} {
     set points [measure::read_table [file join $folder tune_points.txt]]
     set path [file join $data tune_$corner.dat]
     set channel [open $path w]
-    foreach vctrl [measure::column $points vctrl] \
-            from [measure::column $points from] to [measure::column $points to] {
-        puts $channel "$vctrl [expr {[window::x3_frequency $wave $from $to] / 1e6}]"
+    foreach vctrl  [measure::column $points vctrl] \
+            from   [measure::column $points from] \
+            middle [measure::column $points middle] \
+            to     [measure::column $points to] {
+        set frequency [window::settled $wave $from $middle $to 0.1e6]
+        puts $channel "$vctrl [expr {$frequency / 1e6}]"
     }
     close $channel
     lappend curves "'$path' using 1:2 with linespoints title '$corner'"
@@ -44,14 +47,20 @@ set object 1 rect from 0.2,902 to 0.8,928 fillcolor rgb '#d0d0d0' fillstyle soli
 plot [join $curves ,]"
 
 # ---------------------------------------------------------------- start-up
+# enable edge and the 300 ns start-up limit after it
 set wave [measure::read_table [file join $spec startup typ startup_wave.txt]]
+set time_ns [lmap time [measure::column $wave time] {expr {$time * 1e9}}]
+set en [measure::column $wave en]
+set enable [lindex [measure::crossings $time_ns $en \
+    [expr {[measure::worst $en -max] / 2}] rise] 0]
+set limit [expr {$enable + 300}]
 set path [file join $data startup_typ.dat]
 set channel [open $path w]
 set index 0
-foreach time [measure::column $wave time] lo [measure::column $wave lo] \
+foreach time $time_ns lo [measure::column $wave lo] \
         vcore [measure::column $wave vcore] {
     if {$index % 10 == 0} {
-        puts $channel "[expr {$time * 1e9}] [expr {$lo * 1e3}] [expr {$vcore * 1e3}]"
+        puts $channel "$time [expr {$lo * 1e3}] [expr {$vcore * 1e3}]"
     }
     incr index
 }
@@ -61,9 +70,17 @@ set output '[file join $out startup.png]'
 set xlabel 'time after the start of the run (ns)'
 set ylabel 'mV'
 set grid
+set arrow 1 from $enable, graph 0 to $enable, graph 1 nohead dashtype 2 linecolor rgb '#404040'
+set label 1 'EN' at $enable, graph 0.95 offset 0.5,0
+set arrow 2 from $limit, graph 0 to $limit, graph 1 nohead dashtype 3 linecolor rgb '#c00000'
+set label 2 '300 ns limit' at $limit, graph 0.95 right offset -0.5,0 textcolor rgb '#c00000'
 plot '$path' using 1:2 with lines title 'LO_P - LO_N', '$path' using 1:3 with lines title 'VCORE'"
 
 # ---------------------------------------------------------------- spectrum
+# spurs at 2 f0 and 4 f0 against the -30 dBc limit, nominal devices
+set lo_wave [measure::read_table [file join $spec lo typ lo_wave.txt]]
+set f0_mhz [expr {[measure::frequency [measure::column $lo_wave time] \
+    [measure::column $lo_wave w0] -min_pp 0.5] / 1e6}]
 set spectrum [measure::read_table [file join $spec lo typ lo_spectrum.txt]]
 set magnitude [lindex [dict get $spectrum names] 1]
 set values [measure::column $spectrum $magnitude]
@@ -75,10 +92,18 @@ foreach frequency [measure::column $spectrum frequency] value $values {
     puts $channel "[expr {$frequency / 1e6}] [expr {20 * log10(max($value, 1e-12) / $peak)}]"
 }
 close $channel
+set spur2 [expr {2 * $f0_mhz}]
+set spur4 [expr {4 * $f0_mhz}]
 gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $out spectrum.png]'
 set xlabel 'frequency (MHz)'
 set ylabel 'dBc'
 set yrange \[-120:5\]
 set grid
-plot '$path' using 1:2 with lines title 'LO at the mixer load, typ'"
+set arrow 1 from 0,-30 to 2500,-30 nohead dashtype 3 linecolor rgb '#c00000'
+set label 1 '-30 dBc limit' at 2450,-27 right textcolor rgb '#c00000'
+set arrow 2 from $spur2, graph 0 to $spur2, graph 1 nohead dashtype 2 linecolor rgb '#404040'
+set label 2 '2 f0' at $spur2, graph 0.05 offset 0.5,0
+set arrow 3 from $spur4, graph 0 to $spur4, graph 1 nohead dashtype 2 linecolor rgb '#404040'
+set label 3 '4 f0' at $spur4, graph 0.05 offset 0.5,0
+plot '$path' using 1:2 with lines title 'LO at the mixer load, typ, nominal devices'"
