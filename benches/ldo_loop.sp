@@ -134,68 +134,38 @@ let z21_h = v(xheavy.xldo.fb)
 alter @Icore_l[acmag] = 0
 alter @Icore_h[acmag] = 0
 
-* two-port without the top branch, then voltage and current injection
+* ---------------------------------------------------------------- two-port
+* written as real columns; ldo_loop_post.tcl solves the loop and its margins
+set core_plot = $curplot
+setplot new
+let frequency = real({$core_plot}.frequency)
+settype frequency frequency
+setscale frequency
 foreach case l h
-  let g11 = {$fbplot}.g11
-  let g12 = {$fbplot}.g12
-  let z12 = {$fbplot}.z12_{$case}
-  let z22 = {$fbplot}.z22_{$case}
-  let z11 = z11_{$case}
-  let z21 = z21_{$case}
-  let det = z11*z22 - z12*z21
-  let y11 = z22/det - g11
-  let y12 = -z12/det - g12
-  let y21 = -z21/det - g12
-  let y22 = z11/det - g11
-  let ca = y11 + g11
-  let cb = y12 + g12
-  let cc = y21 + g12
-  let cd = y22 + g11
-  let dd = ca*cd - cb*cc
-  let vy = (cc*y12 - ca*y22)/dd
-  let tv = -vy/(vy + 1)
-  let w1 = -cb/dd
-  let wx = ca/dd
-  let ti = (g12*w1 + g11*wx)/(y21*w1 + y22*wx)
-  let t = (tv*ti - 1)/(tv + ti + 2)
-  let tdb_{$case} = db(t)
-  let tph_{$case} = 180/pi*cph(t)
+  foreach name z11 z21
+    let {$name}_{$case}_re = real({$core_plot}.{$name}_{$case})
+    let {$name}_{$case}_im = imag({$core_plot}.{$name}_{$case})
+  end
+  foreach name z12 z22
+    let {$name}_{$case}_re = real({$fbplot}.{$name}_{$case})
+    let {$name}_{$case}_im = imag({$fbplot}.{$name}_{$case})
+  end
 end
-
-* ---------------------------------------------------------------- margins
-* A loop that starts near -180 deg has the wrong sign, so no margin is read.
-if abs(tph_l[0]) > 90 | abs(tph_h[0]) > 90 | tdb_l[0] < 0 | tdb_h[0] < 0
-  echo "ldo_loop: loop gain has the wrong sign or no gain"
-  quit 1
-end
-let ph_l = 1e9
-let ph_h = 1e9
-let gm_l = 1e9
-let gm_h = 1e9
-meas ac ph_l find tph_l when tdb_l=0 fall=1
-meas ac ph_h find tph_h when tdb_h=0 fall=1
-meas ac gm_l find tdb_l when tph_l=-180 fall=1
-meas ac gm_h find tdb_h when tph_h=-180 fall=1
-if ph_l > 1e8 | ph_h > 1e8 | gm_l > 1e8 | gm_h > 1e8
-  echo "ldo_loop: unity gain or -180 deg crossing not found"
-  quit 1
-end
-let pm_l = 180 + ph_l
-let pm_h = 180 + ph_h
-let gm_l = -gm_l
-let gm_h = -gm_h
+let g11_re = real({$fbplot}.g11)
+let g11_im = imag({$fbplot}.g11)
+let g12_re = real({$fbplot}.g12)
+let g12_im = imag({$fbplot}.g12)
+set wr_singlescale
+set wr_vecnames
+wrdata ldo_twoport.txt z11_l_re z11_l_im z12_l_re z12_l_im z21_l_re z21_l_im z22_l_re z22_l_im z11_h_re z11_h_im z12_h_re z12_h_im z21_h_re z21_h_im z22_h_re z22_h_im g11_re g11_im g12_re g12_im
 
 * ---------------------------------------------------------------- figures
 echo "load case light"
-echo "phase_margin_deg = $&pm_l"
-echo "gain_margin_db = $&gm_l"
 echo "rejection_20mhz_db = $rej_l"
 echo "line_regulation_db = $line_l"
 echo "tail_vds_v = $tail_l"
 echo "pass_gate_v = $gate_l"
 echo "load case heavy"
-echo "phase_margin_deg = $&pm_h"
-echo "gain_margin_db = $&gm_h"
 echo "rejection_20mhz_db = $rej_h"
 echo "line_regulation_db = $line_h"
 echo "tail_vds_v = $tail_h"

@@ -18,7 +18,8 @@ set x3_settle = $ROOT/benches/x3_settle.ngs
 set band_set  = $ROOT/benches/band_set.ngs
 save v(xdut.a1) v(vctrl_pin) v(vctrl_src)
 
-* lock point settings, kept in the constant plot for the later runs
+* lock point settings, kept in the constant plot for the later runs, since
+* reset drops the vectors of the search
 let lock_code     = 0
 let lock_setting  = 0
 let ramp_first    = vector(6) * 0
@@ -38,6 +39,7 @@ let lock_setting = lock_vctrl
 * ---------------------------------------------------------------- enable
 * from cold at the lock point
 reset
+let band_code = lock_code
 let band_next = lock_code
 let lock_time = 1e-12
 source $band_set
@@ -65,6 +67,7 @@ wrdata startup_wave.txt lo a1b1 w0 en run vcore ibuf
 * case 1 has VDD first, case 2 VDDD first
 foreach ramp_case 1 2
   reset
+  let band_code = lock_code
   let band_next = lock_code
   let lock_time = 1e-12
   source $band_set

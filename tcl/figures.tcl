@@ -136,3 +136,130 @@ proc figures::pushing {vdd vddd f3_mhz} {
         pushing [measure::worst [list [expr {abs($together)}] \
             [expr {abs($opposite)}]] -max]
 }
+
+# ----------------------------------------------------------------------------
+# LDO loop gain
+# ----------------------------------------------------------------------------
+
+# complex numbers as {real imaginary}
+proc figures::Add {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+proc figures::Sub {a b} {
+    list [expr {[lindex $a 0] - [lindex $b 0]}] [expr {[lindex $a 1] - [lindex $b 1]}]
+}
+proc figures::Mul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+proc figures::Div {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    if {$norm == 0} {
+        Fail loop_gain "division by zero"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $norm}] \
+        [expr {($ai * $br - $ar * $bi) / $norm}]
+}
+
+# Loop gain at one frequency from the closed loop's two-port. z11 and z21
+# come from a current into VCORE, z12 and z22 from a current into FB, and
+# g11 and g12 from the replica of the divider's top branch. The branch is
+# taken out of the two-port, and a Middlebrook double injection between it
+# and FB is solved on the rest: T = (Tv Ti - 1) / (Tv + Ti + 2).
+proc figures::loop_gain {z11 z12 z21 z22 g11 g12} {
+    foreach value [list $z11 $z12 $z21 $z22 $g11 $g12] {
+        if {[llength $value] != 2} {
+            Fail loop_gain "\"$value\" is not a complex {real imaginary}"
+        }
+        measure::Numbers loop_gain "complex value" $value
+    }
+    set det [Sub [Mul $z11 $z22] [Mul $z12 $z21]]
+    set y11 [Sub [Div $z22 $det] $g11]
+    set y12 [Sub [Div [Sub {0 0} $z12] $det] $g12]
+    set y21 [Sub [Div [Sub {0 0} $z21] $det] $g12]
+    set y22 [Sub [Div $z11 $det] $g11]
+
+    set ca [Add $y11 $g11]
+    set cb [Add $y12 $g12]
+    set cc [Add $y21 $g12]
+    set cd [Add $y22 $g11]
+    set dd [Sub [Mul $ca $cd] [Mul $cb $cc]]
+
+    # voltage injection
+    set vy [Div [Sub [Mul $cc $y12] [Mul $ca $y22]] $dd]
+    set tv [Div [Sub {0 0} $vy] [Add $vy {1 0}]]
+
+    # current injection
+    set w1 [Div [Sub {0 0} $cb] $dd]
+    set wx [Div $ca $dd]
+    set ti [Div [Add [Mul $g12 $w1] [Mul $g11 $wx]] \
+        [Add [Mul $y21 $w1] [Mul $y22 $wx]]]
+
+    Div [Sub [Mul $tv $ti] {1 0}] [Add [Add $tv $ti] {2 0}]
+}
+
+# Phase margin (deg) at the first fall of |T| through 0 dB and gain margin
+# (dB) at the first fall of the unwrapped phase through -180 deg, both
+# interpolated between neighbouring points. A loop that starts near -180 deg
+# has the wrong sign and gives no margin.
+proc figures::margins {frequencies loop} {
+    if {[llength $frequencies] != [llength $loop] || [llength $loop] < 3} {
+        Fail margins "needs at least 3 frequencies with a loop gain each"
+    }
+    measure::Numbers margins frequency $frequencies
+    measure::Increasing margins frequency $frequencies
+    set gains {}
+    set phases {}
+    set previous ""
+    foreach value $loop {
+        if {[llength $value] != 2} {
+            Fail margins "\"$value\" is not a complex {real imaginary}"
+        }
+        measure::Numbers margins "loop gain" $value
+        lassign $value re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude == 0} {
+            Fail margins "the loop gain is zero"
+        }
+        lappend gains [expr {20 * log10($magnitude)}]
+        set phase [expr {atan2($im, $re) * 180 / acos(-1)}]
+        if {$previous ne ""} {
+            set phase [expr {$phase - 360 * round(($phase - $previous) / 360.0)}]
+        }
+        lappend phases $phase
+        set previous $phase
+    }
+    if {abs([lindex $phases 0]) > 90 || [lindex $gains 0] < 0} {
+        Fail margins "the loop gain has the wrong sign or no gain at\
+            [lindex $frequencies 0] Hz"
+    }
+
+    set crossing [FallThrough $frequencies $gains 0 $phases]
+    if {$crossing eq ""} {
+        Fail margins "|T| never falls through 0 dB"
+    }
+    set phase180 [FallThrough $frequencies $phases -180 $gains]
+    if {$phase180 eq ""} {
+        Fail margins "the phase never falls through -180 deg"
+    }
+    dict create phase_margin_deg [expr {180 + $crossing}] \
+        gain_margin_db [expr {-$phase180}]
+}
+
+# value of other where values first falls through level
+proc figures::FallThrough {frequencies values level other} {
+    set index 0
+    foreach value0 [lrange $values 0 end-1] value1 [lrange $values 1 end] {
+        if {$value0 >= $level && $value1 < $level} {
+            set fraction [expr {($level - $value0) / ($value1 - $value0)}]
+            set other0 [lindex $other $index]
+            set other1 [lindex $other $index+1]
+            return [expr {$other0 + $fraction * ($other1 - $other0)}]
+        }
+        incr index
+    }
+    return ""
+}

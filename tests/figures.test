@@ -186,4 +186,99 @@ test pushing-2.3 {a garbled frequency fails} -body {
     figures::pushing $supply_vdd $supply_vddd {915 916 failed 918}
 } -returnCodes error -match glob -result {*non-number "failed"*}
 
+# ----------------------------------------------------------------------------
+# LDO loop gain
+# ----------------------------------------------------------------------------
+
+# Two-port of a known loop: VCORE with G1 and C1 to ground, driven by a
+# transconductance gm from FB, FB with G2 to ground, and the top branch g
+# from VCORE to FB. Its loop gain is gm g / ((G1 + jwC1)(g + G2) + g G2).
+proc known_loop {frequency gm} {
+    set G1 1e-3
+    set C1 1e-12
+    set G2 1e-4
+    set g  1e-4
+    set w  [expr {2 * acos(-1) * $frequency}]
+    set y11 [list [expr {$G1 + $g}] [expr {$w * $C1}]]
+    set y12 [list [expr {$gm - $g}] 0]
+    set y21 [list [expr {-$g}] 0]
+    set y22 [list [expr {$G2 + $g}] 0]
+    set det [figures::Sub [figures::Mul $y11 $y22] [figures::Mul $y12 $y21]]
+    set z11 [figures::Div $y22 $det]
+    set z12 [figures::Div [figures::Sub {0 0} $y12] $det]
+    set z21 [figures::Div [figures::Sub {0 0} $y21] $det]
+    set z22 [figures::Div $y11 $det]
+    set expected [figures::Div [list [expr {$gm * $g}] 0] [figures::Add \
+        [figures::Mul [list $G1 [expr {$w * $C1}]] [list [expr {$g + $G2}] 0]] \
+        [list [expr {$g * $G2}] 0]]]
+    list [figures::loop_gain $z11 $z12 $z21 $z22 [list $g 0] [list [expr {-$g}] 0]] \
+        $expected
+}
+
+proc decibel {value} {
+    lassign $value re im
+    expr {20 * log10(hypot($re, $im))}
+}
+
+test loop_gain-1.1 {known loop at DC, 33.56 dB} -body {
+    decibel [lindex [known_loop 1.0 0.1] 0]
+} -match within -result {33.556 0.01}
+
+test loop_gain-1.2 {known loop past its pole, gain and phase} -body {
+    lassign [known_loop 1e9 0.1] loop expected
+    list [format %.3f [expr {abs([decibel $loop] - [decibel $expected])}]] \
+        [format %.1f [expr {atan2([lindex $loop 1], [lindex $loop 0]) * 180 / acos(-1)}]]
+} -result {0.000 -80.5}
+
+test loop_gain-1.3 {twice the transconductance gives 6.02 dB more} -body {
+    expr {[decibel [lindex [known_loop 1.0 0.2] 0]]
+          - [decibel [lindex [known_loop 1.0 0.1] 0]]}
+} -match within -result {6.0206 0.001}
+
+test loop_gain-2.1 {a garbled value fails} -body {
+    figures::loop_gain {1 0} {0 0} {0 0} {1 0} {NaN 0} {0 0}
+} -returnCodes error -match glob -result {*non-number "NaN"}
+
+test loop_gain-2.2 {a real number in place of a complex one fails} -body {
+    figures::loop_gain 1 {0 0} {0 0} {1 0} {1 0} {0 0}
+} -returnCodes error -match glob -result {*not a complex*}
+
+# Gain of 1000 with a pole at 1 kHz and a delay: unity gain at 1 MHz with
+# the pole's phase near -90 deg. With tau = 100 ns: phase margin 54 deg, and
+# -180 deg near 2.5 MHz where the gain is 0.4, so the gain margin is 7.96 dB.
+proc delay_loop {tau {sign 1}} {
+    set frequencies {}
+    set loop {}
+    for {set point 0} {$point <= 240} {incr point} {
+        set f [expr {100 * 10 ** ($point / 40.0)}]
+        set magnitude [expr {$sign * 1000 / hypot(1, $f / 1e3)}]
+        set phase [expr {-atan($f / 1e3) - 2 * acos(-1) * $f * $tau}]
+        lappend frequencies $f
+        lappend loop [list [expr {$magnitude * cos($phase)}] \
+            [expr {$magnitude * sin($phase)}]]
+    }
+    list $frequencies $loop
+}
+
+test margins-1.1 {integrator with 100 ns delay} -body {
+    set margins [figures::margins {*}[delay_loop 100e-9]]
+    list [format %.1f [dict get $margins phase_margin_deg]] \
+        [format %.2f [dict get $margins gain_margin_db]]
+} -match glob -result {5[34].? 7.9?}
+
+test margins-1.2 {twice the delay, 18 deg and 1.94 dB} -body {
+    set margins [figures::margins {*}[delay_loop 200e-9]]
+    list [format %.0f [dict get $margins phase_margin_deg]] \
+        [format %.1f [dict get $margins gain_margin_db]]
+} -result {18 1.9}
+
+test margins-2.1 {an inverted loop fails} -body {
+    figures::margins {*}[delay_loop 100e-9 -1]
+} -returnCodes error -match glob -result {*wrong sign*}
+
+test margins-2.2 {unequal lists fail} -body {
+    lassign [delay_loop 100e-9] frequencies loop
+    figures::margins [lrange $frequencies 0 end-1] $loop
+} -returnCodes error -match glob -result {*at least 3*}
+
 cleanupTests
