@@ -104,7 +104,7 @@ foreach ramp_case 1 2
   let en    = v(vdd_pin)
   let run   = v(xdut.run)
   let vcore = v(xdut.vcore)
-  wrdata ramp_$ramp_case.txt lo a1b1 vdd vddd en run vcore
+  wrdata ramp_$ramp_case lo a1b1 vdd vddd en run vcore
 end
 .endc
 .end

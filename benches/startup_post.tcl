@@ -41,7 +41,7 @@ puts [format "bias_settle_ns = %.2f"  [expr {($settle - $enable) * 1e9}]]
 # point, with EN tied to VDD.
 set ramp_t90 {}
 foreach case {1 2} order {vdd_first vddd_first} {
-    set wave [measure::read_table ramp_$case.txt]
+    set wave [measure::read_table ramp_$case]
     set t    [measure::column $wave time]
     foreach supply {vdd vddd} {
         set start [lindex [measure::column $wave $supply] 0]

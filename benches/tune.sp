@@ -25,9 +25,12 @@ source $ROOT/benches/band_code.ngs
 echo "band_code = $&band_code"
 
 * VCTRL points from 0 V to VDD
-* Each point is read once two 20 ns windows agree within 75 kHz, inside the
-* post script's 0.1 MHz rule. Three ring periods fit a 20 ns window down to
-* 200 MHz of ring frequency (600 MHz of x3).
+* Each step first waits until the pin is within 50 uV of its source (10 ns
+* time constant of 500 ohm and 20 pF), because below the converter's cut-in
+* x3 does not follow the pin. Then the point is read once two 20 ns windows
+* agree within 75 kHz, inside the post script's 0.1 MHz rule, which waits
+* for VTUNE and the bias nodes. Three ring periods fit a 20 ns window down
+* to 200 MHz of ring frequency (600 MHz of x3).
 let window_length    = 20e-9
 let settle_tolerance = 75e3
 let settle_limit     = 12
@@ -36,10 +39,15 @@ let tune_points[9]  = 1.0
 let tune_points[10] = 0.5 * (1.0 + vddv)
 let tune_points[11] = vddv
 let tune_index = 0
+let tune_last  = 0.5
 echo "vctrl from middle to" > tune_points.txt
 while tune_index < 12
   let tune_vctrl = tune_points[tune_index]
   alter vctrl dc = $&tune_vctrl
+  let lock_time = lock_time + 1e-9 + 10e-9 * ln(abs(tune_vctrl - tune_last) / 50e-6 + 1)
+  stop when time = $&lock_time
+  resume
+  let tune_last = tune_vctrl
   source $x3_settle
   echo "tune: VCTRL $&tune_vctrl V, x3 $&x3_frequency Hz after $&settle_count windows"
   echo "$&tune_vctrl $&settle_from $&settle_mid $&lock_time" >> tune_points.txt
