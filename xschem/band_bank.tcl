@@ -5,8 +5,8 @@
 # Run from this folder: tclsh band_bank.tcl > band_bank.sch
 
 set nodes {A1 A2 A3 B1 B2 B3}
-set unit_um  3.4
-set switch_w 1
+set unit_um  4.0
+set switch_w 1.4
 set label    0
 
 proc pin_label {x y net {flip 1}} {
@@ -25,11 +25,13 @@ puts {T {------------------------------------------------------------
 band_bank.sch  binary cap_cmim bank on the six ring nodes
 ------------------------------------------------------------
 Typed out by band_bank.tcl, do not edit by hand.} -40 -300 0 0 0.4 0.4 {}}
-puts "T {unit cap_cmim ${unit_um}u x ${unit_um}u (17 fF): 4 of them move f0 by about
-10% at typ, well inside the 1.25 fine span. Switches 1u/0.13u per unit keep the
-unit's Q above 10 at 305 MHz. The 0.15u/4u pMOS holds an open bottom plate at
-VCORE through a high resistance, so the ring swing cannot forward-bias the
-switch drain.} -40 -200 0 0 0.25 0.25 {}"
+puts "T {unit cap_cmim ${unit_um}u x ${unit_um}u (24.6 fF). At VCTRL 0.5 V the ring needs
+34 fF (slow_cold), 75 fF (typ) and 137 fF (fast_hot) of bank for 915 MHz, which
+lands on codes 1.4, 3.0 and 5.6. That leaves 0.9 code (22 fF) to either end
+against 4 fF, a fifth of the node wiring estimate, for the drawn core.
+Switches 1.4u/0.13u per unit, scaled with the unit, keep its Q above 10 at
+305 MHz. The 0.15u/4u pMOS holds an open bottom plate at VCORE through a high
+resistance, so the ring swing cannot forward-bias the switch drain.} -40 -200 0 0 0.25 0.25 {}"
 
 # ---------------------------------------------------------------- units
 set x 0
