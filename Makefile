@@ -72,3 +72,19 @@ crossings: build
 	  --at temp=85 --out build/signoff/crossing_ss_hot
 	signoff sim signoff/liatrio.toml lo --corner fast_hot --samples 0 \
 	  --at vdd=1.14 --out build/signoff/crossing_ff_hot_low
+
+# Tuning current of the bias block alone against VDD, outside CI
+BIAS_CORNERS := typ:mos_tt:res_typ:cap_typ:27 slow_cold:mos_ss:res_wcs:cap_wcs:-40 \
+                fast_hot:mos_ff:res_bcs:cap_bcs:85
+.PHONY: bias-supply
+bias-supply: build/netlist/bias.spice
+	@for corner in $(BIAS_CORNERS); do \
+	  set -- $$(echo $$corner | tr : ' '); \
+	  dir=build/sweeps/bias_$$1; mkdir -p $$dir; \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
+	  printf '.lib cornerMOSlv.lib %s\n.lib cornerRES.lib %s\n.lib cornerCAP.lib %s\n.temp %s\n' \
+	    $$2 $$3 $$4 $$5 > $$dir/corner.inc; \
+	  (cd $$dir && ngspice -b ../../../sweeps/bias_supply.sp > run.log 2>&1); \
+	  grep -c '^tuning current' $$dir/run.log | grep -qx 3 || { echo "$$1: bias sweep failed, see $$dir/run.log"; exit 1; }; \
+	  grep '^tuning current' $$dir/run.log | sed "s/^/$$1: /"; \
+	done

@@ -4,180 +4,144 @@ K {}
 V {}
 S {}
 E {}
-T {------------------------------------------------------------
-ldo.sch  capless core regulator, VCORE 0.9 V
-------------------------------------------------------------
-Typed out by xschem/gen/ldo_cell.py, do not edit by hand.} -560 -420 0 0 0.4 0.4 {}
-C {iopin.sym} -500 -250 0 0 {name=p1 lab=VDD}
-C {iopin.sym} -500 -220 0 0 {name=p2 lab=VCORE}
-C {iopin.sym} -500 -190 0 0 {name=p3 lab=VSS}
-C {ipin.sym} -500 -160 0 0 {name=p4 lab=VREF}
-C {ipin.sym} -500 -130 0 0 {name=p5 lab=EN}
-C {ipin.sym} -500 -100 0 0 {name=p6 lab=IOTA}
-T {OTA tail
-----------------------------------------} -60 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -190 0 0 {name=MN_DIO l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 -220 20 -250 {lab=IOTA}
-C {lab_pin.sym} 20 -250 0 1 {name=l1 sig_type=std_logic lab=IOTA}
-C {lab_pin.sym} -20 -190 0 0 {name=l2 sig_type=std_logic lab=IOTA}
-N 20 -160 20 -130 {lab=VSS}
-C {lab_pin.sym} 20 -130 0 1 {name=l3 sig_type=std_logic lab=VSS}
-N 20 -190 60 -190 {lab=VSS}
-C {lab_pin.sym} 60 -190 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {takes IOTA, 10 uA} 110 -230 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN_TAIL l=1u w=400u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 20 -30 20 -60 {lab=TAIL}
-C {lab_pin.sym} 20 -60 0 1 {name=l5 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=IOTA}
-N 20 30 20 60 {lab=VSS}
-C {lab_pin.sym} 20 60 0 1 {name=l7 sig_type=std_logic lab=VSS}
-N 20 0 60 0 {lab=VSS}
-C {lab_pin.sym} 60 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {20 x MN_DIO, 200 uA for loop gain
-at 20 MHz, VDS near 0.12 V at ss -40 C} 110 -40 0 0 0.25 0.25 {layer=4}
-T {error amplifier
-----------------------------------------} 560 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 -190 0 0 {name=MN_FB l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 640 -220 640 -250 {lab=MIR}
-C {lab_pin.sym} 640 -250 0 1 {name=l9 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} 600 -190 0 0 {name=l10 sig_type=std_logic lab=FB}
-N 640 -160 640 -130 {lab=TAIL}
-C {lab_pin.sym} 640 -130 0 1 {name=l11 sig_type=std_logic lab=TAIL}
-N 640 -190 680 -190 {lab=VSS}
-C {lab_pin.sym} 680 -190 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {narrow pair, so little drain
-conductance reaches PG} 730 -230 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MN_REF l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 640 -30 640 -60 {lab=PG}
-C {lab_pin.sym} 640 -60 0 1 {name=l13 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 600 0 0 0 {name=l14 sig_type=std_logic lab=VREF}
-N 640 30 640 60 {lab=TAIL}
-C {lab_pin.sym} 640 60 0 1 {name=l15 sig_type=std_logic lab=TAIL}
-N 640 0 680 0 {lab=VSS}
-C {lab_pin.sym} 680 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 190 0 0 {name=MP_MIR l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 640 160 640 130 {lab=VDD}
-C {lab_pin.sym} 640 130 0 1 {name=l17 sig_type=std_logic lab=VDD}
-N 640 220 640 250 {lab=MIR}
-C {lab_pin.sym} 640 250 0 1 {name=l18 sig_type=std_logic lab=MIR}
-C {lab_pin.sym} 600 190 0 0 {name=l19 sig_type=std_logic lab=MIR}
-N 640 190 680 190 {lab=VDD}
-C {lab_pin.sym} 680 190 0 1 {name=l20 sig_type=std_logic lab=VDD}
+T {==============================================================
+ ldo.sch    capless core regulator, VCORE 0.9 V
+==============================================================} -560 -700 0 0 0.4 0.4 {}
+T {ports} -540 -560 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -520 -520 0 0 {name=p1 lab=VDD}
+C {devices/iopin.sym} -520 -490 0 0 {name=p2 lab=VCORE}
+C {devices/iopin.sym} -520 -460 0 0 {name=p3 lab=VSS}
+C {devices/ipin.sym} -500 -430 0 0 {name=p4 lab=VREF}
+C {devices/ipin.sym} -500 -400 0 0 {name=p5 lab=EN}
+C {devices/ipin.sym} -500 -370 0 0 {name=p6 lab=IOTA}
+T {error amplifier} -120 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP_MIR l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=l2 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -300 0 0 {name=MP_OUT l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 260 -330 0 1 {name=l3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 260 -300 0 1 {name=l4 sig_type=std_logic lab=VDD}
+N -20 -300 -20 -240 {lab=MIR}
+N -20 -240 20 -240 {lab=MIR}
+N 20 -270 20 -240 {lab=MIR}
+N 20 -240 20 -190 {lab=MIR}
+N 20 -240 200 -240 {lab=MIR}
+N 200 -240 200 -300 {lab=MIR}
+N 200 -300 220 -300 {lab=MIR}
+C {devices/lab_pin.sym} -20 -240 0 0 {name=l5 sig_type=std_logic lab=MIR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -160 0 0 {name=MN_FB l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -20 -160 0 0 {name=l6 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 20 -160 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 -160 0 0 {name=MN_REF l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 -160 0 0 {name=l8 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 260 -160 0 1 {name=l9 sig_type=std_logic lab=VSS}
+N 260 -270 260 -230 {lab=PG}
+N 260 -230 260 -190 {lab=PG}
+N 260 -230 360 -230 {lab=PG}
+N 360 -230 360 -300 {lab=PG}
+N 360 -300 380 -300 {lab=PG}
+C {devices/lab_pin.sym} 360 -230 0 1 {name=l10 sig_type=std_logic lab=PG}
+N 20 -130 20 -100 {lab=TAIL}
+N 260 -130 260 -100 {lab=TAIL}
+N 20 -100 140 -100 {lab=TAIL}
+N 140 -100 260 -100 {lab=TAIL}
+N 140 -100 140 -70 {lab=TAIL}
+C {devices/lab_pin.sym} 140 -100 0 1 {name=l11 sig_type=std_logic lab=TAIL}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -40 0 0 {name=MN_TAIL l=1u w=400u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 140 -10 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 140 -40 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -40 0 0 {name=MN_DIO l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} -80 -10 0 1 {name=l14 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -80 -40 0 1 {name=l15 sig_type=std_logic lab=VSS}
+N -80 -70 -80 -90 {lab=IOTA}
+N -80 -90 -80 -110 {lab=IOTA}
+N -80 -90 -120 -90 {lab=IOTA}
+N -120 -90 -120 -40 {lab=IOTA}
+N -120 -40 -120 20 {lab=IOTA}
+N -120 20 100 20 {lab=IOTA}
+N 100 20 100 -40 {lab=IOTA}
+C {devices/lab_pin.sym} -80 -110 0 1 {name=l16 sig_type=std_logic lab=IOTA}
 T {short L for a high mirror pole,
-width scaled with the tail} 730 150 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 620 380 0 0 {name=MP_OUT l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 640 350 640 320 {lab=VDD}
-C {lab_pin.sym} 640 320 0 1 {name=l21 sig_type=std_logic lab=VDD}
-N 640 410 640 440 {lab=PG}
-C {lab_pin.sym} 640 440 0 1 {name=l22 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 600 380 0 0 {name=l23 sig_type=std_logic lab=MIR}
-N 640 380 680 380 {lab=VDD}
-C {lab_pin.sym} 680 380 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {pass device
-----------------------------------------} 1180 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -190 0 0 {name=MP_PASS l=0.5u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1260 -220 1260 -250 {lab=VDD}
-C {lab_pin.sym} 1260 -250 0 1 {name=l25 sig_type=std_logic lab=VDD}
-N 1260 -160 1260 -130 {lab=VCORE}
-C {lab_pin.sym} 1260 -130 0 1 {name=l26 sig_type=std_logic lab=VCORE}
-C {lab_pin.sym} 1220 -190 0 0 {name=l27 sig_type=std_logic lab=PG}
-N 1260 -190 1300 -190 {lab=VDD}
-C {lab_pin.sym} 1300 -190 0 1 {name=l28 sig_type=std_logic lab=VDD}
+width scaled with the tail} -40 -400 0 0 0.2 0.2 {}
+T {narrow pair, so little drain
+conductance reaches PG} -200 -200 0 0 0.2 0.2 {}
+T {20 x MN_DIO, 200 uA for loop gain
+at 20 MHz, VDS near 0.12 V at ss -40 C} 180 -30 0 0 0.2 0.2 {}
+T {takes IOTA, 10 uA} -260 -60 0 0 0.2 0.2 {}
+T {pass device} 360 -560 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MP_PASS l=0.5u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l18 sig_type=std_logic lab=VDD}
+N 420 -270 420 -200 {lab=VCORE}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -440 0 0 {name=MP_OFF l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 420 -470 0 1 {name=l19 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 420 -440 0 1 {name=l20 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 380 -440 0 0 {name=l21 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 420 -410 0 1 {name=l22 sig_type=std_logic lab=PG}
 T {0.7 mA at 0.24 V drop with the
-gate near 0.5 V, ss -40 C} 1350 -230 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1240 0 0 0 {name=MP_OFF l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1260 -30 1260 -60 {lab=VDD}
-C {lab_pin.sym} 1260 -60 0 1 {name=l29 sig_type=std_logic lab=VDD}
-N 1260 30 1260 60 {lab=PG}
-C {lab_pin.sym} 1260 60 0 1 {name=l30 sig_type=std_logic lab=PG}
-C {lab_pin.sym} 1220 0 0 0 {name=l31 sig_type=std_logic lab=EN}
-N 1260 0 1300 0 {lab=VDD}
-C {lab_pin.sym} 1300 0 0 1 {name=l32 sig_type=std_logic lab=VDD}
-T {gate to VDD while EN is low} 1350 -40 0 0 0.25 0.25 {layer=4}
-T {feedback divider
-----------------------------------------} 1800 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 1860 -190 0 0 {name=R_TOP w=0.5u l=97u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 1860 -220 1860 -250 {lab=VCORE}
-C {lab_pin.sym} 1860 -250 0 1 {name=l33 sig_type=std_logic lab=VCORE}
-N 1860 -160 1860 -130 {lab=FB}
-C {lab_pin.sym} 1860 -130 0 1 {name=l34 sig_type=std_logic lab=FB}
-T {units of 50 kohm, 6 uA} 1970 -230 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/rppd.sym} 1860 0 0 0 {name=R_BOT1 w=0.5u l=97u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 1860 -30 1860 -60 {lab=FB}
-C {lab_pin.sym} 1860 -60 0 1 {name=l35 sig_type=std_logic lab=FB}
-N 1860 30 1860 60 {lab=DIV}
-C {lab_pin.sym} 1860 60 0 1 {name=l36 sig_type=std_logic lab=DIV}
-C {sg13g2_pr/rppd.sym} 1860 190 0 0 {name=R_BOT2 w=0.5u l=97u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 1860 160 1860 130 {lab=DIV}
-C {lab_pin.sym} 1860 130 0 1 {name=l37 sig_type=std_logic lab=DIV}
-N 1860 220 1860 250 {lab=VSS}
-C {lab_pin.sym} 1860 250 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1860 380 0 0 {name=C_FF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-N 1860 350 1860 320 {lab=VCORE}
-C {lab_pin.sym} 1860 320 0 1 {name=l39 sig_type=std_logic lab=VCORE}
-N 1860 410 1860 440 {lab=FB}
-C {lab_pin.sym} 1860 440 0 1 {name=l40 sig_type=std_logic lab=FB}
+gate near 0.5 V, ss -40 C} 460 -320 0 0 0.2 0.2 {}
+T {gate to VDD while EN is low} 460 -460 0 0 0.2 0.2 {}
+T {feedback divider} 560 -280 0 0 0.3 0.3 {}
+N 420 -200 600 -200 {lab=VCORE}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l23 sig_type=std_logic lab=VCORE}
+N 600 -200 700 -200 {lab=VCORE}
+N 600 -200 600 -170 {lab=VCORE}
+C {sg13g2_pr/rppd.sym} 600 -140 0 0 {name=R_TOP w=0.5u l=97u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 600 -110 600 -100 {lab=FB}
+N 600 -100 600 -90 {lab=FB}
+N 600 -100 700 -100 {lab=FB}
+C {devices/lab_pin.sym} 600 -100 0 0 {name=l24 sig_type=std_logic lab=FB}
+C {sg13g2_pr/cap_cmim.sym} 700 -140 0 0 {name=C_FF model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+N 700 -200 700 -170 {lab=VCORE}
+N 700 -110 700 -100 {lab=FB}
+C {sg13g2_pr/rppd.sym} 600 -60 0 0 {name=R_BOT1 w=0.5u l=97u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 600 -30 600 -20 {lab=DIV}
+N 600 -20 600 -10 {lab=DIV}
+C {devices/lab_pin.sym} 600 -20 0 0 {name=l25 sig_type=std_logic lab=DIV}
+C {sg13g2_pr/rppd.sym} 600 20 0 0 {name=R_BOT2 w=0.5u l=97u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 600 50 0 0 {name=l26 sig_type=std_logic lab=VSS}
+T {units of 50 kohm, 6 uA} 480 60 0 0 0.2 0.2 {}
 T {cancels the pole of the divider
-with the MN_FB gate} 1970 340 0 0 0.25 0.25 {layer=4}
-T {decoupling
-----------------------------------------} 2420 -300 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2480 -190 0 0 {name=R_ZERO w=4u l=1.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 2480 -220 2480 -250 {lab=VCORE}
-C {lab_pin.sym} 2480 -250 0 1 {name=l41 sig_type=std_logic lab=VCORE}
-N 2480 -160 2480 -130 {lab=ZC}
-C {lab_pin.sym} 2480 -130 0 1 {name=l42 sig_type=std_logic lab=ZC}
+with the MN_FB gate} 740 -60 0 0 0.2 0.2 {}
+T {decoupling} 860 -280 0 0 0.3 0.3 {}
+N 700 -200 800 -200 {lab=VCORE}
+N 800 -200 900 -200 {lab=VCORE}
+C {sg13g2_pr/cap_cmim.sym} 800 -140 0 0 {name=C_DIR model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+N 800 -200 800 -170 {lab=VCORE}
+C {devices/lab_pin.sym} 800 -110 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {2 pF} 820 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 900 -140 0 0 {name=R_ZERO w=4u l=1.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 900 -200 900 -170 {lab=VCORE}
+N 900 -110 900 -80 {lab=ZC}
+C {devices/lab_pin.sym} 900 -80 0 0 {name=l28 sig_type=std_logic lab=ZC}
 T {loop zero, about 115 ohm, cut
 for phase margin at the higher
-OTA gain} 2590 -230 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 2480 0 0 0 {name=C_DIR model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-N 2480 -30 2480 -60 {lab=VCORE}
-C {lab_pin.sym} 2480 -60 0 1 {name=l43 sig_type=std_logic lab=VCORE}
-N 2480 30 2480 60 {lab=VSS}
-C {lab_pin.sym} 2480 60 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {2 pF} 2590 -40 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 2480 190 0 0 {name=C_MAIN1 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-N 2480 160 2480 130 {lab=ZC}
-C {lab_pin.sym} 2480 130 0 1 {name=l45 sig_type=std_logic lab=ZC}
-N 2480 220 2480 250 {lab=VSS}
-C {lab_pin.sym} 2480 250 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {nine of 15 pF} 2590 150 0 0 0.25 0.25 {layer=4}
-C {sg13g2_pr/cap_cmim.sym} 2480 380 0 0 {name=C_MAIN2 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-N 2480 350 2480 320 {lab=ZC}
-C {lab_pin.sym} 2480 320 0 1 {name=l47 sig_type=std_logic lab=ZC}
-N 2480 410 2480 440 {lab=VSS}
-C {lab_pin.sym} 2480 440 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2480 570 0 0 {name=C_MAIN3 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-N 2480 540 2480 510 {lab=ZC}
-C {lab_pin.sym} 2480 510 0 1 {name=l49 sig_type=std_logic lab=ZC}
-N 2480 600 2480 630 {lab=VSS}
-C {lab_pin.sym} 2480 630 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2480 760 0 0 {name=C_MAIN4 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-N 2480 730 2480 700 {lab=ZC}
-C {lab_pin.sym} 2480 700 0 1 {name=l51 sig_type=std_logic lab=ZC}
-N 2480 790 2480 820 {lab=VSS}
-C {lab_pin.sym} 2480 820 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2480 950 0 0 {name=C_MAIN5 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-N 2480 920 2480 890 {lab=ZC}
-C {lab_pin.sym} 2480 890 0 1 {name=l53 sig_type=std_logic lab=ZC}
-N 2480 980 2480 1010 {lab=VSS}
-C {lab_pin.sym} 2480 1010 0 1 {name=l54 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3100 -190 0 0 {name=C_MAIN6 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-N 3100 -220 3100 -250 {lab=ZC}
-C {lab_pin.sym} 3100 -250 0 1 {name=l55 sig_type=std_logic lab=ZC}
-N 3100 -160 3100 -130 {lab=VSS}
-C {lab_pin.sym} 3100 -130 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3100 0 0 0 {name=C_MAIN7 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-N 3100 -30 3100 -60 {lab=ZC}
-C {lab_pin.sym} 3100 -60 0 1 {name=l57 sig_type=std_logic lab=ZC}
-N 3100 30 3100 60 {lab=VSS}
-C {lab_pin.sym} 3100 60 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3100 190 0 0 {name=C_MAIN8 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-N 3100 160 3100 130 {lab=ZC}
-C {lab_pin.sym} 3100 130 0 1 {name=l59 sig_type=std_logic lab=ZC}
-N 3100 220 3100 250 {lab=VSS}
-C {lab_pin.sym} 3100 250 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 3100 380 0 0 {name=C_MAIN9 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
-N 3100 350 3100 320 {lab=ZC}
-C {lab_pin.sym} 3100 320 0 1 {name=l61 sig_type=std_logic lab=ZC}
-N 3100 410 3100 440 {lab=VSS}
-C {lab_pin.sym} 3100 440 0 1 {name=l62 sig_type=std_logic lab=VSS}
+OTA gain} 940 -220 0 0 0.2 0.2 {}
+T {nine of 15 pF} 1000 20 0 0 0.2 0.2 {}
+N 900 -80 1000 -80 {lab=ZC}
+C {sg13g2_pr/cap_cmim.sym} 1000 -50 0 0 {name=C_MAIN1 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -20 0 0 {name=l29 sig_type=std_logic lab=VSS}
+N 1000 -80 1080 -80 {lab=ZC}
+C {sg13g2_pr/cap_cmim.sym} 1080 -50 0 0 {name=C_MAIN2 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1080 -20 0 0 {name=l30 sig_type=std_logic lab=VSS}
+N 1080 -80 1160 -80 {lab=ZC}
+C {sg13g2_pr/cap_cmim.sym} 1160 -50 0 0 {name=C_MAIN3 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 -20 0 0 {name=l31 sig_type=std_logic lab=VSS}
+N 1160 -80 1240 -80 {lab=ZC}
+C {sg13g2_pr/cap_cmim.sym} 1240 -50 0 0 {name=C_MAIN4 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 -20 0 0 {name=l32 sig_type=std_logic lab=VSS}
+N 1240 -80 1320 -80 {lab=ZC}
+C {sg13g2_pr/cap_cmim.sym} 1320 -50 0 0 {name=C_MAIN5 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -20 0 0 {name=l33 sig_type=std_logic lab=VSS}
+N 1320 -80 1400 -80 {lab=ZC}
+C {sg13g2_pr/cap_cmim.sym} 1400 -50 0 0 {name=C_MAIN6 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 -20 0 0 {name=l34 sig_type=std_logic lab=VSS}
+N 1400 -80 1480 -80 {lab=ZC}
+C {sg13g2_pr/cap_cmim.sym} 1480 -50 0 0 {name=C_MAIN7 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1480 -20 0 0 {name=l35 sig_type=std_logic lab=VSS}
+N 1480 -80 1560 -80 {lab=ZC}
+C {sg13g2_pr/cap_cmim.sym} 1560 -50 0 0 {name=C_MAIN8 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1560 -20 0 0 {name=l36 sig_type=std_logic lab=VSS}
+N 1560 -80 1640 -80 {lab=ZC}
+C {sg13g2_pr/cap_cmim.sym} 1640 -50 0 0 {name=C_MAIN9 model=cap_cmim w=100u l=100u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1640 -20 0 0 {name=l37 sig_type=std_logic lab=VSS}
