@@ -5,42 +5,45 @@
 
 # ---------------------------------------------------------------- grid
 # Every stage is an A half left of the centre line and its mirror image, the
-# B half, on the right. Local x grows outward from the centre line.
-set pitch        10.6
-set half_width   33.6
+# B half, on the right. Local x grows outward from the centre line. The two
+# stage 1 halves stand 2 um further apart, so that their gate spines see no
+# more of each other than the other stages' spines see of their neighbours.
+set pitch        12.0
+set half_width   37.8
+set centre_gap    2.0
 
 # device rows (centre y)
-set y_tune       31.65
-set y_cross      27.20
-set y_hold_p     22.75
+set y_tune       35.85
+set y_cross      31.40
+set y_hold_p     26.95
 set y_driver     11.585
 set y_hold_n      6.57
 
 # local x of spines and straps
 set x_drain      -3.30
-set x_cross      -3.90
-set x_gate       -4.50
+set x_cross      -4.30
+set x_gate       -5.30
 set x_rail        3.15
 set x_source      3.90
 set x_riser       4.60
 set spine_bottom  3.80
-set spine_top    33.20
+set spine_top    37.40
 
 # horizontal buses (bottom, top)
 set sa_bus       {0.8 1.2}
 set run_bus      {1.8 2.1}
 set vss_rail     {2.6 3.2}
-set vcore_rail   {33.6 34.2}
-set vtune_bus    {34.6 34.9}
-set runb_bus     {35.4 35.7}
-set nwell_rows   {21.2 33.2}
+set vcore_rail   {37.8 38.4}
+set vtune_bus    {38.8 39.1}
+set runb_bus     {39.6 39.9}
+set nwell_rows   {25.4 37.4}
 
 # Every node runs on one M5 track over the whole width and drops on three
 # M4 spines of the same length (drains, cross gate, next driver gate), so
 # the stage 3 to stage 1 return costs no more than any other node. The VSS
 # shields give the end tracks the same neighbours as the inner ones.
 set track_y0     14.0
-set track_pitch   0.8
+set track_pitch   1.4
 set tracks       {shield A1 B1 A2 B2 A3 B3 shield}
 
 # ---------------------------------------------------------------- drawing
@@ -55,6 +58,11 @@ proc rect {layer x1 y1 x2 y2} {
 proc gx {x} {
     global centre side
     expr {$centre + $side * $x}
+}
+
+proc column {stage} {
+    global pitch centre_gap
+    expr {($stage - 0.5) * $pitch + $centre_gap}
 }
 
 proc lrect {layer x1 y1 x2 y2} { rect $layer [gx $x1] $y1 [gx $x2] $y2 }
@@ -164,7 +172,7 @@ units microns
 foreach stage {1 2 3} {
     foreach half {A B} {
         set side   [expr {$half eq "A" ? -1 : 1}]
-        set centre [expr {$side * ($stage - 0.5) * $pitch}]
+        set centre [expr {$side * [column $stage]}]
         set other  [expr {$half eq "A" ? "B" : "A"}]
         set next   [expr {$stage % 3 + 1}]
         set output $half$next
@@ -218,31 +226,31 @@ foreach stage {1 2 3} {
 }
 
 # ---------------------------------------------------------------- wells
-rect nwell [expr {-3 * $pitch + 0.8}] [lindex $nwell_rows 0] [expr {3 * $pitch - 0.8}] [lindex $nwell_rows 1]
+rect nwell [expr {-[column 3] - 3.4}] [lindex $nwell_rows 0] [expr {[column 3] + 3.4}] [lindex $nwell_rows 1]
 
 # ---------------------------------------------------------------- tracks
-foreach node $tracks {
-    set y [track_y $node]
+set top_shield [expr {$track_y0 + $track_pitch * ([llength $tracks] - 1)}]
+for {set y $track_y0} {$y < $top_shield + 0.1} {set y [expr {$y + $track_pitch}]} {
     rect metal5 -$half_width [expr {$y - 0.15}] $half_width [expr {$y + 0.15}]
 }
 foreach x [list [expr {-$half_width + 0.45}] [expr {$half_width - 0.45}]] {
-    stack $x [track_y shield] {via1 via2 via3 via4}
-    stack $x [expr {$track_y0 + $track_pitch * ([llength $tracks] - 1)}] {via1 via2 via3 via4}
-    rect metal1 [expr {$x - 0.25}] [lindex $vss_rail 0] [expr {$x + 0.25}] [expr {$track_y0 + $track_pitch * ([llength $tracks] - 1) + 0.2}]
+    stack $x $track_y0   {via1 via2 via3 via4}
+    stack $x $top_shield {via1 via2 via3 via4}
+    rect metal1 [expr {$x - 0.25}] [lindex $vss_rail 0] [expr {$x + 0.25}] [expr {$top_shield + 0.2}]
 }
 
 # ---------------------------------------------------------------- buses
 rect metal1 -$half_width [lindex $vss_rail 0]   $half_width [lindex $vss_rail 1]
 rect metal1 -$half_width [lindex $vcore_rail 0] $half_width [lindex $vcore_rail 1]
 rect metal3 -$half_width [lindex $vtune_bus 0]  $half_width [lindex $vtune_bus 1]
-rect metal3 -$half_width [lindex $run_bus 0]    [expr {1.5 * $pitch + $x_riser + 0.2}] [lindex $run_bus 1]
-rect metal3 -$half_width [lindex $runb_bus 0]   [expr {2.5 * $pitch + $x_riser + 0.2}] [lindex $runb_bus 1]
+rect metal3 -$half_width [lindex $run_bus 0]    [expr {[column 2] + $x_riser + 0.2}] [lindex $run_bus 1]
+rect metal3 -$half_width [lindex $runb_bus 0]   [expr {[column 3] + $x_riser + 0.2}] [lindex $runb_bus 1]
 
 # SA and SB leave the bottom edge under the stage 2 spines.
 foreach side {-1 1} {
-    set x1 [expr {$side * (0.5 * $pitch + $x_source - 0.2)}]
-    set x2 [expr {$side * (2.5 * $pitch + $x_source + 0.2)}]
-    set exit [expr {$side * (1.5 * $pitch + $x_source)}]
+    set x1 [expr {$side * ([column 1] + $x_source - 0.2)}]
+    set x2 [expr {$side * ([column 3] + $x_source + 0.2)}]
+    set exit [expr {$side * ([column 2] + $x_source)}]
     rect metal5 $x1 [lindex $sa_bus 0] $x2 [lindex $sa_bus 1]
     rect metal5 [expr {$exit - 0.2}] 0 [expr {$exit + 0.2}] [lindex $sa_bus 1]
 }
@@ -259,7 +267,7 @@ foreach node {A1 A2 A3 B1 B2 B3} {
     port_label $node metal5 [expr {$half_width - 0.4}] [expr {$y - 0.15}] $half_width [expr {$y + 0.15}]
 }
 foreach name {SA SB} side {-1 1} {
-    set exit [expr {$side * (1.5 * $pitch + $x_source)}]
+    set exit [expr {$side * ([column 2] + $x_source)}]
     port_label $name metal5 [expr {$exit - 0.2}] 0 [expr {$exit + 0.2}] 0.4
 }
 port_label VTUNE metal3 -$half_width [lindex $vtune_bus 0] [expr {-$half_width + 0.4}] [lindex $vtune_bus 1]
