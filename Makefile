@@ -72,3 +72,27 @@ crossings: build
 	  --at temp=85 --out build/signoff/crossing_ss_hot
 	signoff sim signoff/liatrio.toml lo --corner fast_hot --samples 0 \
 	  --at vdd=1.14 --out build/signoff/crossing_ff_hot_low
+
+# ---------------------------------------------------------------- layout
+# Ring core and band bank drawn by Magic from layout/*.tcl. Magic ends a
+# failed script quietly, so its log is searched for Tcl errors.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/layout/ring.gds build/layout/band_bank.gds
+
+.PHONY: layout layout-images
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@ build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1
+	@! grep -q "invalid command\|can't read\|^Error\|expected" build/layout/$*.log || { echo "magic failed on $*, see build/layout/$*.log"; rm -f $@; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+build/layout/band_bank.gds: xschem/band_bank.tcl
+
+# Datasheet pictures of the drawn cells
+layout-images: doc/img/ring_layout.png doc/img/band_bank_layout.png
+
+doc/img/%_layout.png: build/layout/%.gds layout/png.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd PDK_ROOT=$(PDK_ROOT) -r layout/png.py
