@@ -4,14 +4,18 @@
 # Run by make layout in build/layout, writes band_bank.gds.
 
 # ---------------------------------------------------------------- sizes
-# Unit and switch finger width follow xschem/band_bank.tcl.
-set unit_um      3.4
-set switch_w     1
+# The unit and the switch finger width are read from the schematic's
+# generator, so that the drawn bank follows a re-sized one.
+set generator [open ../../xschem/band_bank.tcl]
+set text      [read $generator]
+close $generator
+regexp {set unit_um\s+([0-9.]+)} $text -> unit_um
+regexp {set switch_w\s+([0-9.]+)} $text -> switch_w
 
 set plate_half   [expr {$unit_um / 2 + 0.6}]
 set top_half     [expr {$unit_um / 2 - 0.2}]
 set pitch_x      [expr {2 * $top_half + 5.2}]
-set pitch_y      [expr {2 * $top_half + 6.0}]
+set pitch_y      [expr {2 * $top_half + 8.0}]
 
 # ---------------------------------------------------------------- placement
 # Cells sit on a 9 by 9 grid, centre (0, 0), the outer ring all dummies.
@@ -236,16 +240,27 @@ foreach turn {1 -1} half {A B} {
         lappend tracks [list $node $bit [unit $name $node $column $row $slot]]
     }
 
-    # node lines above the stage rows
-    foreach row {3 2 1 -1 -2 -3} {
-        set low [expr {$row * $pitch_y + $top_half}]
-        frect metal7 [expr {-4.5 * $pitch_x}] $low [expr {4.5 * $pitch_x}] [expr {$low + 2.0}]
+    # node lines above the stage rows, from the row's outer unit to the riser
+    foreach riser {1.5 2.5 3.5} rows {{3 -3} {2 -2} {1 -1}} {
+        foreach row $rows {
+            set left  $riser
+            set right $riser
+            foreach {node bit column unit_row} $units {
+                if {$unit_row != $row} continue
+                set left  [expr {min($left, $column)}]
+                set right [expr {max($right, $column)}]
+            }
+            set low [expr {$row * $pitch_y + $top_half}]
+            frect metal7 [expr {$left * $pitch_x - 0.95}] $low [expr {$right * $pitch_x + 0.95}] [expr {$low + 2.0}]
+        }
     }
 
-    # node risers: each joins the node's two lines and its bit 0 unit
+    # node risers: each joins the node's two lines and its bit 0 unit, and
+    # runs on to the cell edge for the port
     foreach node $nodes column {1 2 3} row {3 2 1} {
         set x [expr {($column + 0.5) * $pitch_x}]
-        frect metal6 [expr {$x - 0.82}] -$half_height [expr {$x + 0.82}] $half_height
+        set bottom [expr {-$row * $pitch_y + $top_half}]
+        frect metal6 [expr {$x - 0.82}] $bottom [expr {$x + 0.82}] $half_height
         frect metal6 [expr {$column * $pitch_x}] -0.82 [expr {$x + 0.82}] 0.82
         foreach line_row [list $row [expr {-$row}]] {
             set low [expr {$line_row * $pitch_y + $top_half}]
