@@ -25,7 +25,10 @@ rrunb    runb_src   runb       1k
 
 * ---------------------------------------------------------------- core and tank
 xdut     a1 a2 a3 b1 b2 b3 sa sb vtune run runb vcore 0  ring
-xtank    sa sb 0  lc_tank
+
+* tank as in lc_tank: the centre-tapped inductor and the fixed MIM
+xinductor sa sb 0  tank_inductor
+xfixed    sa sb    cap_cmim w=28u l=28u
 
 * Each node carries a fixed MIM load in place of the band bank at code 4 and
 * its w0 tap, so that x3 sits near the tank.
