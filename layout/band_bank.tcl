@@ -204,7 +204,7 @@ proc switch_pair {node bit y bus_x} {
     set yb [expr {$y - 1.8}]
     place MB${node}_$bit sg13_lv_pmos {w 0.15 l 4 nf 1 guard 1 full_metal 1 conn_gates 0} $x_device $yb 1
     select cell MB${node}_$bit
-    flatten -doinplace
+    flatten -nolabels -doinplace
     select clear
     foreach side {-1 1} {
         foreach sign {-1 1} {
