@@ -58,6 +58,7 @@ set x_device    [expr {$x_side + 7.9}]
 set x_bus0      [expr {$x_side + 12.0}]
 set bus_pitch    0.8
 set half_height [expr {4 * $pitch_y + $plate_half + 3.0}]
+set port_edge   [expr {$half_height + 3.8}]
 
 # ---------------------------------------------------------------- drawing
 proc um {value} { format %.3fum $value }
@@ -256,11 +257,11 @@ foreach turn {1 -1} half {A B} {
     }
 
     # node risers: each joins the node's two lines and its bit 0 unit, and
-    # runs on to the cell edge for the port
+    # runs on past the rails to the cell edge for the port
     foreach node $nodes column {1 2 3} row {3 2 1} {
         set x [expr {($column + 0.5) * $pitch_x}]
         set bottom [expr {-$row * $pitch_y + $top_half}]
-        frect metal6 [expr {$x - 0.82}] $bottom [expr {$x + 0.82}] $half_height
+        frect metal6 [expr {$x - 0.82}] $bottom [expr {$x + 0.82}] $port_edge
         frect metal6 [expr {$column * $pitch_x}] -0.82 [expr {$x + 0.82}] 0.82
         foreach line_row [list $row [expr {-$row}]] {
             set low [expr {$line_row * $pitch_y + $top_half}]
@@ -362,7 +363,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 foreach sign {1 -1} half {A B} {
     foreach node {1 2 3} column {1 2 3} {
         set x [expr {$sign * ($column + 0.5) * $pitch_x}]
-        set y [expr {$sign * $half_height}]
+        set y [expr {$sign * $port_edge}]
         port_label $half$node metal6 [expr {$x - 0.82}] [expr {$y - $sign * 0.5}] [expr {$x + 0.82}] $y
     }
 }
