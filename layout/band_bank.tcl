@@ -119,7 +119,7 @@ proc place {name cell_type params x y flip} {
 # One unit at grid (column, row): its top plate rises on a TopMetal1 tab to
 # the node's TopMetal2 line above the row, and its bottom plate drops from
 # its lower left corner to a Metal3 track in the channel below.
-proc unit {name node column row slot} {
+proc unit {name column row slot} {
     global pitch_x pitch_y plate_half top_half unit_um
     set x [expr {$column * $pitch_x}]
     set y [expr {$row * $pitch_y}]
@@ -238,7 +238,7 @@ foreach turn {1 -1} half {A B} {
         set slot [llength [lsearch -all $slots $row]]
         lappend slots $row
         set name C[string map [list A $half] $node]_${bit}_[llength $slots]
-        lappend tracks [list $node $bit [unit $name $node $column $row $slot]]
+        lappend tracks [list $node $bit [unit $name $column $row $slot]]
     }
 
     # node lines above the stage rows, from the row's outer unit to the riser
@@ -329,11 +329,15 @@ rect metal5 [expr {-$edge - $plate_half}] -$top [expr {-$edge + $plate_half}] $t
 rect metal5 [expr {$edge - $plate_half}]  -$top [expr {$edge + $plate_half}]  $top
 
 # ---------------------------------------------------------------- rails
+# Each half has BAND, VCORE and VSS lines of its own; the rails and buses
+# below join the two halves.
 set rail [expr {-$half_height - 0.8}]
 rect metal1 [expr {$x_vss - 0.25}] [expr {$rail - 0.3}] [expr {-$x_vss + 0.25}] [expr {$rail + 0.3}]
 foreach sign {-1 1} {
     rect metal1 [expr {$sign * $x_vss - 0.25}] [expr {$rail - 0.3}] [expr {$sign * $x_vss + 0.25}] -$half_height
 }
+
+# frame to VSS
 rect metal5 -0.3 [expr {-$top - $plate_half}] 0.3 $rail
 stack 0 $rail {via1 via2 via3 via4}
 
@@ -343,6 +347,7 @@ foreach sign {-1 1} {
     rect metal2 [expr {$sign * $x_vcore - 0.25}] $half_height [expr {$sign * $x_vcore + 0.25}] [expr {$vcore_rail + 0.3}]
 }
 
+# BAND buses under the VSS rail
 foreach bit {0 1 2} {
     set x [expr {$x_side + $bus_pitch * $bit}]
     set y [expr {$rail - 1.2 - 0.8 * $bit}]
