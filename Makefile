@@ -38,7 +38,7 @@ build/netlist/band_bank.spice: xschem/band_bank.tcl
 test:
 	tclsh tests/all.tcl
 
-check: build test
+check: build layout rules test
 
 # ---------------------------------------------------------------- main job
 # The whole macro at the typical corner, nominal devices only
@@ -131,6 +131,11 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
 
 build/layout/band_bank.gds: xschem/band_bank.tcl
+
+# LU.b and the wide-metal spacing rules, which the kit's deck leaves out
+.PHONY: rules
+rules: $(LAYOUTS)
+	tclsh layout/rules.tcl $(LAYOUTS)
 
 # Datasheet pictures of the drawn cells
 layout-images: doc/img/ring_layout.png doc/img/band_bank_layout.png
