@@ -87,16 +87,78 @@ RUN ?= build/signoff/liatrio/spec
 plots:
 	tclsh scripts/plots.tcl $(RUN) doc/img
 
-# Crossings of the specification's ranges, outside CI: fast devices and
-# passives cold, slow devices and passives hot, fast and hot at low VDD
+# ---------------------------------------------------------------- crossings
+# Each block's shortest bench at the crossings of the specification's ranges,
+# outside CI: tune for the ring and bank, lo for the buffer and squarers,
+# ldo_loop and release for the LDO and bias. The cases are corners of a
+# configuration written under build/, so CI never sees them. Each case runs
+# its benches one at a time, and make -j6 crossings runs the cases side by
+# side. CROSSING_NETLIST=--schematic keeps the drawn cells as schematics.
+CROSSING_BENCHES := tune lo ldo_loop release
+CROSSING_NETLIST ?=
+
+# name, process, VDD and VDDD, temperature, passives, bipolars
+CROSSING_CORNERS := ss_cold_high:ss:1.32:-40:wcs:wcs \
+                    ff_hot_low:ff:1.14:85:bcs:bcs \
+                    ss_cold_bcs:ss:1.14:-40:bcs:wcs \
+                    ff_hot_wcs:ff:1.32:85:wcs:bcs \
+                    ss_hot_wcs:ss:1.14:85:wcs:wcs \
+                    ff_cold_bcs:ff:1.32:-40:bcs:bcs
+CROSSINGS := $(foreach corner,$(CROSSING_CORNERS),$(firstword $(subst :, ,$(corner))))
+
 .PHONY: crossings
-crossings: build
-	signoff sim signoff/liatrio.toml tune --corner fast_hot --samples 0 \
-	  --at temp=-40 --out build/signoff/crossing_ff_cold
-	signoff sim signoff/liatrio.toml tune --corner slow_cold --samples 0 \
-	  --at temp=85 --out build/signoff/crossing_ss_hot
-	signoff sim signoff/liatrio.toml lo --corner fast_hot --samples 0 \
-	  --at vdd=1.14 --out build/signoff/crossing_ff_hot_low
+crossings: $(CROSSINGS:%=crossing-%)
+	@cat $(CROSSINGS:%=build/sweeps/crossing_%.txt)
+	@! grep -q ' failed: ' $(CROSSINGS:%=build/sweeps/crossing_%.txt)
+
+build/sweeps/crossings.toml: Makefile
+	@mkdir -p build/sweeps
+	@echo 'include = "signoff/liatrio.toml"' > $@
+	@for corner in $(CROSSING_CORNERS); do \
+	  set -- $$(echo $$corner | tr : ' '); \
+	  printf '\n[[corner]]\nname    = "%s"\nprocess = "%s"\nvdd     = %s\ntemp    = %s\n' $$1 $$2 $$3 $$4; \
+	  printf 'res     = "%s"\ncap     = "%s"\nhbt     = "%s"\nparams  = {vddd = %s}\n' $$5 $$5 $$6 $$3; \
+	done >> $@
+
+# signoff sim exits non-zero on a missed row as well as on a failed run, so
+# its status decides the case and its row lines are kept for the table.
+crossing-%: build/sweeps/crossings.toml build layout
+	@rm -f build/sweeps/crossing_$*.txt
+	@for bench in $(CROSSING_BENCHES); do \
+	  log=build/sweeps/crossing_$*_$$bench.log; \
+	  signoff sim $< $$bench --corner $* --samples 0 $(CROSSING_NETLIST) \
+	    --out build/signoff/crossing_$*_$$bench > $$log 2>&1; \
+	  status=$$?; \
+	  sed -n "s/^row \([^,]*\), /$* $$bench \1 /p" $$log >> build/sweeps/crossing_$*.txt; \
+	  test $$status -eq 0 || echo "$* $$bench failed: signoff sim exit $$status, see $$log" >> build/sweeps/crossing_$*.txt; \
+	done
+
+# ---------------------------------------------------------------- mismatch
+# Fixed-seed mismatch at typ, outside CI, release bench first. The lo sample
+# count is what 30 minutes on 8 cores allow with the core extracted. Every
+# sample must print its figures, or the spread fails.
+MISMATCH_RELEASE_SAMPLES ?= 50
+MISMATCH_LO_SAMPLES      ?= 40
+MISMATCH_CORES           ?= 8
+
+.PHONY: mismatch
+mismatch: build layout
+	@mkdir -p build/sweeps
+	@status=0; \
+	for bench in release lo; do \
+	  samples=$$(test $$bench = lo && echo $(MISMATCH_LO_SAMPLES) || echo $(MISMATCH_RELEASE_SAMPLES)); \
+	  log=build/sweeps/mismatch_$$bench.log; \
+	  echo "$$bench at typ, $$samples samples"; \
+	  signoff sim signoff/liatrio.toml $$bench --corner typ --samples $$samples \
+	    -j $(MISMATCH_CORES) --out build/signoff/mismatch_$$bench > $$log 2>&1 || status=1; \
+	  grep '^row' $$log; \
+	  case $$bench in \
+	    release) figures="vcore_release_v:min en_step_vcore_v:min vref_late_vcore_v:min" ;; \
+	    lo)      figures="spur610_dbc:max spur1220_dbc:max duty_pct:50 amplitude_mvpp:min lock_mhz:915" ;; \
+	  esac; \
+	  tclsh tcl/spread.tcl build/signoff/mismatch_$$bench/spec/$$bench $$figures || status=1; \
+	done; \
+	exit $$status
 
 # Tuning current of the bias block alone against VDD, outside CI
 BIAS_CORNERS := typ:mos_tt:res_typ:cap_typ:27 slow_cold:mos_ss:res_wcs:cap_wcs:-40 \
