@@ -319,10 +319,29 @@ foreach turn {1 -1} half {A B} {
 set turn 1
 dummy D_centre 0 0
 
-# ---------------------------------------------------------------- frame
-# The outer dummies' bottom plates are joined into one Metal5 frame on VSS.
+# ---------------------------------------------------------------- dummy ties
+# The inner dummies are tied to the VSS frame, the two beside it by Metal5
+# straps and the centre column by a Metal2 spine under the plates, clear of
+# the node lines. Left floating, they leave the macro with no DC solution.
 set edge [expr {4 * $pitch_x}]
 set top  [expr {4 * $pitch_y}]
+foreach turn {1 -1} {
+    frect metal5 [expr {-$pitch_x - 0.6}] [expr {3 * $pitch_y + $plate_half}] \
+                 [expr {-$pitch_x + 0.6}] [expr {$top - $plate_half}]
+    frect metal5 [expr {-$edge + $plate_half}] [expr {$pitch_y - 0.6}] \
+                 [expr {-3 * $pitch_x - $plate_half}] [expr {$pitch_y + 0.6}]
+
+    set spine_x [expr {-$plate_half + 0.35}]
+    foreach row {0 2 4} {
+        stack $spine_x [expr {$row * $pitch_y - $plate_half + 0.35}] {via1 via2 via3 via4}
+    }
+    frect metal2 [expr {$spine_x - 0.2}] [expr {-$plate_half + 0.15}] \
+                 [expr {$spine_x + 0.2}] [expr {$top - $plate_half + 0.55}]
+}
+set turn 1
+
+# ---------------------------------------------------------------- frame
+# The outer dummies' bottom plates are joined into one Metal5 frame on VSS.
 rect metal5 -$edge [expr {-$top - $plate_half}] $edge [expr {-$top + $plate_half}]
 rect metal5 -$edge [expr {$top - $plate_half}]  $edge [expr {$top + $plate_half}]
 rect metal5 [expr {-$edge - $plate_half}] -$top [expr {-$edge + $plate_half}] $top
