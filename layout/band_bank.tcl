@@ -60,6 +60,12 @@ set bus_pitch    0.8
 set half_height [expr {4 * $pitch_y + $plate_half + 3.0}]
 set port_edge   [expr {$half_height + 3.8}]
 
+# The stage 2 and 3 risers run on below their lowest line, so that their
+# nodes carry the wiring of stage 1, whose rows lie furthest apart. The
+# lengths were fitted to the extracted bank and must be fitted again when
+# the array changes.
+set riser_extra {0 1.6 11.0}
+
 # ---------------------------------------------------------------- drawing
 proc um {value} { format %.3fum $value }
 
@@ -258,9 +264,9 @@ foreach turn {1 -1} half {A B} {
 
     # node risers: each joins the node's two lines and its bit 0 unit, and
     # runs on past the rails to the cell edge for the port
-    foreach node $nodes column {1 2 3} row {3 2 1} {
+    foreach node $nodes column {1 2 3} row {3 2 1} extra $riser_extra {
         set x [expr {($column + 0.5) * $pitch_x}]
-        set bottom [expr {-$row * $pitch_y + $top_half}]
+        set bottom [expr {-$row * $pitch_y + $top_half - $extra}]
         frect metal6 [expr {$x - 0.82}] $bottom [expr {$x + 0.82}] $port_edge
         frect metal6 [expr {$column * $pitch_x}] -0.82 [expr {$x + 0.82}] 0.82
         foreach line_row [list $row [expr {-$row}]] {
