@@ -137,6 +137,14 @@ build/layout/band_bank.gds: xschem/band_bank.tcl
 rules: $(LAYOUTS)
 	tclsh layout/rules.tcl $(LAYOUTS)
 
+# Route estimates between the placed cells, written to spice/
+.PHONY: routes
+routes: $(LAYOUTS) layout/routes.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/routes.tcl < /dev/null > routes.log 2>&1
+	@! grep -q "invalid command\|can't read\|^Error\|expected" build/layout/routes.log || { echo "magic failed on routes, see build/layout/routes.log"; exit 1; }
+	@grep -q '^\.ends liatrio_core_routes' spice/liatrio_core_routes.spice || { echo "routes wrote no netlist"; exit 1; }
+	@grep '^route ' build/layout/routes.log
+
 # Datasheet pictures of the drawn cells
 layout-images: doc/img/ring_layout.png doc/img/band_bank_layout.png
 

@@ -5,7 +5,7 @@
 * w0_squarer inputs so the six nodes see the same load; only the copy on A1
 * drives W0.
 
-.include liatrio_core_wires.spice
+.include liatrio_core_routes.spice
 
 .subckt liatrio_core A1 A2 A3 B1 B2 B3 SA SB VTUNE RUN RUNB BAND0 BAND1 BAND2
 + W0 VCORE VDDD VSS
@@ -22,6 +22,6 @@ xtapb1  VDDD VSS B1 A1 RUNB TAPB1  w0_squarer
 xtapb2  VDDD VSS B2 A2 RUNB TAPB2  w0_squarer
 xtapb3  VDDD VSS B3 A3 RUNB TAPB3  w0_squarer
 
-* estimated wiring, dropped once the core is drawn
-xwires  A1 A2 A3 B1 B2 B3 SA SB W0 VSS  liatrio_core_wires
+* routes between the placed cells
+xroutes  A1 A2 A3 B1 B2 B3 SA SB W0 VSS  liatrio_core_routes
 .ends liatrio_core
