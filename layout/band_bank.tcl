@@ -60,6 +60,12 @@ set bus_pitch    0.8
 set half_height [expr {4 * $pitch_y + $plate_half + 3.0}]
 set port_edge   [expr {$half_height + 3.8}]
 
+# The stage 2 and 3 risers run on below their lowest line, so that their
+# nodes carry the wiring of stage 1, whose rows lie furthest apart. The
+# lengths were fitted to the extracted bank and must be fitted again when
+# the array changes.
+set riser_extra {0 1.6 11.0}
+
 # ---------------------------------------------------------------- drawing
 proc um {value} { format %.3fum $value }
 
@@ -258,9 +264,9 @@ foreach turn {1 -1} half {A B} {
 
     # node risers: each joins the node's two lines and its bit 0 unit, and
     # runs on past the rails to the cell edge for the port
-    foreach node $nodes column {1 2 3} row {3 2 1} {
+    foreach node $nodes column {1 2 3} row {3 2 1} extra $riser_extra {
         set x [expr {($column + 0.5) * $pitch_x}]
-        set bottom [expr {-$row * $pitch_y + $top_half}]
+        set bottom [expr {-$row * $pitch_y + $top_half - $extra}]
         frect metal6 [expr {$x - 0.82}] $bottom [expr {$x + 0.82}] $port_edge
         frect metal6 [expr {$column * $pitch_x}] -0.82 [expr {$x + 0.82}] 0.82
         foreach line_row [list $row [expr {-$row}]] {
@@ -319,10 +325,29 @@ foreach turn {1 -1} half {A B} {
 set turn 1
 dummy D_centre 0 0
 
-# ---------------------------------------------------------------- frame
-# The outer dummies' bottom plates are joined into one Metal5 frame on VSS.
+# ---------------------------------------------------------------- dummy ties
+# The inner dummies are tied to the VSS frame, the two beside it by Metal5
+# straps and the centre column by a Metal2 spine under the plates, clear of
+# the node lines. Left floating, they leave the macro with no DC solution.
 set edge [expr {4 * $pitch_x}]
 set top  [expr {4 * $pitch_y}]
+foreach turn {1 -1} {
+    frect metal5 [expr {-$pitch_x - 0.6}] [expr {3 * $pitch_y + $plate_half}] \
+                 [expr {-$pitch_x + 0.6}] [expr {$top - $plate_half}]
+    frect metal5 [expr {-$edge + $plate_half}] [expr {$pitch_y - 0.6}] \
+                 [expr {-3 * $pitch_x - $plate_half}] [expr {$pitch_y + 0.6}]
+
+    set spine_x [expr {-$plate_half + 0.35}]
+    foreach row {0 2 4} {
+        stack $spine_x [expr {$row * $pitch_y - $plate_half + 0.35}] {via1 via2 via3 via4}
+    }
+    frect metal2 [expr {$spine_x - 0.2}] [expr {-$plate_half + 0.15}] \
+                 [expr {$spine_x + 0.2}] [expr {$top - $plate_half + 0.55}]
+}
+set turn 1
+
+# ---------------------------------------------------------------- frame
+# The outer dummies' bottom plates are joined into one Metal5 frame on VSS.
 rect metal5 -$edge [expr {-$top - $plate_half}] $edge [expr {-$top + $plate_half}]
 rect metal5 -$edge [expr {$top - $plate_half}]  $edge [expr {$top + $plate_half}]
 rect metal5 [expr {-$edge - $plate_half}] -$top [expr {-$edge + $plate_half}] $top
