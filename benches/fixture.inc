@@ -29,11 +29,11 @@ lvdd    vdd_mid    vdd_pin    1n
 rvddd   vddd_src   vddd_mid   1
 lvddd   vddd_mid   vddd_pin   1n
 
-* enable and band code 4
+* enable and band code 3
 ren     en_src     en_pin     500
-vband0  band0_src  0          pwl(0 0 1 0)
-vband1  band1_src  0          pwl(0 0 1 0)
-vband2  band2_src  0          pwl(0 {vdd} 1 {vdd})
+vband0  band0_src  0          pwl(0 {vdd} 1 {vdd})
+vband1  band1_src  0          pwl(0 {vdd} 1 {vdd})
+vband2  band2_src  0          pwl(0 0 1 0)
 rband0  band0_src  band0_pin  500
 rband1  band1_src  band1_pin  500
 rband2  band2_src  band2_pin  500
