@@ -19,8 +19,8 @@ save v(lo_p) v(lo_n) v(w0) v(xdut.a1) v(xdut.b1) i(vvdd) i(vvddd)
 + v(vctrl_pin) v(vctrl_src)
 
 * start-up and lock search
-let lock_time = 100e-9
-stop when time = 100n
+let lock_time = 150e-9
+stop when time = 150n
 tran 12p 900n 0 20p
 source $ROOT/benches/band_code.ngs
 source $ROOT/benches/lock_point.ngs

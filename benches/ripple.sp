@@ -29,8 +29,8 @@ let window_start = vector(3) * 0
 let window_size  = vector(3) * 0
 
 * start-up and lock search
-let lock_time = 100e-9
-stop when time = 100n
+let lock_time = 150e-9
+stop when time = 150n
 tran 20p 1.5u 0 20p
 source $ROOT/benches/band_code.ngs
 source $ROOT/benches/lock_point.ngs

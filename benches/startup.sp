@@ -26,8 +26,8 @@ let ramp_first    = vector(6) * 0
 let ramp_second   = vector(8) * 0
 
 * lock point first, in a run of its own
-let lock_time = 100e-9
-stop when time = 100n
+let lock_time = 150e-9
+stop when time = 150n
 tran 20p 900n 0 20p
 source $ROOT/benches/band_code.ngs
 source $ROOT/benches/lock_point.ngs

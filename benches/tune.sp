@@ -18,8 +18,8 @@ set band_set  = $ROOT/benches/band_set.ngs
 save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 
 * start-up and band code
-let lock_time = 100e-9
-stop when time = 100n
+let lock_time = 150e-9
+stop when time = 150n
 tran 10p 2u 0 20p
 source $ROOT/benches/band_code.ngs
 echo "band_code = $&band_code"
