@@ -60,11 +60,10 @@ set bus_pitch    0.8
 set half_height [expr {4 * $pitch_y + $plate_half + 3.0}]
 set port_edge   [expr {$half_height + 3.8}]
 
-# The stage 2 and 3 risers run on below their lowest line, so that their
-# nodes carry the wiring of stage 1, whose rows lie furthest apart. The
-# lengths were fitted to the extracted bank and must be fitted again when
-# the array changes.
-set riser_extra {0 1.6 11.0}
+# Every riser runs on above its highest line by a stub, so that the six
+# nodes carry the same wiring. The stubs were fitted to the extracted bank
+# and must be fitted again when the array changes.
+set riser_stub  {A1 0 A2 1.0 A3 10.4 B1 5.55 B2 5.6 B3 15.4}
 
 # ---------------------------------------------------------------- drawing
 proc um {value} { format %.3fum $value }
@@ -262,12 +261,9 @@ foreach turn {1 -1} half {A B} {
         }
     }
 
-    # node risers: each joins the node's two lines and its bit 0 unit, and
-    # runs on past the rails to the cell edge for the port
-    foreach node $nodes column {1 2 3} row {3 2 1} extra $riser_extra {
+    # riser joins to the node lines and bit 0 units
+    foreach node $nodes column {1 2 3} row {3 2 1} {
         set x [expr {($column + 0.5) * $pitch_x}]
-        set bottom [expr {-$row * $pitch_y + $top_half - $extra}]
-        frect metal6 [expr {$x - 0.82}] $bottom [expr {$x + 0.82}] $port_edge
         frect metal6 [expr {$column * $pitch_x}] -0.82 [expr {$x + 0.82}] 0.82
         foreach line_row [list $row [expr {-$row}]] {
             set low [expr {$line_row * $pitch_y + $top_half}]
@@ -324,6 +320,18 @@ foreach turn {1 -1} half {A B} {
 
 set turn 1
 dummy D_centre 0 0
+
+# ---------------------------------------------------------------- risers
+# Both halves' risers leave on the bottom edge, where the ring lies, so
+# they are drawn apart from the turned halves: an A riser ends on the line
+# above its row, a B riser on the line below its row.
+foreach stage {1 2 3} row {3 2 1} {
+    set x [expr {($stage + 0.5) * $pitch_x}]
+    set top_a [expr {$row * $pitch_y + $top_half + 2.0 + [dict get $riser_stub A$stage]}]
+    set top_b [expr {$row * $pitch_y - $top_half + [dict get $riser_stub B$stage]}]
+    rect metal6 [expr {$x - 0.82}]  -$port_edge [expr {$x + 0.82}]  $top_a
+    rect metal6 [expr {-$x - 0.82}] -$port_edge [expr {-$x + 0.82}] $top_b
+}
 
 # ---------------------------------------------------------------- dummy ties
 # The inner dummies are tied to the VSS frame, the two beside it by Metal5
@@ -391,10 +399,9 @@ proc port_label {name layer x1 y1 x2 y2} {
 }
 
 foreach sign {1 -1} half {A B} {
-    foreach node {1 2 3} column {1 2 3} {
-        set x [expr {$sign * ($column + 0.5) * $pitch_x}]
-        set y [expr {$sign * $port_edge}]
-        port_label $half$node metal6 [expr {$x - 0.82}] [expr {$y - $sign * 0.5}] [expr {$x + 0.82}] $y
+    foreach stage {1 2 3} {
+        set x [expr {$sign * ($stage + 0.5) * $pitch_x}]
+        port_label $half$stage metal6 [expr {$x - 0.82}] -$port_edge [expr {$x + 0.82}] [expr {0.5 - $port_edge}]
     }
 }
 foreach bit {0 1 2} {

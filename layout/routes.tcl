@@ -5,9 +5,11 @@
 
 # ---------------------------------------------------------------- metals
 # Capacitance per um to VSS, neighbours counted as VSS, from Magic's
-# extraction of 100 um test lines with the kit's rules.
+# extraction with the kit's rules of 100 um test lines, and of 25 um
+# drops painted over the drawn ring.
 #   name        metal       fF/um  use
 set metals {
+    drop    {TopMetal1  0.125  "1.64 um drops over the ring"}
     bus     {Metal5     0.065  "0.3 um lines at a 2.3 um pitch"}
     single  {Metal5     0.057  "a 0.3 um line alone"}
     wide    {TopMetal2  0.070  "a 2 um line alone"}
@@ -35,38 +37,35 @@ lassign [dict get $ring bbox] ring_left ring_bottom ring_right ring_top
 lassign [dict get $bank bbox] bank_left bank_bottom bank_right bank_top
 
 # ---------------------------------------------------------------- placement
-# The ring keeps the origin of its drawing, with the bank on its right and
-# the six taps stacked on its left, where the node tracks end as they do at
-# the ports. The taps are not drawn, so each gets a plain footprint with
-# its two inputs on the edge facing the ring. The bank's A ports are on its
-# top edge and its B ports on the bottom, so the bank is lowered by the
-# mean x of its A ports to make a stage's A and B routes alike.
-set channel      15.0
-set tap_width    40.0
-set tap_height   13.0
-set tap_input    {4.0 9.0}
-set margin        5.0
+# The ring keeps the origin of its drawing. The bank stands centred above
+# it, so that each bank port drops straight onto its node's track, which
+# runs the ring's whole width. The six taps are stacked on the ring's left,
+# where the tracks end as they do at the ports. The taps are not drawn, so
+# each gets a plain footprint with its two inputs on the edge facing the
+# ring. Stacking the stage 2 pair lowest and stage 3 highest evens out the
+# stages' total route load.
+set gap          5.0
+set channel     15.0
+set tap_width   40.0
+set tap_height  13.0
+set tap_input   {4.0 9.0}
 
-set track_sum 0
-set port_sum  0
+set bank_x [expr {($ring_left + $ring_right - $bank_left - $bank_right) / 2}]
+set bank_y [expr {$ring_top + $gap - $bank_bottom}]
+
+set track_mean 0
 foreach node $nodes {
-    set track_sum [expr {$track_sum + [lindex [dict get $ring $node] 1]}]
-    if {[string match A* $node]} {
-        set port_sum [expr {$port_sum + [lindex [dict get $bank $node] 0]}]
-    }
+    set track_mean [expr {$track_mean + [lindex [dict get $ring $node] 1] / 6}]
 }
-set bank_x [expr {$ring_right + $channel - $bank_left}]
-set bank_y [expr {$track_sum / 6 - $port_sum / 3}]
-
-set tap_right  [expr {$ring_left - $channel}]
-set tap_bottom [expr {$track_sum / 6 - 3 * $tap_height}]
+set tap_right  [expr {min($ring_left - $channel, $bank_left + $bank_x - $gap)}]
+set tap_bottom [expr {$track_mean - 3 * $tap_height}]
 set taps {}
-foreach node {a1 b1 a2 b2 a3 b3} {
+foreach node {a2 b2 a1 b1 a3 b3} {
     dict set taps $node [expr {$tap_bottom + [llength [dict keys $taps]] * $tap_height}]
 }
 
-set core_left   [expr {$tap_right - $tap_width - $margin}]
-set core_bottom [expr {min($bank_bottom + $bank_y, $tap_bottom) - $channel}]
+set core_left   [expr {$tap_right - $tap_width - $gap}]
+set core_bottom [expr {min($ring_bottom, $tap_bottom) - $gap}]
 
 # ---------------------------------------------------------------- routes
 # A route runs from its start to a trunk at the first pin's x, along the
@@ -93,9 +92,12 @@ proc twin {node} {
 set lengths [dict create]
 foreach node $nodes {
     lassign [dict get $ring $node] x y
-    lassign [dict get $bank $node] bank_port_x bank_port_y
-    dict set lengths bank $node [route_length [list $x $y] \
-        [list [list [expr {$bank_port_x + $bank_x}] [expr {$bank_port_y + $bank_y}]]]]
+    lassign [dict get $bank $node] drop_x drop_y
+    set drop_x [expr {$drop_x + $bank_x}]
+    if {$drop_x < $ring_left || $drop_x > $ring_right} {
+        error "routes: bank port $node is not above the ring"
+    }
+    dict set lengths bank $node [route_length [list $drop_x $y] [list [list $drop_x [expr {$drop_y + $bank_y}]]]]
 
     set own   [dict get $taps [string tolower $node]]
     set other [dict get $taps [string tolower [twin $node]]]
@@ -113,7 +115,7 @@ dict set lengths w0 W0 [route_length [list [expr {$tap_right - $tap_width}] $w0_
 # ---------------------------------------------------------------- netlist
 #   group     metal   prefix  title
 set groups {
-    bank      bus     CBANK   "ring to band bank"
+    bank      drop    CBANK   "ring to band bank"
     taps      bus     CTAP    "ring to its two w0 taps"
     inductor  wide    C       "source nodes to the inductor pads"
     w0        single  C       "W0 to the core pin"
