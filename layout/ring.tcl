@@ -26,8 +26,6 @@ set x_gate       -5.30
 set x_rail        3.15
 set x_source      3.90
 set x_riser       4.60
-set spine_bottom  3.80
-set spine_top    37.40
 
 # horizontal buses (bottom, top)
 set sa_bus       {0.8 1.2}
@@ -39,12 +37,14 @@ set runb_bus     {39.6 39.9}
 set nwell_rows   {25.4 37.4}
 
 # Every node runs on one M5 track over the whole width and drops on three
-# M4 spines of the same length (drains, cross gate, next driver gate), so
-# the stage 3 to stage 1 return costs no more than any other node. The VSS
+# M4 spines (drains, cross gate, next driver gate), each cut to the same
+# span for every node, so the stage 3 to stage 1 return costs no more than
+# any other node. The tracks are in phase order, so that neighbours are
+# 60 degrees apart and no node lies beside its antiphase twin. The VSS
 # shields give the end tracks the same neighbours as the inner ones.
 set track_y0     14.0
 set track_pitch   1.4
-set tracks       {shield A1 B1 A2 B2 A3 B3 shield}
+set tracks       {shield A1 B3 A2 B1 A3 B2 shield}
 
 # ---------------------------------------------------------------- drawing
 proc um {value} { format %.3fum $value }
@@ -218,8 +218,12 @@ foreach stage {1 2 3} {
         lstack $x_source $sa_centre via4
 
         # node spines and their track drops
-        foreach x [list $x_drain $x_cross $x_gate] node [list $output $other$next $half$stage] {
-            lrect metal4 [expr {$x - 0.15}] $spine_bottom [expr {$x + 0.15}] $spine_top
+        set node_low  [expr {$track_y0 + $track_pitch}]
+        set node_high [expr {$track_y0 + $track_pitch * ([llength $tracks] - 2)}]
+        set spans [list [list [expr {$y_hold_n - 0.08}] [expr {$y_tune + 0.52}]] \
+                        [list $node_low $gate_cross] [list $gate_driver $node_high]]
+        foreach x [list $x_drain $x_cross $x_gate] node [list $output $other$next $half$stage] span $spans {
+            lrect metal4 [expr {$x - 0.15}] [lindex $span 0] [expr {$x + 0.15}] [lindex $span 1]
             lstack $x [track_y $node] via4
         }
     }
