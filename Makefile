@@ -68,6 +68,13 @@ ring_vcore: build
 	signoff sim signoff/liatrio.toml ring_vcore --corner $(CORNER) --samples 0 \
 	  --out build/signoff/ring_vcore_$(CORNER)
 
+# x3 at every band code, VCTRL 0.5 V, outside CI
+.PHONY: band_plan
+band_plan: build layout
+	signoff sim signoff/liatrio.toml band_plan --corner $(CORNER) --samples 0 \
+	  --out build/signoff/band_plan_$(CORNER)
+	@grep -h '^band_plan_code' build/signoff/band_plan_$(CORNER)/spec/band_plan/*/run.log
+
 # Kit divide-by-2 toggle rate at slow_cold, outside CI
 .PHONY: divider
 divider: kit
