@@ -4,47 +4,47 @@
 # Run by make layout in build/layout, writes ring.gds.
 
 # ---------------------------------------------------------------- grid
-# Every stage is an A half left of the centre line and its mirror image, the
-# B half, on the right. Local x grows outward from the centre line. The two
-# stage 1 halves stand 2 um further apart, so that their gate spines see no
-# more of each other than the other stages' spines see of their neighbours.
-set pitch        12.0
-set half_width   37.8
-set centre_gap    2.0
+# Each stage is one row, its A half left of the centre line and the B half
+# its mirror image on the right. Local x grows outward from the centre line.
+# Every node has one vertical M4 trunk in the channel beside the centre line,
+# and every trunk spans all three rows, so the stage 3 to stage 1 return
+# costs no more than the other two links. Drains join on one M3 strap per
+# half row, which runs inward to its trunk.
+set row_pitch     6.8
+set row_bottom    6.2
 
-# device rows (centre y)
-set y_tune       35.85
-set y_cross      31.40
-set y_hold_p     26.95
-set y_driver     11.585
-set y_hold_n      6.57
+# trunks, inner to outer
+set trunk_x      {A1 0.5 A2 1.6 A3 2.7 B1 0.5 B2 1.6 B3 2.7}
+set trunk_low    -0.05
+set trunk_high    2.65
 
-# local x of spines and straps
-set x_drain      -3.30
-set x_cross      -4.30
-set x_gate       -5.30
-set x_rail        3.15
-set x_source      3.90
-set x_riser       4.60
+# device columns (centre x)
+set x_driver      4.43
+set x_hold_n      7.63
+set x_cross      10.75
+set x_hold_p     13.355
+set x_tune       17.14
 
-# horizontal buses (bottom, top)
-set sa_bus       {0.8 1.2}
-set run_bus      {1.8 2.1}
-set vss_rail     {2.6 3.2}
-set vcore_rail   {37.8 38.4}
-set vtune_bus    {38.8 39.1}
-set runb_bus     {39.6 39.9}
-set nwell_rows   {25.4 37.4}
+# spines and stacks beside the devices
+set x_source      3.85
+set x_tune_source 19.9
+set x_vtune      20.4
+set nwell_x      {9.2 19.95}
 
-# Every node runs on one M5 track over the whole width and drops on three
-# M4 spines (drains, cross gate, next driver gate), each cut to the same
-# span for every node, so the stage 3 to stage 1 return costs no more than
-# any other node. The tracks are in phase order, so that neighbours are
-# 60 degrees apart and no node lies beside its antiphase twin. The VSS
-# shields give the end tracks the same neighbours as the inner ones.
-set track_y0     14.0
-set track_pitch   1.4
-set tracks       {shield A1 B3 A2 B1 A3 B2 shield}
+# heights above a row centre
+set strap         {0.12 0.32}
+set driver_stub   1.095
+set cross_stub    {A 1.9 B 2.5}
+set hold_p_riser  2.0
+set hold_n_riser  3.0
+
+# rails and buses below and above the rows
+set half_width   20.9
+set vss_rail     {2.3 2.6}
+set run_bus      {1.7 2.0}
+set vtune_bus    {1.0 1.3}
+set runb_bus     {0.3 0.6}
+set vcore_rail   3.5
 
 # ---------------------------------------------------------------- drawing
 proc um {value} { format %.3fum $value }
@@ -56,22 +56,19 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 proc gx {x} {
-    global centre side
-    expr {$centre + $side * $x}
-}
-
-proc column {stage} {
-    global pitch centre_gap
-    expr {($stage - 0.5) * $pitch + $centre_gap}
+    global side
+    expr {$side * $x}
 }
 
 proc lrect {layer x1 y1 x2 y2} { rect $layer [gx $x1] $y1 [gx $x2] $y2 }
 
+# Metal pads are 0.3 um wide and 0.5 um long, so that a pad between two
+# cuts alone still meets the minimum area.
 proc stack {x y contacts} {
     set joins {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
     foreach contact $contacts {
         foreach metal [dict get $joins $contact] {
-            rect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            rect $metal [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
         }
     }
     foreach contact $contacts {
@@ -81,9 +78,9 @@ proc stack {x y contacts} {
 
 proc lstack {x y contacts} { stack [gx $x] $y $contacts }
 
-proc track_y {node} {
-    global tracks track_y0 track_pitch
-    expr {$track_y0 + $track_pitch * [lsearch $tracks $node]}
+proc row_y {stage} {
+    global row_bottom row_pitch
+    expr {$row_bottom + (3 - $stage) * $row_pitch}
 }
 
 proc place {name type w l nf x y flip extra} {
@@ -97,72 +94,67 @@ proc place {name type w l nf x y flip extra} {
     select clear
 }
 
-# One device of a half column at local x 0. Drains are strapped on M3 to the
-# drain spine, sources on M3 outward to a via stack at source_x, and the
-# guard ring joins the rail strip on M1. The generator puts the Metal2
-# strips l + 0.38 um apart, drains on the even ones, and the top gate bar
-# 0.12 to 0.32 um above the channel; a single finger is flipped on the A
-# side so that its drain faces the spines.
-proc device {name type w l nf y source_x source_via {extra {}}} {
-    global side x_drain x_rail
-    place $name $type $w $l $nf [gx 0] $y [expr {$nf == 1 && $side < 0}] $extra
+# One device centred at local x and row centre y. The generator puts the
+# Metal2 strips l + 0.38 um apart, drains on the even ones, and the top gate
+# bar 0.12 to 0.32 um above the channel. Drains get an M3 bar just above the
+# centre line, where the row strap runs, and sources one just below it. A
+# single finger is flipped on the A side so that its drain faces inward.
+# Returns the source strip nearest the outer edge, the gate bar height and
+# the guard ring's M1 half height, all relative to the device.
+proc device {name type w l nf x y {extra {}}} {
+    global side
+    place $name $type $w $l $nf [gx $x] $y [expr {$nf == 1 && $side < 0}] $extra
     set w [expr {double($w)}]
 
     set strip_pitch [expr {$l + 0.38}]
     set strip_top   [expr {$w / 2 - 0.135}]
-    set bar         [expr {min($strip_top - 0.165, 0.6)}]
     set drain_low   [expr {$y + 0.12}]
-    set drain_high  [expr {$drain_low + $bar}]
-    set source_high [expr {$y - 0.12}]
-    set source_low  [expr {$source_high - $bar}]
+    set drain_high  [expr {$y + 0.32}]
+    set source_high [expr {$y - min(0.42, $strip_top - 0.245)}]
+    set source_low  [expr {$source_high - 0.2}]
     set first       [expr {$nf == 1 ? -0.255 : -$nf * $strip_pitch / 2}]
-    set half        [expr {-$first + ($type eq "sg13_lv_pmos" ? 0.97 : 0.69)}]
-    set ring_outer  [expr {$half - ($type eq "sg13_lv_pmos" ? 0.38 : 0.10)}]
+    set last        [expr {$first + $nf * $strip_pitch}]
+    set source_last [expr {$nf % 2 ? $last : $last - $strip_pitch}]
 
     # strips
     for {set k 0} {$k <= $nf} {incr k} {
-        set x [expr {$first + $k * $strip_pitch}]
+        set strip [expr {$x + $first + $k * $strip_pitch}]
         if {$k % 2 == 0} {
-            lrect via2 [expr {$x - 0.1}] $drain_low [expr {$x + 0.1}] $drain_high
+            lrect via2 [expr {$strip - 0.1}] $drain_low [expr {$strip + 0.1}] $drain_high
         } else {
-            lrect via2 [expr {$x - 0.1}] $source_low [expr {$x + 0.1}] $source_high
+            lrect via2 [expr {$strip - 0.1}] $source_low [expr {$strip + 0.1}] $source_high
         }
     }
 
-    # drain strap
-    set drain_end [expr {$nf == 1 ? $first + 0.15 : -$first + 0.15}]
-    lrect metal3 [expr {$x_drain - 0.15}] $drain_low $drain_end $drain_high
-    lrect via3   [expr {$x_drain - 0.1}]  $drain_low [expr {$x_drain + 0.1}] [expr {$drain_low + 0.2}]
-
-    # source strap
-    lrect metal3 [expr {$first + $strip_pitch - 0.15}] $source_low [expr {$source_x + 0.2}] $source_high
-    lstack $source_x [expr {$source_high - 0.1}] $source_via
+    # drain and source bars
+    set drain_last [expr {$nf % 2 ? $last - $strip_pitch : $last}]
+    lrect metal3 [expr {$x + $first - 0.15}] $drain_low [expr {$x + $drain_last + 0.15}] $drain_high
+    lrect metal3 [expr {$x + $first + $strip_pitch - 0.15}] $source_low \
+                 [expr {$x + $source_last + 0.15}] $source_high
 
     # Both gate bars of a single finger are too small for M2.d alone.
     if {$nf == 1} {
         foreach sign {1 -1} {
-            lrect metal2 -0.5 [expr {$y + $sign * ($w / 2 + 0.12)}] 0.5 [expr {$y + $sign * ($w / 2 + 0.32)}]
+            lrect metal2 [expr {$x - 0.5}] [expr {$y + $sign * ($w / 2 + 0.12)}] \
+                         [expr {$x + 0.5}] [expr {$y + $sign * ($w / 2 + 0.32)}]
         }
     }
 
-    # guard ring to rail strip
-    lrect metal1 [expr {$ring_outer - 0.1}] [expr {$y - 0.25}] [expr {$x_rail + 0.25}] [expr {$y + 0.25}]
-
-    # top gate bar centre
-    return [expr {$y + $w / 2 + 0.22}]
+    return [list $source_last [expr {$w / 2 + 0.22}] [expr {$w / 2 + 0.67}] [expr {$source_high - $y}]]
 }
 
-# Gate joined to the guard ring inside the ring, for holds that stay off.
-proc gate_to_ring {gate_y} {
-    lrect metal1 0.2 [expr {$gate_y - 0.105}] 0.75 [expr {$gate_y + 0.105}]
+# Source taken down on M3 below the guard ring and joined to it on M1.
+proc source_to_ring {x y source ring_half source_top} {
+    set strip [expr {$x + $source}]
+    set stack_y [expr {$y - $ring_half - 0.45}]
+    lrect metal3 [expr {$strip - 0.15}] [expr {$stack_y - 0.15}] [expr {$strip + 0.15}] [expr {$y + $source_top}]
+    lstack $strip $stack_y {via1 via2}
+    lrect metal1 [expr {$strip - 0.15}] [expr {$stack_y - 0.15}] [expr {$strip + 0.15}] [expr {$y - $ring_half + 0.1}]
 }
 
-# Gate taken outward on M2 to a riser and a bus at bus_y.
-proc gate_to_bus {gate_y bus_y} {
-    global x_riser
-    lrect metal2 0.2 [expr {$gate_y - 0.1}] [expr {$x_riser + 0.15}] [expr {$gate_y + 0.1}]
-    lrect metal2 [expr {$x_riser - 0.15}] $gate_y [expr {$x_riser + 0.15}] $bus_y
-    lstack $x_riser $bus_y via2
+# Gate of a single-finger hold joined to its guard ring, for holds that stay off.
+proc gate_to_ring {x gate_y} {
+    lrect metal1 [expr {$x + 0.2}] [expr {$gate_y - 0.105}] [expr {$x + 0.75}] [expr {$gate_y + 0.105}]
 }
 
 # ---------------------------------------------------------------- stages
@@ -170,94 +162,145 @@ load ring
 units microns
 
 foreach stage {1 2 3} {
+    set y [row_y $stage]
     foreach half {A B} {
         set side   [expr {$half eq "A" ? -1 : 1}]
-        set centre [expr {$side * [column $stage]}]
         set other  [expr {$half eq "A" ? "B" : "A"}]
         set next   [expr {$stage % 3 + 1}]
         set output $half$next
 
-        # pMOS rows
+        # devices
+        set driver [device MN$half$stage  sg13_lv_nmos 1.75 0.2  4 $x_driver $y]
+        set hold_n [device MHN$output     sg13_lv_nmos 4    0.13 1 $x_hold_n $y]
+        set cross  [device MX$half$stage  sg13_lv_pmos 2.5  0.2  2 $x_cross  $y]
+        set hold_p [device MHP$output     sg13_lv_pmos 1    0.13 1 $x_hold_p $y]
         # At full via cover the tuning device's strips come 0.15 um from its
         # gate bars (M2.b), so they are cut to 80%.
-        set gate_tune  [device MT$half$stage  sg13_lv_pmos 1   0.5  4 $y_tune   $x_rail {via1 via2} {viasrc 80 viadrn 80}]
-        set gate_cross [device MX$half$stage  sg13_lv_pmos 2.5 0.2  2 $y_cross  $x_rail {via1 via2}]
-        set gate_hold  [device MHP$output     sg13_lv_pmos 1   0.13 1 $y_hold_p $x_rail {via1 via2}]
+        set tune   [device MT$half$stage  sg13_lv_pmos 1    0.5  4 $x_tune   $y {viasrc 80 viadrn 80}]
 
-        lrect metal2 $x_source [expr {$gate_tune - 0.1}] 0.2 [expr {$gate_tune + 0.1}]
-        lstack $x_source $gate_tune via2
-        lrect metal3 [expr {$x_source - 0.15}] $gate_tune [expr {$x_source + 0.15}] [lindex $vtune_bus 1]
+        # drain strap to the output trunk
+        set trunk [dict get $trunk_x $output]
+        lrect metal3 [expr {$trunk - 0.15}] [expr {$y + [lindex $strap 0]}] \
+                     [expr {$x_tune + 1.91}] [expr {$y + [lindex $strap 1]}]
+        lrect via3 [expr {$trunk - 0.1}] [expr {$y + 0.12}] [expr {$trunk + 0.1}] [expr {$y + 0.32}]
 
-        lrect metal2 $x_cross [expr {$gate_cross - 0.1}] -0.2 [expr {$gate_cross + 0.1}]
-        lstack $x_cross $gate_cross {via2 via3}
+        # driver gate on M2 to the input trunk, always run to the inner
+        # trunk so that every node carries the same stub
+        set gate_y [expr {$y + $driver_stub}]
+        lrect metal2 [expr {[dict get $trunk_x A1] - 0.15}] [expr {$gate_y - 0.1}] $x_driver [expr {$gate_y + 0.1}]
+        set input [dict get $trunk_x $half$stage]
+        lrect metal3 [expr {$input - 0.25}] [expr {$gate_y - 0.15}] [expr {$input + 0.25}] [expr {$gate_y + 0.15}]
+        lrect via2   [expr {$input - 0.1}] [expr {$gate_y - 0.1}] [expr {$input + 0.1}] [expr {$gate_y + 0.1}]
+        lrect via3   [expr {$input - 0.1}] [expr {$gate_y - 0.1}] [expr {$input + 0.1}] [expr {$gate_y + 0.1}]
 
-        if {$output eq "B1"} {
-            gate_to_bus $gate_hold [expr {[lindex $runb_bus 0] + 0.15}]
-        } else {
-            gate_to_ring $gate_hold
-        }
-        lrect metal1 [expr {$x_rail - 0.25}] [expr {$y_hold_p - 0.25}] [expr {$x_rail + 0.25}] [lindex $vcore_rail 1]
+        # cross gate on M3 from the twin's trunk over the centre line
+        set cross_y [expr {$y + [dict get $cross_stub $half]}]
+        set twin    [dict get $trunk_x $other$next]
+        set gate_y  [expr {$y + [lindex $cross 1]}]
+        lrect metal3 [expr {-$twin - 0.15}] [expr {$cross_y - 0.1}] [expr {$x_cross + 0.15}] [expr {$cross_y + 0.1}]
+        lrect metal3 [expr {$x_cross - 0.15}] [expr {$gate_y - 0.1}] [expr {$x_cross + 0.15}] [expr {$cross_y + 0.1}]
+        lrect via2   [expr {$x_cross - 0.1}] [expr {$gate_y - 0.1}] [expr {$x_cross + 0.1}] [expr {$gate_y + 0.1}]
+        lrect via3   [expr {-$twin - 0.1}] [expr {$cross_y - 0.1}] [expr {-$twin + 0.1}] [expr {$cross_y + 0.1}]
 
-        # nMOS rows
-        set gate_driver [device MN$half$stage  sg13_lv_nmos 1.75 0.2  4 $y_driver $x_source via3]
-        set gate_hold   [device MHN$output     sg13_lv_nmos 4    0.13 1 $y_hold_n $x_rail {via1 via2}]
+        # driver source to the SA or SB spine
+        lrect via3 [expr {$x_source - 0.1}] [expr {$y - 0.62}] [expr {$x_source + 0.1}] [expr {$y - 0.42}]
 
-        lrect metal2 $x_gate [expr {$gate_driver - 0.1}] -0.2 [expr {$gate_driver + 0.1}]
-        lstack $x_gate $gate_driver {via2 via3}
+        # sources to VCORE and VSS
+        source_to_ring $x_hold_n $y {*}[lreplace $hold_n 1 1]
+        source_to_ring $x_cross  $y {*}[lreplace $cross 1 1]
+        source_to_ring $x_hold_p $y {*}[lreplace $hold_p 1 1]
+        set source_y [expr {$y - 0.22}]
+        lrect metal3 [expr {$x_tune + 0.73}] [expr {$y - 0.32}] [expr {$x_tune_source + 0.15}] [expr {$y - 0.12}]
+        lstack $x_tune_source $source_y {via1 via2}
+        lrect metal1 [expr {$x_tune + 2.2}] [expr {$source_y - 0.15}] $x_tune_source [expr {$source_y + 0.15}]
 
+        # tuning gate on M2 to the VTUNE spine
+        set gate_y [expr {$y + [lindex $tune 1]}]
+        lrect metal2 [expr {$x_tune + 1.5}] [expr {$gate_y - 0.1}] [expr {$x_vtune + 0.15}] [expr {$gate_y + 0.1}]
+        lstack $x_vtune $gate_y {via2 via3}
+
+        # Every hold gate rises on M2, so that the nodes see the same metal
+        # whether the gate is driven or tied off.
+        set gate_y [expr {$y + [lindex $hold_n 1]}]
+        lrect metal2 [expr {$x_hold_n - 0.1}] $gate_y [expr {$x_hold_n + 0.1}] [expr {$y + $hold_n_riser + 0.15}]
         if {$output eq "A1" || $output eq "B3"} {
-            gate_to_bus $gate_hold [expr {[lindex $run_bus 0] + 0.15}]
+            lstack $x_hold_n [expr {$y + $hold_n_riser}] {via2 via3}
         } else {
-            gate_to_ring $gate_hold
+            gate_to_ring $x_hold_n $gate_y
         }
-        lrect metal1 [expr {$x_rail - 0.25}] [lindex $vss_rail 0] [expr {$x_rail + 0.25}] [expr {$y_driver + 0.25}]
-
-        # source spine to the SA or SB bus
-        set sa_centre [expr {([lindex $sa_bus 0] + [lindex $sa_bus 1]) / 2}]
-        lrect metal4 [expr {$x_source - 0.15}] $sa_centre [expr {$x_source + 0.15}] [expr {$y_driver - 0.12}]
-        lstack $x_source $sa_centre via4
-
-        # node spines and their track drops
-        set node_low  [expr {$track_y0 + $track_pitch}]
-        set node_high [expr {$track_y0 + $track_pitch * ([llength $tracks] - 2)}]
-        set spans [list [list [expr {$y_hold_n - 0.08}] [expr {$y_tune + 0.52}]] \
-                        [list $node_low $gate_cross] [list $gate_driver $node_high]]
-        foreach x [list $x_drain $x_cross $x_gate] node [list $output $other$next $half$stage] span $spans {
-            lrect metal4 [expr {$x - 0.15}] [lindex $span 0] [expr {$x + 0.15}] [lindex $span 1]
-            lstack $x [track_y $node] via4
+        set gate_y [expr {$y + [lindex $hold_p 1]}]
+        lrect metal2 [expr {$x_hold_p - 0.1}] $gate_y [expr {$x_hold_p + 0.1}] [expr {$y + $hold_p_riser + 0.15}]
+        if {$output eq "B1"} {
+            lstack $x_hold_p [expr {$y + $hold_p_riser}] {via2 via3}
+        } else {
+            gate_to_ring $x_hold_p $gate_y
         }
     }
 }
 
-# ---------------------------------------------------------------- wells
-rect nwell [expr {-[column 3] - 3.4}] [lindex $nwell_rows 0] [expr {[column 3] + 3.4}] [lindex $nwell_rows 1]
+# ---------------------------------------------------------------- trunks
+set top_row [row_y 1]
+set low_row [row_y 3]
+foreach node {A1 A2 A3 B1 B2 B3} {
+    set side [expr {[string index $node 0] eq "A" ? -1 : 1}]
+    set x [dict get $trunk_x $node]
+    lrect metal4 [expr {$x - 0.15}] [expr {$low_row + $trunk_low}] [expr {$x + 0.15}] [expr {$top_row + $trunk_high}]
+    lstack $x [expr {$top_row + $trunk_high - 0.15}] via4
+}
 
-# ---------------------------------------------------------------- tracks
-set top_shield [expr {$track_y0 + $track_pitch * ([llength $tracks] - 1)}]
-for {set y $track_y0} {$y < $top_shield + 0.1} {set y [expr {$y + $track_pitch}]} {
-    rect metal5 -$half_width [expr {$y - 0.15}] $half_width [expr {$y + 0.15}]
+# ---------------------------------------------------------------- rails
+# Guard rings of one column join the rows above and below on M1. The pMOS
+# columns rise to VCORE at the top and the nMOS columns fall to VSS at the
+# bottom.
+set vcore_y [expr {$top_row + $vcore_rail}]
+set vss_low [lindex $vss_rail 0]
+foreach side {-1 1} {
+    foreach x [list $x_driver $x_hold_n $x_cross $x_hold_p $x_tune] \
+            ring_half {1.545 2.67 1.92 1.17 1.17} rail {vss vss vcore vcore vcore} {
+        set spans [list [list [expr {$low_row + $ring_half - 0.1}] [expr {[row_y 2] - $ring_half + 0.1}]] \
+                        [list [expr {[row_y 2] + $ring_half - 0.1}] [expr {$top_row - $ring_half + 0.1}]]]
+        if {$rail eq "vss"} {
+            lappend spans [list $vss_low [expr {$low_row - $ring_half + 0.1}]]
+        } else {
+            lappend spans [list [expr {$top_row + $ring_half - 0.1}] [expr {$vcore_y + 0.15}]]
+        }
+        foreach span $spans {
+            lrect metal1 [expr {$x - 0.15}] [lindex $span 0] [expr {$x + 0.15}] [lindex $span 1]
+        }
+    }
+    lrect nwell [lindex $nwell_x 0] [expr {$low_row - 2.6}] [lindex $nwell_x 1] [expr {$top_row + 2.6}]
 }
-foreach x [list [expr {-$half_width + 0.45}] [expr {$half_width - 0.45}]] {
-    stack $x $track_y0   {via1 via2 via3 via4}
-    stack $x $top_shield {via1 via2 via3 via4}
-    rect metal1 [expr {$x - 0.25}] [lindex $vss_rail 0] [expr {$x + 0.25}] [expr {$top_shield + 0.2}]
-}
+rect metal1 -$half_width [expr {$vcore_y - 0.15}] $half_width [expr {$vcore_y + 0.15}]
+rect metal1 -$half_width $vss_low $half_width [lindex $vss_rail 1]
 
 # ---------------------------------------------------------------- buses
-rect metal1 -$half_width [lindex $vss_rail 0]   $half_width [lindex $vss_rail 1]
-rect metal1 -$half_width [lindex $vcore_rail 0] $half_width [lindex $vcore_rail 1]
-rect metal3 -$half_width [lindex $vtune_bus 0]  $half_width [lindex $vtune_bus 1]
-rect metal3 -$half_width [lindex $run_bus 0]    [expr {[column 2] + $x_riser + 0.2}] [lindex $run_bus 1]
-rect metal3 -$half_width [lindex $runb_bus 0]   [expr {[column 3] + $x_riser + 0.2}] [lindex $runb_bus 1]
+# The control buses run along the bottom, away from the stage 1 cross
+# gates. RUNB is needed on the B side only, so the A side carries a spine of
+# its own on VCORE, to keep the A nodes' load equal to the B nodes'. The
+# source spines stand as far from the outer trunks as the trunks stand from
+# each other, and span as high.
+proc middle {pair} { expr {([lindex $pair 0] + [lindex $pair 1]) / 2} }
 
-# SA and SB leave the bottom edge under the stage 2 spines.
 foreach side {-1 1} {
-    set x1 [expr {$side * ([column 1] + $x_source - 0.2)}]
-    set x2 [expr {$side * ([column 3] + $x_source + 0.2)}]
-    set exit [expr {$side * ([column 2] + $x_source)}]
-    rect metal5 $x1 [lindex $sa_bus 0] $x2 [lindex $sa_bus 1]
-    rect metal5 [expr {$exit - 0.2}] 0 [expr {$exit + 0.2}] [lindex $sa_bus 1]
+    lrect metal4 [expr {$x_vtune - 0.15}] [expr {[middle $vtune_bus] - 0.15}] [expr {$x_vtune + 0.15}] [expr {$top_row + 1.0}]
+    lstack $x_vtune [middle $vtune_bus] via3
+
+    lrect metal4 [expr {$x_hold_n - 0.15}] [expr {[middle $run_bus] - 0.15}] [expr {$x_hold_n + 0.15}] [expr {$top_row + $hold_n_riser + 0.15}]
+    lstack $x_hold_n [middle $run_bus] via3
+
+    lrect metal4 [expr {$x_hold_p - 0.15}] [expr {[middle $runb_bus] - 0.15}] [expr {$x_hold_p + 0.15}] [expr {$vcore_y + 0.15}]
+    if {$side > 0} {
+        lstack $x_hold_p [middle $runb_bus] via3
+    } else {
+        lstack $x_hold_p $vcore_y {via1 via2 via3}
+    }
+
+    lrect metal4 [expr {$x_source - 0.15}] 0 [expr {$x_source + 0.15}] [expr {$top_row + $trunk_high}]
+    lstack $x_source 0.35 via4
 }
+rect metal3 -$half_width [lindex $vtune_bus 0] [expr {$x_vtune + 0.25}] [lindex $vtune_bus 1]
+rect metal3 -$half_width [lindex $runb_bus 0] [expr {$x_hold_p + 0.25}] [lindex $runb_bus 1]
+rect metal3 -$half_width [lindex $run_bus 0] [expr {$x_hold_n + 0.25}] [lindex $run_bus 1]
 
 # ---------------------------------------------------------------- ports
 proc port_label {name layer x1 y1 x2 y2} {
@@ -267,18 +310,20 @@ proc port_label {name layer x1 y1 x2 y2} {
 }
 
 foreach node {A1 A2 A3 B1 B2 B3} {
-    set y [track_y $node]
-    port_label $node metal5 [expr {$half_width - 0.4}] [expr {$y - 0.15}] $half_width [expr {$y + 0.15}]
+    set side [expr {[string index $node 0] eq "A" ? -1 : 1}]
+    set x [gx [dict get $trunk_x $node]]
+    set y [expr {$top_row + $trunk_high - 0.15}]
+    port_label $node metal5 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 foreach name {SA SB} side {-1 1} {
-    set exit [expr {$side * ([column 2] + $x_source)}]
-    port_label $name metal5 [expr {$exit - 0.2}] 0 [expr {$exit + 0.2}] 0.4
+    set x [gx $x_source]
+    port_label $name metal5 [expr {$x - 0.15}] 0.2 [expr {$x + 0.15}] 0.5
 }
 port_label VTUNE metal3 -$half_width [lindex $vtune_bus 0] [expr {-$half_width + 0.4}] [lindex $vtune_bus 1]
 port_label RUN   metal3 -$half_width [lindex $run_bus 0]   [expr {-$half_width + 0.4}] [lindex $run_bus 1]
 port_label RUNB  metal3 -$half_width [lindex $runb_bus 0]  [expr {-$half_width + 0.4}] [lindex $runb_bus 1]
-port_label VCORE metal1 -$half_width [lindex $vcore_rail 0] [expr {-$half_width + 0.4}] [lindex $vcore_rail 1]
-port_label VSS   metal1 -$half_width [lindex $vss_rail 0]  [expr {-$half_width + 0.4}] [lindex $vss_rail 1]
+port_label VCORE metal1 -$half_width [expr {$vcore_y - 0.15}] [expr {-$half_width + 0.4}] [expr {$vcore_y + 0.15}]
+port_label VSS   metal1 -$half_width $vss_low [expr {-$half_width + 0.4}] [lindex $vss_rail 1]
 
 gds write ring.gds
 quit -noprompt

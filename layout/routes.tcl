@@ -38,11 +38,10 @@ lassign [dict get $bank bbox] bank_left bank_bottom bank_right bank_top
 
 # ---------------------------------------------------------------- placement
 # The ring keeps the origin of its drawing. The bank stands centred above
-# it, so that each bank port drops straight onto its node's track, which
-# runs the ring's whole width. The six taps are stacked on the ring's left,
-# where the tracks end as they do at the ports. The taps are not drawn, so
-# each gets a plain footprint with its two inputs on the edge facing the
-# ring. Stacking the stage 2 pair lowest and stage 3 highest evens out the
+# it, and each bank port runs down and across to the top end of its node's
+# trunk in the ring's centre channel. The six taps are stacked on the ring's
+# left. The taps are not drawn, so each gets a plain footprint with its two
+# inputs on the edge facing the ring. Stacking the stage 2 pair lowest and stage 3 highest evens out the
 # stages' total route load.
 set gap          5.0
 set channel     15.0
@@ -53,12 +52,12 @@ set tap_input   {4.0 9.0}
 set bank_x [expr {($ring_left + $ring_right - $bank_left - $bank_right) / 2}]
 set bank_y [expr {$ring_top + $gap - $bank_bottom}]
 
-set track_mean 0
+set port_mean 0
 foreach node $nodes {
-    set track_mean [expr {$track_mean + [lindex [dict get $ring $node] 1] / 6}]
+    set port_mean [expr {$port_mean + [lindex [dict get $ring $node] 1] / 6}]
 }
 set tap_right  [expr {min($ring_left - $channel, $bank_left + $bank_x - $gap)}]
-set tap_bottom [expr {$track_mean - 3 * $tap_height}]
+set tap_bottom [expr {$port_mean - 3 * $tap_height}]
 set taps {}
 foreach node {a2 b2 a1 b1 a3 b3} {
     dict set taps $node [expr {$tap_bottom + [llength [dict keys $taps]] * $tap_height}]
@@ -94,14 +93,11 @@ foreach node $nodes {
     lassign [dict get $ring $node] x y
     lassign [dict get $bank $node] drop_x drop_y
     set drop_x [expr {$drop_x + $bank_x}]
-    if {$drop_x < $ring_left || $drop_x > $ring_right} {
-        error "routes: bank port $node is not above the ring"
-    }
-    dict set lengths bank $node [route_length [list $drop_x $y] [list [list $drop_x [expr {$drop_y + $bank_y}]]]]
+    dict set lengths bank $node [route_length [list $x $y] [list [list $drop_x [expr {$drop_y + $bank_y}]]]]
 
     set own   [dict get $taps [string tolower $node]]
     set other [dict get $taps [string tolower [twin $node]]]
-    dict set lengths taps $node [route_length [list $ring_left $y] \
+    dict set lengths taps $node [route_length [list $x $y] \
         [list [list $tap_right [expr {$own + [lindex $tap_input 0]}]] \
               [list $tap_right [expr {$other + [lindex $tap_input 1]}]]]]
 }
