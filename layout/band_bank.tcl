@@ -1,69 +1,83 @@
 # ----------------------------------------------------------------------------
-# band_bank.tcl  band bank layout, common-centroid cap_cmim array
+# band_bank.tcl  band bank layout, common-centroid switched MIM units
 # ----------------------------------------------------------------------------
 # Run by make layout in build/layout, writes band_bank.gds.
 
 # ---------------------------------------------------------------- sizes
-# The unit and the switch finger width are read from the schematic's
-# generator, so that the drawn bank follows a re-sized one.
+# The unit and the switch width are read from the schematic's generator, so
+# that the drawn bank follows a re-sized one.
 set generator [open ../../xschem/band_bank.tcl]
 set text      [read $generator]
 close $generator
 regexp {set unit_um\s+([0-9.]+)} $text -> unit_um
 regexp {set switch_w\s+([0-9.]+)} $text -> switch_w
 
-set plate_half   [expr {$unit_um / 2 + 0.6}]
-set top_half     [expr {$unit_um / 2 - 0.2}]
-set pitch_x      [expr {2 * $top_half + 5.2}]
-set pitch_y      [expr {2 * $top_half + 8.0}]
+set plate_half  [expr {$unit_um / 2 + 0.6}]
+set top_half    [expr {$unit_um / 2 - 0.2}]
+set pitch_x     [expr {2 * $top_half + 5.2}]
+set pitch_y     [expr {max(8.0, 2 * $plate_half + 2.8)}]
+set line_low    [expr {$pitch_y / 4 - 1.0}]
+set line_high   [expr {$pitch_y / 4 + 1.0}]
+set riser_half   0.82
+set strap_half   0.13
+
+# Supply and BAND straps run in the channel between two rows, offsets from
+# the channel centre. Every strap is an AC ground for the nodes, so only
+# the offsets need to be symmetric for the turned half to match.
+#   net     offset
+set straps {
+    VSS     -1.10
+    BAND0   -0.55
+    BAND1    0.00
+    BAND2    0.55
+    VCORE    1.10
+}
 
 # ---------------------------------------------------------------- placement
-# Cells sit on a 9 by 9 grid, centre (0, 0), the outer ring all dummies.
+# Units sit on a 7 by 7 grid, centre (0, 0), inside a ring of dummies.
 # Every B unit is the A unit of the same bit turned 180 degrees about the
 # centre, so A and B see the same gradients and the same wiring. Stage 1
 # holds rows 3 and -3, stage 2 rows 2 and -2, stage 3 rows 1 and -1, and
-# each node's bit 0 unit sits in row 0. The columns below make each node's
-# seven units sum to the centre; bit 2 alone does too.
+# each node's bit 0 unit sits in row 0 beside its riser. The columns below
+# make each node's seven units, and its four bit 2 units alone, sum to the
+# centre, and keep each row line short.
 #   node bit  column row
 set units {
     A1   2   -3    3
-    A1   2    1    3
-    A1   1    2    3
+    A1   2    2    3
+    A1   2   -1   -3
     A1   2    2   -3
-    A1   2    0   -3
-    A1   1   -3   -3
+    A1   1   -1    3
+    A1   1    0   -3
     A1   0    1    0
     A2   2   -3    2
     A2   2    3    2
-    A2   1   -1    2
-    A2   2    2   -2
-    A2   2   -2   -2
-    A2   1   -1   -2
+    A2   2   -1   -2
+    A2   2    1   -2
+    A2   1   -2    2
+    A2   1    0   -2
     A2   0    2    0
-    A3   2   -2    1
-    A3   2    3    1
-    A3   1   -1    1
-    A3   2    0   -1
-    A3   2   -1   -1
-    A3   1   -2   -1
+    A3   2   -1    1
+    A3   2    1    1
+    A3   2   -2   -1
+    A3   2    2   -1
+    A3   1    0    1
+    A3   1   -3   -1
     A3   0    3    0
 }
-set nodes {A1 A2 A3}
+set stages {A1 1 A2 2 A3 3}
 
-# left side columns (A frame)
-set x_side      [expr {-4 * $pitch_x - $plate_half - 19.5}]
-set x_vcore     [expr {$x_side + 3.0}]
-set x_vss       [expr {$x_side + 4.0}]
-set x_device    [expr {$x_side + 7.9}]
-set x_bus0      [expr {$x_side + 12.0}]
+# A riser ends at the top of its node's upper line, which for a B node lies
+# one line pitch below the A line. The stubs below lengthen it, so that each
+# stage's A and B node carry the same wiring. They were fitted to the
+# extracted bank and must be fitted again when the array changes.
+set riser_stub {A1 2 A2 5 A3 0 B1 0 B2 0 B3 4}
+
+set array_x     [expr {4 * $pitch_x + $plate_half}]
+set channel_top [expr {4.5 * $pitch_y + 1.1 + $strap_half}]
+set port_edge   [expr {$channel_top + 0.8}]
+set bus_x0      [expr {-$array_x - 0.8}]
 set bus_pitch    0.8
-set half_height [expr {4 * $pitch_y + $plate_half + 3.0}]
-set port_edge   [expr {$half_height + 3.8}]
-
-# Every riser runs on above its highest line by a stub, so that the six
-# nodes carry the same wiring. The stubs were fitted to the extracted bank
-# and must be fitted again when the array changes.
-set riser_stub  {A1 0 A2 1.0 A3 10.4 B1 5.55 B2 5.6 B3 15.4}
 
 # ---------------------------------------------------------------- drawing
 proc um {value} { format %.3fum $value }
@@ -74,39 +88,39 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# The B frame is the A frame turned 180 degrees about the centre.
-proc frect {layer x1 y1 x2 y2} {
-    global turn
-    rect $layer [expr {$turn * $x1}] [expr {$turn * $y1}] [expr {$turn * $x2}] [expr {$turn * $y2}]
+# Shapes of a unit are given about its own centre (cx, cy) and then turned
+# with the half it belongs to.
+proc urect {layer x1 y1 x2 y2} {
+    global turn cx cy
+    rect $layer [expr {$turn * ($cx + $x1)}] [expr {$turn * ($cy + $y1)}] \
+                [expr {$turn * ($cx + $x2)}] [expr {$turn * ($cy + $y2)}]
 }
 
-proc ferase {layer x1 y1 x2 y2} {
-    global turn
-    set x1 [expr {$turn * $x1}]
-    set y1 [expr {$turn * $y1}]
-    set x2 [expr {$turn * $x2}]
-    set y2 [expr {$turn * $y2}]
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    erase $layer
-}
-
-proc stack {x y contacts} {
+proc ustack {x y contacts} {
     set joins {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
     foreach contact $contacts {
         foreach metal [dict get $joins $contact] {
-            frect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+            urect $metal [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         }
     }
     foreach contact $contacts {
-        frect $contact [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        urect $contact [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
 }
 
-proc place {name cell_type params x y flip} {
-    global turn
-    set x [expr {$turn * $x}]
-    set y [expr {$turn * $y}]
+proc utie {type x y} {
+    set contact [dict get {psubdiff psubdiffcont nsubdiff nsubdiffcont} $type]
+    urect $type    [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    urect $contact [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    urect metal1   [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
+# A kit device centred on (x, y) of the unit; flip mirrors it left to right
+# before the half is turned.
+proc udevice {name cell_type params x y flip} {
+    global turn cx cy
+    set x [expr {$turn * ($cx + $x)}]
+    set y [expr {$turn * ($cy + $y)}]
     box [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::$cell_type $name {*}$params
     select clear
@@ -121,115 +135,89 @@ proc place {name cell_type params x y flip} {
     select clear
 }
 
-# One unit at grid (column, row): its top plate rises on a TopMetal1 tab to
-# the node's TopMetal2 line above the row, and its bottom plate drops from
-# its lower left corner to a Metal3 track in the channel below.
-proc unit {name column row slot} {
-    global pitch_x pitch_y plate_half top_half unit_um
-    set x [expr {$column * $pitch_x}]
-    set y [expr {$row * $pitch_y}]
-    place $name cap_cmim [list w $unit_um l $unit_um] $x $y 0
+# local height of a strap in the channel below the unit
+proc strap_v {net} {
+    global straps pitch_y turn
+    expr {-$pitch_y / 2 + $turn * [dict get $straps $net]}
+}
 
-    set line_low [expr {$y + $top_half}]
-    if {$row != 0} {
-        frect metal6 [expr {$x - 0.95}] [expr {$line_low - 0.1}] [expr {$x + 0.95}] [expr {$line_low + 1.95}]
-        frect via6   [expr {$x - 0.95}] [expr {$line_low + 0.05}] [expr {$x + 0.95}] [expr {$line_low + 1.95}]
+# ---------------------------------------------------------------- unit
+# The keeper lies under the lower half of the plate in an nwell of its own
+# with its tie, the switch above it. The plate drops through one stack at
+# the right edge to both drains. The gate, VSS and VCORE stubs run down on
+# Metal2 across every strap of the channel below and are tapped there.
+proc unit {name bit column row} {
+    global pitch_x pitch_y unit_um switch_w cx cy
+    set cx [expr {$column * $pitch_x}]
+    set cy [expr {$row * $pitch_y}]
+    udevice C$name cap_cmim [list w $unit_um l $unit_um] 0 0 0
+
+    # keeper, drain on the right
+    udevice MB$name sg13_lv_pmos \
+        {w 0.15 l 4 nf 1 guard 0 full_metal 0 topc 1 botc 0 polycov 40 viasrc 0 viadrn 0 viagate 0} \
+        0 -1.75 1
+    urect nwell  -2.75 -2.95  2.75 -1.29
+    urect metal1 -0.82 -1.555 1.00 -1.335
+    urect metal1  2.12 -1.93  2.45  1.20
+    urect metal1 -2.37 -2.60 -2.07 -1.57
+    utie nsubdiff -2.22 -2.42
+
+    # switch, drain on the right, substrate tie beside its source
+    set y_switch 0.35
+    udevice MS$name sg13_lv_nmos \
+        [list w $switch_w l 0.13 nf 1 guard 0 full_metal 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0] \
+        0.9 $y_switch 1
+    urect metal1 0.80 -1.555 1.00 [expr {$y_switch - 0.825}]
+    utie psubdiff -0.10 0.50
+    urect metal1 -0.10 0.35 0.725 0.65
+
+    # plate to both drains
+    ustack 2.30 1.00 {via1 via2 via3 via4}
+    ustack 1.155 1.00 via1
+    urect metal2 1.155 0.90 2.45 1.10
+
+    # stubs into the channel
+    set bottom [expr {-$pitch_y / 2 - 1.1 - 0.2}]
+    ustack 0.70 -1.45 via1
+    urect metal1 0.50 -1.65 1.00 -1.25
+    urect metal2 0.60 $bottom 0.80 -1.45
+    ustack 0.00 0.50 via1
+    urect metal2 -0.10 $bottom 0.10 0.50
+    ustack -2.22 -2.42 via1
+    urect metal2 -2.42 [expr {[strap_v VCORE] - 0.2}] -2.02 -2.42
+    urect metal2 -2.32 $bottom -2.12 -2.42
+    foreach {net x} [list BAND$bit 0.70 VSS 0.00 VCORE -2.22] {
+        ustack $x [strap_v $net] via2
+    }
+}
+
+# A dummy keeps both plates on VSS: its top plate drops through TopVia1 onto
+# a Metal5 tab of its own bottom plate, and the plate drops to the VSS strap
+# over a substrate tie. The tab leaves on a side where no other tab is near.
+proc dummy {name column row side {capacitor 1}} {
+    global pitch_x pitch_y unit_um plate_half top_half cx cy
+    set cx [expr {$column * $pitch_x}]
+    set cy [expr {$row * $pitch_y}]
+    if {$capacitor} {
+        udevice $name cap_cmim [list w $unit_um l $unit_um] 0 0 0
     }
 
-    set via_x [expr {$x - $plate_half + 0.35}]
-    set via_y [expr {$y - $plate_half + 0.35}]
-    set track [expr {$y - $plate_half - 0.6 - 0.6 * $slot}]
-    stack $via_x $via_y via4
-    frect metal4 [expr {$via_x - 0.15}] $track [expr {$via_x + 0.15}] $via_y
-    stack $via_x $track via3
-    return [list $via_x $track]
-}
-
-# A dummy keeps both plates on one net: its top plate drops through TopVia1
-# onto a Metal5 tab of its own bottom plate.
-proc dummy {name column row} {
-    global pitch_x pitch_y plate_half top_half unit_um
-    set x [expr {$column * $pitch_x}]
-    set y [expr {$row * $pitch_y}]
-    place $name cap_cmim [list w $unit_um l $unit_um] $x $y 0
-    frect metal5 [expr {$x - 0.6}] [expr {$y + $plate_half - 0.1}] [expr {$x + 0.6}] [expr {$y + $plate_half + 1.3}]
-    frect metal6 [expr {$x - 0.82}] [expr {$y + $top_half - 0.1}] [expr {$x + 0.82}] [expr {$y + $plate_half + 1.3}]
-    frect via5   [expr {$x - 0.31}] [expr {$y + $plate_half + 0.35}] [expr {$x + 0.31}] [expr {$y + $plate_half + 0.97}]
-}
-
-# Switch and off-state bias of one plate net. The switch drains and the
-# bias drain go right to the plate bus, the gates left to the BAND line.
-# The pairs repeat at the row pitch, 1.5 um above a row centre, so that
-# their drain lines cross the bus region between the plate tracks.
-proc switch_pair {node bit y bus_x} {
-    global x_device x_vss x_vcore x_side bus_pitch switch_w turn
-    set fingers [expr {1 << $bit}]
-    set band_x  [expr {$x_side + $bus_pitch * $bit}]
-    set w       [expr {double($switch_w)}]
-
-    # switch
-    set ys [expr {$y + 1.8}]
-    place MS${node}_$bit sg13_lv_nmos [list w $w l 0.13 nf $fingers guard 1 full_metal 1 conn_gates 1] \
-        $x_device $ys [expr {$fingers == 1}]
-    set strip_top [expr {$w / 2 - 0.135}]
-    set bar       [expr {min($strip_top - 0.165, 0.6)}]
-    set first     [expr {$fingers == 1 ? -0.255 : -$fingers * 0.51 / 2}]
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set x [expr {$first + $k * 0.51}]
-        if {$fingers == 1} { set x [expr {-$x}] }
-        set x [expr {$x_device + $x}]
-        if {$k % 2 == 0} {
-            frect via2 [expr {$x - 0.1}] [expr {$ys + 0.12}] [expr {$x + 0.1}] [expr {$ys + 0.12 + $bar}]
+    set sign [expr {$side in {up right} ? 1 : -1}]
+    set tabs [list metal5 0.6 [expr {$plate_half - 0.1}] [expr {$plate_half + 1.3}] \
+                   metal6 0.82 [expr {$top_half - 0.1}] [expr {$plate_half + 1.3}] \
+                   via5 0.31 [expr {$plate_half + 0.35}] [expr {$plate_half + 0.97}]]
+    foreach {layer half near far} $tabs {
+        if {$side in {up down}} {
+            urect $layer -$half [expr {$sign * $near}] $half [expr {$sign * $far}]
         } else {
-            frect via2 [expr {$x - 0.1}] [expr {$ys - 0.12 - $bar}] [expr {$x + 0.1}] [expr {$ys - 0.12}]
+            urect $layer [expr {$sign * $near}] -$half [expr {$sign * $far}] $half
         }
     }
-    set drain_start [expr {$x_device + ($fingers == 1 ? 0.105 : $first - 0.15)}]
-    frect metal3 $drain_start [expr {$ys + 0.12}] [expr {$bus_x + 0.15}] [expr {$ys + 0.12 + $bar}]
-    frect via3   [expr {$bus_x - 0.1}] [expr {$ys + 0.12}] [expr {$bus_x + 0.1}] [expr {$ys + 0.32}]
-    set source_end [expr {$x_device + ($fingers == 1 ? -0.105 : -$first - 0.51 + 0.15)}]
-    frect metal3 [expr {$x_vss - 0.2}] [expr {$ys - 0.12 - $bar}] $source_end [expr {$ys - 0.12}]
-    stack $x_vss [expr {$ys - 0.22}] {via1 via2}
-    set half [expr {-$first + 0.69}]
-    frect metal1 [expr {$x_vss - 0.25}] [expr {$ys - 0.25}] [expr {$x_device - $half + 0.2}] [expr {$ys + 0.25}]
-    set gate_y [expr {$ys + $w / 2 + 0.22}]
-    if {$fingers == 1} {
-        foreach sign {1 -1} {
-            frect metal2 [expr {$x_device - 0.5}] [expr {$ys + $sign * ($w / 2 + 0.12)}] \
-                         [expr {$x_device + 0.5}] [expr {$ys + $sign * ($w / 2 + 0.32)}]
-        }
-    }
-    frect via2   [expr {$x_device + $first + 0.05}] [expr {$gate_y - 0.1}] [expr {$x_device + $first + 0.25}] [expr {$gate_y + 0.1}]
-    frect metal3 $band_x [expr {$gate_y - 0.1}] [expr {$x_device + $first + 0.3}] [expr {$gate_y + 0.1}]
-    stack $band_x $gate_y via3
 
-    # bias, drain on the right
-    # At w 0.15 the generator's gate contact bars end 0.13 um beside the
-    # drain and source pads, under M1.b, so the device is flattened here and
-    # the bar ends are cut back past the last poly contact.
-    set yb [expr {$y - 1.8}]
-    place MB${node}_$bit sg13_lv_pmos {w 0.15 l 4 nf 1 guard 1 full_metal 1 conn_gates 0} $x_device $yb 1
-    select cell MB${node}_$bit
-    flatten -nolabels -doinplace
-    select clear
-    foreach side {-1 1} {
-        foreach sign {-1 1} {
-            ferase metal1 [expr {$x_device + $side * 1.84}] [expr {$yb + $sign * 0.19}] \
-                          [expr {$x_device + $side * 1.96}] [expr {$yb + $sign * 0.42}]
-        }
-    }
-    frect metal1 [expr {$x_device + 2.07}] [expr {$yb - 0.16}] [expr {$x_device + 2.37}] [expr {$yb + 0.16}]
-    frect metal2 [expr {$x_device - 2.7}]  [expr {$yb - 0.145}] [expr {$x_device - 2.12}] [expr {$yb + 0.145}]
-    frect metal2 [expr {$x_device + 2.12}] [expr {$yb - 0.1}] [expr {$bus_x + 0.2}] [expr {$yb + 0.1}]
-    stack $bus_x $yb {via2 via3}
-    frect metal1 [expr {$x_device - 2.75}] [expr {$yb - 0.105}] [expr {$x_device - 2.2}] [expr {$yb + 0.105}]
-    frect metal1 [expr {$x_vss + 0.5}] [expr {$yb - 0.25}] [expr {$x_device - 2.75}] [expr {$yb + 0.25}]
-    stack [expr {$x_vss + 0.7}] $yb via1
-    frect metal2 [expr {$x_vcore - 0.25}] [expr {$yb - 0.1}] [expr {$x_vss + 0.7}] [expr {$yb + 0.1}]
-    frect metal2 [expr {$x_device - 0.1}] [expr {$yb + 0.3}] [expr {$x_device + 0.1}] [expr {$yb + 1.4}]
-    stack $x_device [expr {$yb + 1.4}] via2
-    frect metal3 $band_x [expr {$yb + 1.3}] $x_device [expr {$yb + 1.5}]
-    stack $band_x [expr {$yb + 1.4}] via3
+    utie psubdiff -2.20 -2.20
+    ustack -2.20 -2.20 {via1 via2 via3 via4}
+    urect metal2 -2.30 [expr {-$pitch_y / 2 - 1.1 - 0.2}] -2.10 -2.20
+    ustack -2.20 [strap_v VSS] via2
 }
 
 # ---------------------------------------------------------------- array
@@ -237,158 +225,157 @@ load band_bank
 units microns
 
 foreach turn {1 -1} half {A B} {
-    set tracks {}
-    set slots {}
-    foreach {node bit column row} $units {
-        set slot [llength [lsearch -all $slots $row]]
-        lappend slots $row
-        set name C[string map [list A $half] $node]_${bit}_[llength $slots]
-        lappend tracks [list $node $bit [unit $name $column $row $slot]]
-    }
-
-    # node lines above the stage rows, from the row's outer unit to the riser
-    foreach riser {1.5 2.5 3.5} rows {{3 -3} {2 -2} {1 -1}} {
-        foreach row $rows {
-            set left  $riser
-            set right $riser
-            foreach {node bit column unit_row} $units {
-                if {$unit_row != $row} continue
-                set left  [expr {min($left, $column)}]
-                set right [expr {max($right, $column)}]
-            }
-            set low [expr {$row * $pitch_y + $top_half}]
-            frect metal7 [expr {$left * $pitch_x - 0.95}] $low [expr {$right * $pitch_x + 0.95}] [expr {$low + 2.0}]
-        }
-    }
-
-    # riser joins to the node lines and bit 0 units
-    foreach node $nodes column {1 2 3} row {3 2 1} {
-        set x [expr {($column + 0.5) * $pitch_x}]
-        frect metal6 [expr {$column * $pitch_x}] -0.82 [expr {$x + 0.82}] 0.82
-        foreach line_row [list $row [expr {-$row}]] {
-            set low [expr {$line_row * $pitch_y + $top_half}]
-            frect metal6 [expr {$x - 0.95}] [expr {$low + 0.05}] [expr {$x + 0.95}] [expr {$low + 1.95}]
-            frect via6   [expr {$x - 0.95}] [expr {$low + 0.05}] [expr {$x + 0.95}] [expr {$low + 1.95}]
-        }
-    }
-
-    # plate tracks, buses and switches
     set index 0
-    foreach node $nodes {
-        foreach bit {0 1 2} {
-            set bus_x [expr {$x_bus0 + $bus_pitch * $index}]
-            set y_device [expr {($index - 4) * $pitch_y + 1.5}]
-            set low  [expr {$y_device - 2.0}]
-            set high [expr {$y_device + 2.3}]
-            foreach entry $tracks {
-                lassign $entry track_node track_bit point
-                if {$track_node ne $node || $track_bit != $bit} continue
-                lassign $point x y
-                frect metal3 [expr {$bus_x - 0.15}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
-                frect via3   [expr {$bus_x - 0.1}] [expr {$y - 0.1}] [expr {$bus_x + 0.1}] [expr {$y + 0.1}]
-                set low  [expr {min($low, $y)}]
-                set high [expr {max($high, $y)}]
-            }
-            frect metal4 [expr {$bus_x - 0.15}] [expr {$low - 0.2}] [expr {$bus_x + 0.15}] [expr {$high + 0.2}]
-            switch_pair [string map [list A $half] $node] $bit $y_device $bus_x
-            incr index
-        }
-    }
-
-    # side lines
-    foreach bit {0 1 2} {
-        set x [expr {$x_side + $bus_pitch * $bit}]
-        frect metal4 [expr {$x - 0.15}] -$half_height [expr {$x + 0.15}] $half_height
-    }
-    frect metal2 [expr {$x_vcore - 0.25}] -$half_height [expr {$x_vcore + 0.25}] $half_height
-    frect metal1 [expr {$x_vss - 0.25}]   -$half_height [expr {$x_vss + 0.25}]   $half_height
-
-    # dummies of this half
-    for {set column -4} {$column <= 4} {incr column} {
-        for {set row -4} {$row <= 4} {incr row} {
-            if {$row < 0 || ($row == 0 && $column <= 0)} continue
-            set used 0
-            foreach {node bit unit_column unit_row} $units {
-                if {($unit_column == $column && $unit_row == $row) || ($unit_column == -$column && $unit_row == -$row)} {
-                    set used 1
-                }
-            }
-            if {!$used} { dummy D${half}_[expr {$column + 4}][expr {$row + 4}] $column $row }
-        }
+    foreach {node bit column row} $units {
+        incr index
+        set name [string map [list A $half] $node]_${bit}_$index
+        unit $name $bit $column $row
     }
 }
 
+# ---------------------------------------------------------------- node wiring
+# Both halves' risers leave on the bottom edge, where the ring lies. They
+# go down before the lines and vias, since paint over a via erases it.
 set turn 1
-dummy D_centre 0 0
-
-# ---------------------------------------------------------------- risers
-# Both halves' risers leave on the bottom edge, where the ring lies, so
-# they are drawn apart from the turned halves: an A riser ends on the line
-# above its row, a B riser on the line below its row.
-foreach stage {1 2 3} row {3 2 1} {
-    set x [expr {($stage + 0.5) * $pitch_x}]
-    set top_a [expr {$row * $pitch_y + $top_half + 2.0 + [dict get $riser_stub A$stage]}]
-    set top_b [expr {$row * $pitch_y - $top_half + [dict get $riser_stub B$stage]}]
-    rect metal6 [expr {$x - 0.82}]  -$port_edge [expr {$x + 0.82}]  $top_a
-    rect metal6 [expr {-$x - 0.82}] -$port_edge [expr {-$x + 0.82}] $top_b
+foreach {node stage} $stages {
+    set x    [expr {($stage - 0.5) * $pitch_x}]
+    set row  [expr {(4 - $stage) * $pitch_y}]
+    set twin [string map {A B} $node]
+    rect metal6 [expr {$x - $riser_half}] -$port_edge [expr {$x + $riser_half}] \
+        [expr {$row + $line_high + [dict get $riser_stub $node]}]
+    rect metal6 [expr {-$x - $riser_half}] -$port_edge [expr {-$x + $riser_half}] \
+        [expr {$row - $line_low + [dict get $riser_stub $twin]}]
 }
 
-# ---------------------------------------------------------------- dummy ties
-# The inner dummies are tied to the VSS frame, the two beside it by Metal5
-# straps and the centre column by a Metal2 spine under the plates, clear of
-# the node lines. Left floating, they leave the macro with no DC solution.
-set edge [expr {4 * $pitch_x}]
-set top  [expr {4 * $pitch_y}]
+# A unit's top plate rises on a TopMetal1 tab to its node's TopMetal2 line
+# above the row. A unit in a row without its node's line, such as a bit 0
+# unit, joins its riser straight across.
 foreach turn {1 -1} {
-    frect metal5 [expr {-$pitch_x - 0.6}] [expr {3 * $pitch_y + $plate_half}] \
-                 [expr {-$pitch_x + 0.6}] [expr {$top - $plate_half}]
-    frect metal5 [expr {-$edge + $plate_half}] [expr {$pitch_y - 0.6}] \
-                 [expr {-3 * $pitch_x - $plate_half}] [expr {$pitch_y + 0.6}]
+    foreach {node stage} $stages {
+        set riser [expr {($stage - 0.5) * $pitch_x}]
+        foreach row [list [expr {4 - $stage}] [expr {$stage - 4}]] {
+            set columns {}
+            foreach {unit_node bit column unit_row} $units {
+                if {$unit_node eq $node && $unit_row == $row} { lappend columns $column }
+            }
+            set left  [expr {min($riser, [tcl::mathfunc::min {*}$columns] * $pitch_x)}]
+            set right [expr {max($riser, [tcl::mathfunc::max {*}$columns] * $pitch_x)}]
 
-    set spine_x [expr {-$plate_half + 0.35}]
-    foreach row {0 2 4} {
-        stack $spine_x [expr {$row * $pitch_y - $plate_half + 0.35}] {via1 via2 via3 via4}
+            set cx 0
+            set cy [expr {$row * $pitch_y}]
+            urect metal7 [expr {$left - 0.95}] $line_low [expr {$right + 0.95}] $line_high
+            urect metal6 [expr {$riser - 0.95}] $line_low [expr {$riser + 0.95}] $line_high
+            urect via6   [expr {$riser - 0.95}] [expr {$line_low + 0.05}] \
+                         [expr {$riser + 0.95}] [expr {$line_high - 0.05}]
+            foreach column $columns {
+                set cx [expr {$column * $pitch_x}]
+                urect metal6 -0.95 [expr {$top_half - 0.1}] 0.95 [expr {$line_low + 0.05}]
+                urect via6   -0.95 [expr {$line_low + 0.05}] 0.95 [expr {$line_high - 0.05}]
+            }
+        }
+
+        # units off the node's line rows, its bit 0 unit among them
+        foreach {unit_node bit column row} $units {
+            if {$unit_node ne $node || abs($row) == 4 - $stage} continue
+            set cx [expr {$column * $pitch_x}]
+            set cy [expr {$row * $pitch_y}]
+            set side [expr {$riser - $cx}]
+            if {abs(abs($side) - $pitch_x / 2) > 0.01} {
+                error "band_bank: unit $node $bit $column $row is not beside its riser"
+            }
+            set reach [expr {$side > 0 ? 1 : -1}]
+            urect metal6 [expr {$reach * ($top_half - 0.1)}] -$riser_half \
+                         [expr {$reach * ($pitch_x / 2 + $riser_half)}] $riser_half
+        }
     }
-    frect metal2 [expr {$spine_x - 0.2}] [expr {-$plate_half + 0.15}] \
-                 [expr {$spine_x + 0.2}] [expr {$top - $plate_half + 0.55}]
 }
+
+# ---------------------------------------------------------------- dummies
+# Dummies are drawn in turned pairs like the units, so that a unit and its
+# twin see the same dummy wiring. A tie tab takes the channel above or
+# below its dummy, or the gap beside it, and no slot holds two tabs or a
+# tab and a riser. The centre dummy is its own twin and gets both halves'
+# ties on one capacitor.
+set used   {}
+set claims {}
+foreach {node bit column row} $units {
+    lappend used [list $column $row] [list [expr {-$column}] [expr {-$row}]]
+    if {$row != 0} {
+        lappend claims [list $column [expr {$row + 0.5}]] [list [expr {-$column}] [expr {-$row - 0.5}]]
+    }
+}
+foreach {node stage} $stages {
+    set gap [expr {$stage - 0.5}]
+    for {set row -4} {$row <= 4} {incr row} {
+        lappend claims [list $gap $row] [list -$gap $row]
+    }
+}
+
+proc slot {column row side} {
+    switch $side {
+        down  { list $column [expr {$row - 0.5}] }
+        up    { list $column [expr {$row + 0.5}] }
+        right { list [expr {$column + 0.5}] $row }
+        left  { list [expr {$column - 0.5}] $row }
+    }
+}
+
+proc image {point} {
+    lassign $point x y
+    list [expr {-$x}] [expr {-$y}]
+}
+
+for {set row 0} {$row <= 4} {incr row} {
+    for {set column -4} {$column <= 4} {incr column} {
+        if {[list $column $row] in $used || ($row == 0 && $column < 0)} continue
+        set name D[expr {$column + 4}][expr {$row + 4}]
+        if {$row == 0 && $column == 0} {
+            foreach turn {1 -1} capacitor {1 0} {
+                dummy $name 0 0 up $capacitor
+            }
+            continue
+        }
+        set side ""
+        foreach candidate {down up right left} {
+            set taken [slot $column $row $candidate]
+            if {$taken ni $claims} {
+                set side $candidate
+                break
+            }
+        }
+        if {$side eq ""} {
+            error "band_bank: dummy $column $row has no free side for its tie"
+        }
+        lappend claims $taken [image $taken]
+        foreach turn {1 -1} twin {"" T} {
+            dummy $name$twin $column $row $side
+        }
+    }
+}
+
+# ---------------------------------------------------------------- straps
+# Each channel carries the five straps across the array; Metal4 buses on
+# the left join them and run down to the ports.
 set turn 1
-
-# ---------------------------------------------------------------- frame
-# The outer dummies' bottom plates are joined into one Metal5 frame on VSS.
-rect metal5 -$edge [expr {-$top - $plate_half}] $edge [expr {-$top + $plate_half}]
-rect metal5 -$edge [expr {$top - $plate_half}]  $edge [expr {$top + $plate_half}]
-rect metal5 [expr {-$edge - $plate_half}] -$top [expr {-$edge + $plate_half}] $top
-rect metal5 [expr {$edge - $plate_half}]  -$top [expr {$edge + $plate_half}]  $top
-
-# ---------------------------------------------------------------- rails
-# Each half has BAND, VCORE and VSS lines of its own; the rails and buses
-# below join the two halves.
-set rail [expr {-$half_height - 0.8}]
-rect metal1 [expr {$x_vss - 0.25}] [expr {$rail - 0.3}] [expr {-$x_vss + 0.25}] [expr {$rail + 0.3}]
-foreach sign {-1 1} {
-    rect metal1 [expr {$sign * $x_vss - 0.25}] [expr {$rail - 0.3}] [expr {$sign * $x_vss + 0.25}] -$half_height
+set bus {}
+set index 0
+foreach {net offset} $straps {
+    dict set bus $net [expr {$bus_x0 - $bus_pitch * $index}]
+    incr index
 }
-
-# frame to VSS
-rect metal5 -0.3 [expr {-$top - $plate_half}] 0.3 $rail
-stack 0 $rail {via1 via2 via3 via4}
-
-set vcore_rail [expr {$half_height + 0.8}]
-rect metal2 [expr {$x_vcore - 0.25}] [expr {$vcore_rail - 0.3}] [expr {-$x_vcore + 0.25}] [expr {$vcore_rail + 0.3}]
-foreach sign {-1 1} {
-    rect metal2 [expr {$sign * $x_vcore - 0.25}] $half_height [expr {$sign * $x_vcore + 0.25}] [expr {$vcore_rail + 0.3}]
-}
-
-# BAND buses under the VSS rail
-foreach bit {0 1 2} {
-    set x [expr {$x_side + $bus_pitch * $bit}]
-    set y [expr {$rail - 1.2 - 0.8 * $bit}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {-$x + 0.2}] [expr {$y + 0.15}]
-    foreach sign {-1 1} {
-        rect metal4 [expr {$sign * $x - 0.15}] $y [expr {$sign * $x + 0.15}] -$half_height
-        stack [expr {$sign * $x}] $y via3
+set strap_left [expr {[dict get $bus VCORE] - 0.2}]
+for {set gap -5} {$gap <= 4} {incr gap} {
+    set centre [expr {($gap + 0.5) * $pitch_y}]
+    foreach {net offset} $straps {
+        set y [expr {$centre + $offset}]
+        rect metal3 $strap_left [expr {$y - $strap_half}] $array_x [expr {$y + $strap_half}]
+        set cx [dict get $bus $net]
+        set cy $y
+        ustack 0 0 via3
     }
+}
+dict for {net x} $bus {
+    rect metal4 [expr {$x - 0.15}] -$port_edge [expr {$x + 0.15}] $channel_top
 }
 
 # ---------------------------------------------------------------- ports
@@ -398,19 +385,15 @@ proc port_label {name layer x1 y1 x2 y2} {
     port make
 }
 
-foreach sign {1 -1} half {A B} {
-    foreach stage {1 2 3} {
-        set x [expr {$sign * ($stage + 0.5) * $pitch_x}]
-        port_label $half$stage metal6 [expr {$x - 0.82}] -$port_edge [expr {$x + 0.82}] [expr {0.5 - $port_edge}]
-    }
+foreach {node stage} $stages {
+    set x [expr {($stage - 0.5) * $pitch_x}]
+    set twin [string map {A B} $node]
+    port_label $node metal6 [expr {$x - $riser_half}] -$port_edge [expr {$x + $riser_half}] [expr {0.5 - $port_edge}]
+    port_label $twin metal6 [expr {-$x - $riser_half}] -$port_edge [expr {-$x + $riser_half}] [expr {0.5 - $port_edge}]
 }
-foreach bit {0 1 2} {
-    set x [expr {$x_side + $bus_pitch * $bit}]
-    set y [expr {$rail - 1.2 - 0.8 * $bit}]
-    port_label BAND$bit metal3 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
+dict for {net x} $bus {
+    port_label $net metal4 [expr {$x - 0.15}] -$port_edge [expr {$x + 0.15}] [expr {0.5 - $port_edge}]
 }
-port_label VCORE metal2 [expr {$x_vcore - 0.25}] [expr {$vcore_rail - 0.3}] [expr {$x_vcore + 0.25}] [expr {$vcore_rail + 0.3}]
-port_label VSS   metal1 [expr {$x_vss - 0.25}]   [expr {$rail - 0.3}]       [expr {$x_vss + 0.25}]   [expr {$rail + 0.3}]
 
 gds write band_bank.gds
 quit -noprompt

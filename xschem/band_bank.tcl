@@ -27,10 +27,10 @@ band_bank.sch  binary cap_cmim bank on the six ring nodes
 Typed out by band_bank.tcl, do not edit by hand.} -40 -300 0 0 0.4 0.4 {}}
 puts "T {unit cap_cmim ${unit_um}u x ${unit_um}u (24.6 fF). At VCTRL 0.5 V the ring needs
 34 fF (slow_cold), 75 fF (typ) and 137 fF (fast_hot) of bank for 915 MHz, which
-lands on codes 1.4, 3.0 and 5.6. That leaves 0.9 code (22 fF) to either end
-against 4 fF, a fifth of the node wiring estimate, for the drawn core.
-Switches 1.4u/0.13u per unit, scaled with the unit, keep its Q above 10 at
-305 MHz. The 0.15u/4u pMOS holds an open bottom plate at VCORE through a high
+lands on codes 1.4, 3.0 and 5.6. Every unit has a switch and a keeper of its own,
+drawn beside its plate, so the plate net stays a few um long and adds little in
+series with an open unit. Each ${switch_w}u/0.13u switch keeps its unit's Q above 10
+at 305 MHz. The 0.15u/4u pMOS holds an open bottom plate at VCORE through a high
 resistance, so the ring swing cannot forward-bias the switch drain.} -40 -200 0 0 0.25 0.25 {}"
 
 # ---------------------------------------------------------------- units
@@ -38,27 +38,26 @@ set x 0
 foreach node $nodes {
     set y 0
     foreach bit {0 1 2} {
-        set count [expr {1 << $bit}]
-        set plate P${node}_$bit
-        for {set j 0} {$j < $count} {incr j} {
-            puts "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=C${node}_${bit}_$j model=cap_cmim w=${unit_um}e-6 l=${unit_um}e-6 m=1 spiceprefix=X}"
+        for {set j 0} {$j < (1 << $bit)} {incr j} {
+            set unit  ${node}_${bit}_$j
+            set plate P$unit
+            puts "C {sg13g2_pr/cap_cmim.sym} $x $y 0 0 {name=C$unit model=cap_cmim w=${unit_um}e-6 l=${unit_um}e-6 m=1 spiceprefix=X}"
             puts [pin_label $x [expr {$y - 30}] $node]
             puts [pin_label $x [expr {$y + 30}] $plate]
             incr y 100
+            puts "C {sg13g2_pr/sg13_lv_nmos.sym} $x $y 0 0 {name=MS$unit l=0.13u w=${switch_w}u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}"
+            puts [pin_label [expr {$x + 20}] [expr {$y - 30}] $plate]
+            puts [pin_label [expr {$x + 20}] $y VSS]
+            puts [pin_label [expr {$x + 20}] [expr {$y + 30}] VSS]
+            puts [pin_label [expr {$x - 20}] $y BAND$bit 0]
+            incr y 100
+            puts "C {sg13g2_pr/sg13_lv_pmos.sym} $x $y 0 0 {name=MB$unit l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}"
+            puts [pin_label [expr {$x + 20}] [expr {$y - 30}] VCORE]
+            puts [pin_label [expr {$x + 20}] $y VCORE]
+            puts [pin_label [expr {$x + 20}] [expr {$y + 30}] $plate]
+            puts [pin_label [expr {$x - 20}] $y BAND$bit 0]
+            incr y 150
         }
-        set w [expr {$switch_w * $count}]
-        puts "C {sg13g2_pr/sg13_lv_nmos.sym} $x $y 0 0 {name=MS${node}_$bit l=0.13u w=${w}u ng=$count m=1 model=sg13_lv_nmos spiceprefix=X}"
-        puts [pin_label [expr {$x + 20}] [expr {$y - 30}] $plate]
-        puts [pin_label [expr {$x + 20}] $y VSS]
-        puts [pin_label [expr {$x + 20}] [expr {$y + 30}] VSS]
-        puts [pin_label [expr {$x - 20}] $y BAND$bit 0]
-        incr y 100
-        puts "C {sg13g2_pr/sg13_lv_pmos.sym} $x $y 0 0 {name=MB${node}_$bit l=4u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}"
-        puts [pin_label [expr {$x + 20}] [expr {$y - 30}] VCORE]
-        puts [pin_label [expr {$x + 20}] $y VCORE]
-        puts [pin_label [expr {$x + 20}] [expr {$y + 30}] $plate]
-        puts [pin_label [expr {$x - 20}] $y BAND$bit 0]
-        incr y 150
     }
     incr x 250
 }
