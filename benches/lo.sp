@@ -12,9 +12,10 @@ ven     en_src    0  pwl(0 0 5n 0 5.2n {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-set x3_window = $ROOT/benches/x3_window.ngs
-set x3_settle = $ROOT/benches/x3_settle.ngs
-set band_set  = $ROOT/benches/band_set.ngs
+set x3_window  = $ROOT/benches/x3_window.ngs
+set x3_settle  = $ROOT/benches/x3_settle.ngs
+set band_set   = $ROOT/benches/band_set.ngs
+set vctrl_step = $ROOT/benches/vctrl_step.ngs
 save v(lo_p) v(lo_n) v(w0) v(xdut.a1) v(xdut.b1) i(vvdd) i(vvddd)
 + v(vctrl_pin) v(vctrl_src)
 

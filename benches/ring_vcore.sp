@@ -28,10 +28,11 @@ xtank2   sa2 sb2 0  lc_tank
 .control
 set wr_singlescale
 set wr_vecnames
-set x3_window = $ROOT/benches/x3_window.ngs
-set x3_settle = $ROOT/benches/x3_settle.ngs
-set band_set  = $ROOT/benches/band_set.ngs
-save v(xdut.a1) v(xdut.b1) v(a12) v(b12)
+set x3_window  = $ROOT/benches/x3_window.ngs
+set x3_settle  = $ROOT/benches/x3_settle.ngs
+set band_set   = $ROOT/benches/band_set.ngs
+set vctrl_step = $ROOT/benches/vctrl_step.ngs
+save v(xdut.a1) v(xdut.b1) v(a12) v(b12) v(vctrl_pin)
 
 * lock point of the macro, which the copy shares
 let lock_time = 150e-9

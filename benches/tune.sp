@@ -12,9 +12,10 @@ ven     en_src    0  pwl(0 0 5n 0 5.2n {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-set x3_window = $ROOT/benches/x3_window.ngs
-set x3_settle = $ROOT/benches/x3_settle.ngs
-set band_set  = $ROOT/benches/band_set.ngs
+set x3_window  = $ROOT/benches/x3_window.ngs
+set x3_settle  = $ROOT/benches/x3_settle.ngs
+set band_set   = $ROOT/benches/band_set.ngs
+set vctrl_step = $ROOT/benches/vctrl_step.ngs
 save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 
 * start-up and band code
@@ -25,28 +26,27 @@ source $ROOT/benches/band_code.ngs
 echo "band_code = $&band_code"
 
 * VCTRL points from 0 V to VDD
-* Each step first waits until the pin is within 50 uV of its source (10 ns
-* time constant of 500 ohm and 20 pF), because below the converter's cut-in
-* x3 does not follow the pin. Then the point is read once two 20 ns windows
-* agree within 75 kHz, inside the post script's 0.1 MHz rule, which waits
-* for VTUNE and the bias nodes. Three ring periods fit a 20 ns window down
-* to 200 MHz of ring frequency (600 MHz of x3).
+* Each step first waits until the pin is within 50 uV of its source, because
+* below the converter's cut-in x3 does not follow the pin. Then the point is
+* read once two 20 ns windows agree within 75 kHz, inside the post script's
+* 0.1 MHz rule, which waits for VTUNE and the bias nodes. Three ring periods
+* fit a 20 ns window down to 200 MHz of ring frequency (600 MHz of x3).
+* Points 0.2 V apart hold the band ends at 0.2 and 0.8 V and the slopes at
+* 0.3, 0.5 and 0.7 V.
 let window_length    = 20e-9
 let settle_tolerance = 75e3
 let settle_limit     = 12
-let tune_points = vector(12) * 0.1
-let tune_points[9]  = 1.0
-let tune_points[10] = 0.5 * (1.0 + vddv)
-let tune_points[11] = vddv
+let vctrl_tolerance  = 50e-6
+let tune_points = vector(7) * 0.2
+let tune_points[6] = vddv
 let tune_index = 0
 let tune_last  = 0.5
 echo "vctrl from middle to" > tune_points.txt
-while tune_index < 12
+while tune_index < 7
   let tune_vctrl = tune_points[tune_index]
-  alter vctrl dc = $&tune_vctrl
-  let lock_time = lock_time + 1e-9 + 10e-9 * ln(abs(tune_vctrl - tune_last) / 50e-6 + 1)
-  stop when time = $&lock_time
-  resume
+  let vctrl_from = tune_last
+  let vctrl_to   = tune_vctrl
+  source $vctrl_step
   let tune_last = tune_vctrl
   source $x3_settle
   echo "tune: VCTRL $&tune_vctrl V, x3 $&x3_frequency Hz after $&settle_count windows"

@@ -30,7 +30,7 @@ proc search {name} {
     foreach line [split $output \n] {
         if {[regexp {^(\w+) = (\S+)$} $line - name value]} {
             dict set figures $name $value
-        } elseif {[regexp {^(x3_\w+: .*)$} $line - message]} {
+        } elseif {[regexp {^((?:x3|band)_\w+: .*)$} $line - message]} {
             dict set figures message $message
         }
     }
@@ -69,5 +69,31 @@ test search-3.1 {a band change moves every bit with a 200 ps edge} -body {
         [format %.2f [expr {[dict get $figures band0_rise] * 1e9}]] \
         [format %.2f [expr {[dict get $figures band2_fall] * 1e9}]]
 } -result {3 160 50.10 50.10}
+
+test search-4.1 {915 MHz at code 6 is bracketed by codes 6 and 7} -body {
+    set figures [search band_edge]
+    list [dict get $figures status] [dict get $figures code] \
+        [format %.1f [expr {[dict get $figures frequency] / 1e6}]]
+} -result {0 6 925.0}
+
+test search-4.2 {a slow ring at code 3 steps down to code 0} -body {
+    set figures [search band_bottom]
+    list [dict get $figures status] [dict get $figures code] \
+        [format %.1f [expr {[dict get $figures frequency] / 1e6}]]
+} -result {0 0 950.0}
+
+test search-4.3 {a dead ring stops the search with no code} -body {
+    set figures [search band_dead]
+    list [dict get $figures status] [dict exists $figures code] \
+        [dict get $figures message]
+} -match glob -result {1 0 {band_code: the ring did not start by *}}
+
+test search-5.1 {a VCTRL step of 0.5 V settles to 50 uV within 40 ns} -body {
+    set figures [search vctrl]
+    list [dict get $figures status] \
+        [expr {[dict get $figures step_offset] <= 50e-6}] \
+        [expr {[dict get $figures step_time] - 20e-9 < 40e-9}] \
+        [expr {[dict get $figures step_low] > -1e-6}]
+} -result {0 1 1 1}
 
 cleanupTests

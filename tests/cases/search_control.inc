@@ -11,6 +11,7 @@ let window_periods   = 3
 let window_required  = 1
 let settle_tolerance = 0.25e6
 let settle_limit     = 8
+let settle_start     = -1e12
 stop when time = 20n
 tran 10p 400n 0 20p
 source $x3_settle

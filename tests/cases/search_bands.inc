@@ -1,0 +1,37 @@
+* ----------------------------------------------------------------------------
+* search_bands.inc  stand-in ring that follows the BAND pins
+* ----------------------------------------------------------------------------
+* x3 goes as x3_code0 / (1 + 0.22 code), a steeper band step than the
+* search assumes, and A1 falls silent after tstop. The phase is the integral
+* of the ring frequency on a 1 F capacitor, so the run starts with uic.
+
+.subckt band_ring out band2 band1 band0
+bcode   code   0      v = (v(band0) + 2 * v(band1) + 4 * v(band2)) / 1.2
+bfreq   0      phase  i = x3_code0 / 3 / (1 + 0.22 * v(code))
+cphase  phase  0      1
+ba1     a1     0      v = 0.45 + 0.5 * u(tstop - time) * sin(2 * pi * v(phase))
+r1      a1     out    1k
+.ends
+
+vband0  band0  0  pwl(0 1.2 1 1.2)
+vband1  band1  0  pwl(0 1.2 1 1.2)
+vband2  band2  0  pwl(0 0 1 0)
+rband0  band0  0  1k
+rband1  band1  0  1k
+rband2  band2  0  1k
+
+xdut   node  band2  band1  band0  band_ring
+rnode  node  0      1k
+
+.control
+set x3_window = benches/x3_window.ngs
+set x3_settle = benches/x3_settle.ngs
+set band_set  = benches/band_set.ngs
+let vddv      = 1.2
+let lock_time = 150e-9
+stop when time = 150n
+tran 10p 1u 0 20p uic
+source benches/band_code.ngs
+echo "code = $&band_code"
+echo "frequency = $&band_frequency"
+.endc
