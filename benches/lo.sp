@@ -29,13 +29,14 @@ echo "lock_code = $&band_code"
 echo "lock_vctrl_v = $&lock_vctrl"
 
 * Steady window of 8192 points at 12 ps, so fft needs no zero padding and
-* its 10.2 MHz bins resolve the 610 and 1220 MHz spurs.
-let window_end = lock_time + 8192 * 12e-12 + 12e-12
+* its 10.2 MHz bins resolve the 610 and 1220 MHz spurs. It opens with the
+* lock point's settled pair.
+let window_end = settle_from + 8192 * 12e-12 + 12e-12
 stop when time = $&window_end
 resume
 linearize v(lo_p) v(lo_n) v(w0) v(xdut.a1) v(xdut.b1) i(vvdd) i(vvddd)
 + v(vctrl_pin) v(vctrl_src)
-let sample_first = floor(lock_time / 12e-12 + 0.5)
+let sample_first = floor(settle_from / 12e-12 + 0.5)
 let sample_last  = sample_first + 8191
 let w_time = time[sample_first, sample_last]
 let w_lo   = v(lo_p)[sample_first, sample_last] - v(lo_n)[sample_first, sample_last]

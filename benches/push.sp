@@ -27,9 +27,11 @@ source $ROOT/benches/lock_point.ngs
 echo "lock_code = $&band_code"
 echo "lock_vctrl_v = $&lock_vctrl"
 
-* supply pairs, together low and high, then opposite
-* Each point is read once two 30 ns windows of six ring periods agree within
-* 40 kHz, inside the post script's 50 kHz rule.
+* supply pairs, each one supply step from the last
+* The pairs run low-low, low-high, high-high, high-low, so only two steps
+* move VDD and wait for the LDO. Each point is read once two 30 ns windows
+* of six ring periods agree within 40 kHz, inside the post script's 50 kHz
+* rule.
 let window_length    = 30e-9
 let window_periods   = 6
 let settle_tolerance = 40e3
@@ -38,12 +40,12 @@ let supply_vdd  = vector(4) * 0
 let supply_vddd = vector(4) * 0
 let supply_vdd[0]  = 1.14
 let supply_vddd[0] = 1.14
-let supply_vdd[1]  = 1.32
+let supply_vdd[1]  = 1.14
 let supply_vddd[1] = 1.32
 let supply_vdd[2]  = 1.32
-let supply_vddd[2] = 1.14
-let supply_vdd[3]  = 1.14
-let supply_vddd[3] = 1.32
+let supply_vddd[2] = 1.32
+let supply_vdd[3]  = 1.32
+let supply_vddd[3] = 1.14
 echo "vdd vddd from middle to" > push_points.txt
 let supply_index = 0
 while supply_index < 4

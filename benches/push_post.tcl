@@ -21,8 +21,14 @@ foreach from   [measure::column $points from] \
     lappend f3 [expr {[window::settled $wave $from $middle $to \
         $settle_tolerance] / 1e6}]
 }
-set figures [figures::pushing [measure::column $points vdd] \
-    [measure::column $points vddd] $f3]
+
+# bench order low-low, low-high, high-high, high-low to the figure's order
+# of together low and high, then VDD high and VDDD high
+set order {0 2 3 1}
+set vdd  [lmap index $order {lindex [measure::column $points vdd] $index}]
+set vddd [lmap index $order {lindex [measure::column $points vddd] $index}]
+set f3   [lmap index $order {lindex $f3 $index}]
+set figures [figures::pushing $vdd $vddd $f3]
 
 puts [format "together_mhz_per_v = %.2f" [dict get $figures together]]
 puts [format "opposite_mhz_per_v = %.2f" [dict get $figures opposite]]

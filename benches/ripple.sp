@@ -41,8 +41,9 @@ echo "lock_vctrl_v = $&lock_vctrl"
 * drift before the ripple
 * The allowed FM moves a window by up to 0.25 MHz once the ripple runs, so
 * settling is judged here, on two 15 ns windows within 75 kHz, inside the
-* post script's 0.1 MHz rule.
+* post script's 0.1 MHz rule. The lock point's last window is the first.
 let settle_tolerance = 75e3
+let settle_start     = lock_frequency
 source $x3_settle
 let window_start[0] = settle_from
 let window_size[0]  = floor(2 * window_length / 20e-12 + 0.5)
