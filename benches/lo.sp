@@ -19,6 +19,10 @@ set vctrl_step = $ROOT/benches/vctrl_step.ngs
 save v(lo_p) v(lo_n) v(w0) v(xdut.a1) v(xdut.b1) i(vvdd) i(vvddd)
 + v(vctrl_pin) v(vctrl_src)
 
+* steady window start, kept in the constant plot so that the linearized
+* plot sees it
+let steady_from = 0
+
 * start-up and lock search
 let lock_time = 150e-9
 stop when time = 150n
@@ -31,12 +35,13 @@ echo "lock_vctrl_v = $&lock_vctrl"
 * Steady window of 8192 points at 12 ps, so fft needs no zero padding and
 * its 10.2 MHz bins resolve the 610 and 1220 MHz spurs. It opens with the
 * lock point's settled pair.
-let window_end = settle_from + 8192 * 12e-12 + 12e-12
+let steady_from = settle_from
+let window_end  = steady_from + 8192 * 12e-12 + 12e-12
 stop when time = $&window_end
 resume
 linearize v(lo_p) v(lo_n) v(w0) v(xdut.a1) v(xdut.b1) i(vvdd) i(vvddd)
 + v(vctrl_pin) v(vctrl_src)
-let sample_first = floor(settle_from / 12e-12 + 0.5)
+let sample_first = floor(steady_from / 12e-12 + 0.5)
 let sample_last  = sample_first + 8191
 let w_time = time[sample_first, sample_last]
 let w_lo   = v(lo_p)[sample_first, sample_last] - v(lo_n)[sample_first, sample_last]

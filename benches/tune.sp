@@ -32,10 +32,11 @@ echo "band_code = $&band_code"
 * 0.1 MHz rule, which waits for VTUNE and the bias nodes. Three ring periods
 * fit a 20 ns window down to 200 MHz of ring frequency (600 MHz of x3).
 * Points 0.2 V apart hold the band ends at 0.2 and 0.8 V and the slopes at
-* 0.3, 0.5 and 0.7 V.
+* 0.3, 0.5 and 0.7 V. Below the cut-in x3 creeps for up to 300 ns after the
+* step, so a point may take 20 windows.
 let window_length    = 20e-9
 let settle_tolerance = 75e3
-let settle_limit     = 12
+let settle_limit     = 20
 let vctrl_tolerance  = 50e-6
 let tune_points = vector(7) * 0.2
 let tune_points[6] = vddv
