@@ -32,13 +32,23 @@ echo "band_code = $&band_code"
 * 0.1 MHz rule, which waits for VTUNE and the bias nodes. Three ring periods
 * fit a 20 ns window down to 200 MHz of ring frequency (600 MHz of x3).
 * Points 0.2 V apart hold the band ends at 0.2 and 0.8 V and the slopes at
-* 0.3, 0.5 and 0.7 V. Below the cut-in x3 creeps for up to 300 ns after the
-* step, so a point may take 20 windows.
+* 0.3, 0.5 and 0.7 V. Below the cut-in x3 crept on for 300 ns after the
+* step to 0 V (run after_tune_sch, typ, schematic), so a point may take 20
+* windows.
+
+* The points below 0.5 V are read going down, the others going up. Stepped
+* up from 0 V, x3 at 0.2 V did not move for some 60 ns after the pin, and two
+* windows read in that time agreed 4.8 MHz below the value read from 0.1 V
+* (runs after_tune_sch and before_tune_sch, typ, schematic). Stepped down,
+* x3 follows at once.
 let window_length    = 20e-9
 let settle_tolerance = 75e3
 let settle_limit     = 20
 let vctrl_tolerance  = 50e-6
 let tune_points = vector(7) * 0.2
+let tune_points[0] = 0.4
+let tune_points[1] = 0.2
+let tune_points[2] = 0
 let tune_points[6] = vddv
 let tune_index = 0
 let tune_last  = 0.5

@@ -12,7 +12,8 @@ set settle_tolerance 0.1e6
 set wave   [measure::read_table tune_wave.txt]
 set points [measure::read_table tune_points.txt]
 
-# x3 at every VCTRL point, each window checked and settled
+# x3 at every VCTRL point, each window checked and settled, then put in
+# rising VCTRL order, since the bench reads the low points going down
 set curve {}
 foreach vctrl  [measure::column $points vctrl] \
         from   [measure::column $points from] \
@@ -21,7 +22,7 @@ foreach vctrl  [measure::column $points vctrl] \
     lappend curve $vctrl [window::settled $wave $from $middle $to \
         $settle_tolerance]
 }
-set figures [figures::tune $curve]
+set figures [figures::tune [lsort -real -stride 2 -index 0 $curve]]
 
 puts [format "fmin_mhz = %.3f"       [dict get $figures fmin_mhz]]
 puts [format "fmax_mhz = %.3f"       [dict get $figures fmax_mhz]]
