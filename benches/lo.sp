@@ -12,11 +12,16 @@ ven     en_src    0  pwl(0 0 5n 0 5.2n {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-set x3_window = $ROOT/benches/x3_window.ngs
-set x3_settle = $ROOT/benches/x3_settle.ngs
-set band_set  = $ROOT/benches/band_set.ngs
+set x3_window  = $ROOT/benches/x3_window.ngs
+set x3_settle  = $ROOT/benches/x3_settle.ngs
+set band_set   = $ROOT/benches/band_set.ngs
+set vctrl_step = $ROOT/benches/vctrl_step.ngs
 save v(lo_p) v(lo_n) v(w0) v(xdut.a1) v(xdut.b1) i(vvdd) i(vvddd)
 + v(vctrl_pin) v(vctrl_src)
+
+* steady window start, kept in the constant plot so that the linearized
+* plot sees it
+let steady_from = 0
 
 * start-up and lock search
 let lock_time = 150e-9
@@ -28,13 +33,15 @@ echo "lock_code = $&band_code"
 echo "lock_vctrl_v = $&lock_vctrl"
 
 * Steady window of 8192 points at 12 ps, so fft needs no zero padding and
-* its 10.2 MHz bins resolve the 610 and 1220 MHz spurs.
-let window_end = lock_time + 8192 * 12e-12 + 12e-12
+* its 10.2 MHz bins resolve the 610 and 1220 MHz spurs. It opens with the
+* lock point's settled pair.
+let steady_from = settle_from
+let window_end  = steady_from + 8192 * 12e-12 + 12e-12
 stop when time = $&window_end
 resume
 linearize v(lo_p) v(lo_n) v(w0) v(xdut.a1) v(xdut.b1) i(vvdd) i(vvddd)
 + v(vctrl_pin) v(vctrl_src)
-let sample_first = floor(lock_time / 12e-12 + 0.5)
+let sample_first = floor(steady_from / 12e-12 + 0.5)
 let sample_last  = sample_first + 8191
 let w_time = time[sample_first, sample_last]
 let w_lo   = v(lo_p)[sample_first, sample_last] - v(lo_n)[sample_first, sample_last]

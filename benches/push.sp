@@ -12,9 +12,10 @@ ven     en_src    0  pwl(0 0 5n 0 5.2n {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-set x3_window = $ROOT/benches/x3_window.ngs
-set x3_settle = $ROOT/benches/x3_settle.ngs
-set band_set  = $ROOT/benches/band_set.ngs
+set x3_window  = $ROOT/benches/x3_window.ngs
+set x3_settle  = $ROOT/benches/x3_settle.ngs
+set band_set   = $ROOT/benches/band_set.ngs
+set vctrl_step = $ROOT/benches/vctrl_step.ngs
 save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 
 * start-up and lock search
@@ -26,9 +27,11 @@ source $ROOT/benches/lock_point.ngs
 echo "lock_code = $&band_code"
 echo "lock_vctrl_v = $&lock_vctrl"
 
-* supply pairs, together low and high, then opposite
-* Each point is read once two 30 ns windows of six ring periods agree within
-* 40 kHz, inside the post script's 50 kHz rule.
+* supply pairs, each one supply step from the last
+* The pairs run low-low, low-high, high-high, high-low, so only two steps
+* move VDD and wait for the LDO. Each point is read once two 30 ns windows
+* of six ring periods agree within 40 kHz, inside the post script's 50 kHz
+* rule.
 let window_length    = 30e-9
 let window_periods   = 6
 let settle_tolerance = 40e3
@@ -37,12 +40,12 @@ let supply_vdd  = vector(4) * 0
 let supply_vddd = vector(4) * 0
 let supply_vdd[0]  = 1.14
 let supply_vddd[0] = 1.14
-let supply_vdd[1]  = 1.32
+let supply_vdd[1]  = 1.14
 let supply_vddd[1] = 1.32
 let supply_vdd[2]  = 1.32
-let supply_vddd[2] = 1.14
-let supply_vdd[3]  = 1.14
-let supply_vddd[3] = 1.32
+let supply_vddd[2] = 1.32
+let supply_vdd[3]  = 1.32
+let supply_vddd[3] = 1.14
 echo "vdd vddd from middle to" > push_points.txt
 let supply_index = 0
 while supply_index < 4

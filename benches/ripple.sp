@@ -19,9 +19,10 @@ ven     en_src    0        pwl(0 0 5n 0 5.2n {vdd})
 .control
 set wr_singlescale
 set wr_vecnames
-set x3_window = $ROOT/benches/x3_window.ngs
-set x3_settle = $ROOT/benches/x3_settle.ngs
-set band_set  = $ROOT/benches/band_set.ngs
+set x3_window  = $ROOT/benches/x3_window.ngs
+set x3_settle  = $ROOT/benches/x3_settle.ngs
+set band_set   = $ROOT/benches/band_set.ngs
+set vctrl_step = $ROOT/benches/vctrl_step.ngs
 save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 
 * window starts, kept in the constant plot so that later plots see them
@@ -40,8 +41,9 @@ echo "lock_vctrl_v = $&lock_vctrl"
 * drift before the ripple
 * The allowed FM moves a window by up to 0.25 MHz once the ripple runs, so
 * settling is judged here, on two 15 ns windows within 75 kHz, inside the
-* post script's 0.1 MHz rule.
+* post script's 0.1 MHz rule. The lock point's last window is the first.
 let settle_tolerance = 75e3
+let settle_start     = lock_frequency
 source $x3_settle
 let window_start[0] = settle_from
 let window_size[0]  = floor(2 * window_length / 20e-12 + 0.5)
