@@ -172,3 +172,46 @@ VCTRL at 0 V and 814.37 MHz at 0.1 V, a fall of 1.04 MHz against the 1 MHz
 allowed by tune_monotonic. Both points lie below the converter's cut-in,
 where only the offset current tunes the ring, and the band rows are met.
 The cause has not been traced yet, and the case stands in the pending list.
+
+6 Drawn core
+============
+
+6.1 Floating dummies in the band bank
+-------------------------------------
+
+The first drawn bank left its dummy units unconnected. Magic extracted each
+dummy plate as a net of its own, and LVS listed 28 extra nets. The dummies
+are now tied to VSS, the inner ones strapped to the frame.
+
+6.2 Ring node tracks over the whole cell
+----------------------------------------
+
+The first drawn ring ran all six node tracks over the full cell width, so
+that every node carried the same wire. Each node then carried 31.4 fF of
+extracted wiring, against 20 fF that the schematic had allowed for the ring,
+the bank and the routes together, and the free-running ring ran 14% slow
+(ring_cell at typ, 1083.6 MHz on the schematic, 929.0 MHz extracted). The
+ring was redrawn with one stage a row, the A half mirrored into the B half,
+and one vertical trunk a node in a channel on the centre line. Each node now
+carries 19.2 to 19.4 fF (within 1.1%) in 980 um2 instead of 3020 um2, and the
+free-running ring runs 10.7% slow (967.7 MHz). Three slips on the way: a via
+pad 0.205 um from a drain strip (M2.b), a spread of 4.8% because the outer
+trunks sat closer to the source spines than the inner ones sat to anything,
+and 0.3 fF more on the stage 1 nodes from the VTUNE bus, which now runs
+along the bottom edge.
+
+6.3 Band bank switches at the edge
+----------------------------------
+
+The first drawn bank had one switch a bit a node at the edge of the array,
+so each plate net ran from up to four units spread over the common-centroid
+array to its switch. That wire hung on the off units, and the extracted
+node read 70.9 fF at code 0 and 205.2 fF at code 7 at typ (band_bank_cell),
+against 12.7 and 172.2 fF on the schematic, with steps from 14 to 32 fF.
+Every unit now has its own switch and keeper under its plate, and the
+array is 80 by 75 um instead of 115 by 109 um. The extracted node reads 59.0
+to 61.4 fF at code 0 and 201.4 to 203.7 fF at code 7, with every step
+within 1.6% of its 20.4 fF mean. Of the code 0 figure, 23.1 fF is in the
+schematic itself, where the 0.15u/4u keepers hold the open plates, and
+about 30 fF is the node's own TopMetal1 and TopMetal2 wiring and its
+coupling to the twin node.

@@ -101,6 +101,16 @@ foreach node $nodes {
         [list [list $tap_right [expr {$own + [lindex $tap_input 0]}]] \
               [list $tap_right [expr {$other + [lindex $tap_input 1]}]]]]
 }
+# The six ring-to-bank routes, and the six ring-to-tap routes, are drawn out
+# to the longest of their group, so the three stages carry the same load and
+# no stage-to-stage imbalance adds to the 2 f0 and 4 f0 spurs.
+foreach group {bank taps} {
+    set longest [tcl::mathfunc::max {*}[dict values [dict get $lengths $group]]]
+    foreach node $nodes {
+        dict set lengths $group $node $longest
+    }
+}
+
 foreach node {SA SB} {
     lassign [dict get $ring $node] x y
     dict set lengths inductor $node [route_length [list $x $y] [list [list $x $core_bottom]]]

@@ -223,20 +223,20 @@ C {devices/lab_pin.sym} 2180 -360 0 1 {name=ld24 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2140 -360 0 0 {name=ld25 sig_type=std_logic lab=VCP}
 N 2180 -330 2180 -260 {lab=ND}
 N 2180 -260 2380 -260 {lab=ND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -460 0 0 {name=MP_OFFSET l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -460 0 0 {name=MP_OFFSET l=0.5u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -490 0 1 {name=ld26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2380 -460 0 1 {name=ld27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2340 -460 0 0 {name=ld28 sig_type=std_logic lab=PB}
 N 2380 -430 2380 -410 {lab=NOF}
 N 2380 -410 2380 -390 {lab=NOF}
 C {devices/lab_pin.sym} 2380 -410 0 1 {name=ld29 sig_type=std_logic lab=NOF}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -360 0 0 {name=MP_OFFSETC l=2u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -360 0 0 {name=MP_OFFSETC l=2u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -360 0 1 {name=ld30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2340 -360 0 0 {name=ld31 sig_type=std_logic lab=VCP}
 N 2380 -330 2380 -260 {lab=ND}
 N 2380 -260 2460 -260 {lab=ND}
 C {devices/lab_pin.sym} 2460 -260 0 1 {name=ld32 sig_type=std_logic lab=ND}
-T {1.6 uA, half of the tuning offset} 2300 -540 0 0 0.2 0.2 {}
+T {20 uA offset, centres the drawn core} 2300 -540 0 0 0.2 0.2 {}
 T {The cascodes MP_CMIRC, MP_OFFSETC and
 MN_CONVC hold their mirrors' drains, so the
 tuning current moves 0.3% from VDD 1.14 to
