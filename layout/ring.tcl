@@ -33,8 +33,8 @@ set nwell_x      {9.2 19.95}
 
 # heights above a row centre
 set strap         {0.12 0.32}
-set driver_stub   1.095
-set cross_stub    {A 1.9 B 2.5}
+set driver_stub   1.42
+set cross_stub    {A 1.92 B 2.5}
 set hold_p_riser  2.0
 set hold_n_riser  3.0
 
@@ -108,6 +108,10 @@ proc device {name type w l nf x y {extra {}}} {
 
     set strip_pitch [expr {$l + 0.38}]
     set strip_top   [expr {$w / 2 - 0.135}]
+    # At part via cover the strips end 20 nm short.
+    if {[dict exists $extra viasrc]} {
+        set strip_top [expr {$strip_top - 0.02}]
+    }
     set drain_low   [expr {$y + 0.12}]
     set drain_high  [expr {$y + 0.32}]
     set source_high [expr {$y - min(0.42, $strip_top - 0.245)}]
@@ -170,13 +174,13 @@ foreach stage {1 2 3} {
         set output $half$next
 
         # devices
-        set driver [device MN$half$stage  sg13_lv_nmos 1.75 0.2  4 $x_driver $y]
+        set driver [device MN$half$stage  sg13_lv_nmos 2.4  0.2  4 $x_driver $y]
         set hold_n [device MHN$output     sg13_lv_nmos 4    0.13 1 $x_hold_n $y]
-        set cross  [device MX$half$stage  sg13_lv_pmos 2.5  0.2  2 $x_cross  $y]
+        set cross  [device MX$half$stage  sg13_lv_pmos 3.4  0.2  2 $x_cross  $y]
         set hold_p [device MHP$output     sg13_lv_pmos 1    0.13 1 $x_hold_p $y]
         # At full via cover the tuning device's strips come 0.15 um from its
         # gate bars (M2.b), so they are cut to 80%.
-        set tune   [device MT$half$stage  sg13_lv_pmos 1    0.5  4 $x_tune   $y {viasrc 80 viadrn 80}]
+        set tune   [device MT$half$stage  sg13_lv_pmos 1.4  0.5  4 $x_tune   $y {viasrc 80 viadrn 80}]
 
         # drain strap to the output trunk
         set trunk [dict get $trunk_x $output]
@@ -209,8 +213,8 @@ foreach stage {1 2 3} {
         source_to_ring $x_hold_n $y {*}[lreplace $hold_n 1 1]
         source_to_ring $x_cross  $y {*}[lreplace $cross 1 1]
         source_to_ring $x_hold_p $y {*}[lreplace $hold_p 1 1]
-        set source_y [expr {$y - 0.22}]
-        lrect metal3 [expr {$x_tune + 0.73}] [expr {$y - 0.32}] [expr {$x_tune_source + 0.15}] [expr {$y - 0.12}]
+        set source_y [expr {$y + [lindex $tune 3] - 0.1}]
+        lrect metal3 [expr {$x_tune + 0.73}] [expr {$source_y - 0.1}] [expr {$x_tune_source + 0.15}] [expr {$source_y + 0.1}]
         lstack $x_tune_source $source_y {via1 via2}
         lrect metal1 [expr {$x_tune + 2.2}] [expr {$source_y - 0.15}] $x_tune_source [expr {$source_y + 0.15}]
 
@@ -244,7 +248,8 @@ set low_row [row_y 3]
 foreach node {A1 A2 A3 B1 B2 B3} {
     set side [expr {[string index $node 0] eq "A" ? -1 : 1}]
     set x [dict get $trunk_x $node]
-    lrect metal4 [expr {$x - 0.15}] [expr {$low_row + $trunk_low}] [expr {$x + 0.15}] [expr {$top_row + $trunk_high}]
+    # minimum M4 width, to cut the coupling between trunks
+    lrect metal4 [expr {$x - 0.1}] [expr {$low_row + $trunk_low}] [expr {$x + 0.1}] [expr {$top_row + $trunk_high}]
     lstack $x [expr {$top_row + $trunk_high - 0.15}] via4
 }
 
@@ -256,7 +261,7 @@ set vcore_y [expr {$top_row + $vcore_rail}]
 set vss_low [lindex $vss_rail 0]
 foreach side {-1 1} {
     foreach x [list $x_driver $x_hold_n $x_cross $x_hold_p $x_tune] \
-            ring_half {1.545 2.67 1.92 1.17 1.17} rail {vss vss vcore vcore vcore} {
+            ring_half {1.87 2.67 2.37 1.17 1.37} rail {vss vss vcore vcore vcore} {
         set spans [list [list [expr {$low_row + $ring_half - 0.1}] [expr {[row_y 2] - $ring_half + 0.1}]] \
                         [list [expr {[row_y 2] + $ring_half - 0.1}] [expr {$top_row - $ring_half + 0.1}]]]
         if {$rail eq "vss"} {
@@ -282,7 +287,7 @@ rect metal1 -$half_width $vss_low $half_width [lindex $vss_rail 1]
 proc middle {pair} { expr {([lindex $pair 0] + [lindex $pair 1]) / 2} }
 
 foreach side {-1 1} {
-    lrect metal4 [expr {$x_vtune - 0.15}] [expr {[middle $vtune_bus] - 0.15}] [expr {$x_vtune + 0.15}] [expr {$top_row + 1.0}]
+    lrect metal4 [expr {$x_vtune - 0.15}] [expr {[middle $vtune_bus] - 0.15}] [expr {$x_vtune + 0.15}] [expr {$top_row + 1.07}]
     lstack $x_vtune [middle $vtune_bus] via3
 
     lrect metal4 [expr {$x_hold_n - 0.15}] [expr {[middle $run_bus] - 0.15}] [expr {$x_hold_n + 0.15}] [expr {$top_row + $hold_n_riser + 0.15}]
