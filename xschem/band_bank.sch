@@ -8,14 +8,14 @@ T {------------------------------------------------------------
 band_bank.sch  binary cap_cmim bank on the six ring nodes
 ------------------------------------------------------------
 Typed out by band_bank.tcl, do not edit by hand.} -40 -300 0 0 0.4 0.4 {}
-T {unit cap_cmim 4.4u x 4.4u (24.6 fF). At VCTRL 0.5 V the ring needs
+T {unit cap_cmim 4.8u x 4.8u (24.6 fF). At VCTRL 0.5 V the ring needs
 34 fF (slow_cold), 75 fF (typ) and 137 fF (fast_hot) of bank for 915 MHz, which
 lands on codes 1.4, 3.0 and 5.6. Every unit has a switch and a keeper of its own,
 drawn beside its plate, so the plate net stays a few um long and adds little in
 series with an open unit. Each 1.4u/0.13u switch keeps its unit's Q above 10
 at 305 MHz. The 0.15u/4u pMOS holds an open bottom plate at VCORE through a high
 resistance, so the ring swing cannot forward-bias the switch drain.} -40 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CA1_0_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CA1_0_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=A1}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=PA1_0_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MSA1_0_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l7 lab=VCORE}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VCORE}
 C {lab_pin.sym} 20 230 0 1 {name=l9 lab=PA1_0_0}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=BAND0}
-C {sg13g2_pr/cap_cmim.sym} 0 350 0 0 {name=CA1_1_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 350 0 0 {name=CA1_1_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 320 0 1 {name=l11 lab=A1}
 C {lab_pin.sym} 0 380 0 1 {name=l12 lab=PA1_1_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 450 0 0 {name=MSA1_1_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -41,7 +41,7 @@ C {lab_pin.sym} 20 520 0 1 {name=l17 lab=VCORE}
 C {lab_pin.sym} 20 550 0 1 {name=l18 lab=VCORE}
 C {lab_pin.sym} 20 580 0 1 {name=l19 lab=PA1_1_0}
 C {lab_pin.sym} -20 550 0 0 {name=l20 lab=BAND1}
-C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CA1_1_1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 700 0 0 {name=CA1_1_1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 1 {name=l21 lab=A1}
 C {lab_pin.sym} 0 730 0 1 {name=l22 lab=PA1_1_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=MSA1_1_1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 20 870 0 1 {name=l27 lab=VCORE}
 C {lab_pin.sym} 20 900 0 1 {name=l28 lab=VCORE}
 C {lab_pin.sym} 20 930 0 1 {name=l29 lab=PA1_1_1}
 C {lab_pin.sym} -20 900 0 0 {name=l30 lab=BAND1}
-C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=CA1_2_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=CA1_2_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1020 0 1 {name=l31 lab=A1}
 C {lab_pin.sym} 0 1080 0 1 {name=l32 lab=PA1_2_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1150 0 0 {name=MSA1_2_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 20 1220 0 1 {name=l37 lab=VCORE}
 C {lab_pin.sym} 20 1250 0 1 {name=l38 lab=VCORE}
 C {lab_pin.sym} 20 1280 0 1 {name=l39 lab=PA1_2_0}
 C {lab_pin.sym} -20 1250 0 0 {name=l40 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CA1_2_1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=CA1_2_1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 1 {name=l41 lab=A1}
 C {lab_pin.sym} 0 1430 0 1 {name=l42 lab=PA1_2_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MSA1_2_1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 20 1570 0 1 {name=l47 lab=VCORE}
 C {lab_pin.sym} 20 1600 0 1 {name=l48 lab=VCORE}
 C {lab_pin.sym} 20 1630 0 1 {name=l49 lab=PA1_2_1}
 C {lab_pin.sym} -20 1600 0 0 {name=l50 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 0 1750 0 0 {name=CA1_2_2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1750 0 0 {name=CA1_2_2 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1720 0 1 {name=l51 lab=A1}
 C {lab_pin.sym} 0 1780 0 1 {name=l52 lab=PA1_2_2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1850 0 0 {name=MSA1_2_2 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 20 1920 0 1 {name=l57 lab=VCORE}
 C {lab_pin.sym} 20 1950 0 1 {name=l58 lab=VCORE}
 C {lab_pin.sym} 20 1980 0 1 {name=l59 lab=PA1_2_2}
 C {lab_pin.sym} -20 1950 0 0 {name=l60 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CA1_2_3 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 2100 0 0 {name=CA1_2_3 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 1 {name=l61 lab=A1}
 C {lab_pin.sym} 0 2130 0 1 {name=l62 lab=PA1_2_3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MSA1_2_3 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 20 2270 0 1 {name=l67 lab=VCORE}
 C {lab_pin.sym} 20 2300 0 1 {name=l68 lab=VCORE}
 C {lab_pin.sym} 20 2330 0 1 {name=l69 lab=PA1_2_3}
 C {lab_pin.sym} -20 2300 0 0 {name=l70 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 250 0 0 0 {name=CA2_0_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 0 0 0 {name=CA2_0_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 -30 0 1 {name=l71 lab=A2}
 C {lab_pin.sym} 250 30 0 1 {name=l72 lab=PA2_0_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 100 0 0 {name=MSA2_0_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 270 170 0 1 {name=l77 lab=VCORE}
 C {lab_pin.sym} 270 200 0 1 {name=l78 lab=VCORE}
 C {lab_pin.sym} 270 230 0 1 {name=l79 lab=PA2_0_0}
 C {lab_pin.sym} 230 200 0 0 {name=l80 lab=BAND0}
-C {sg13g2_pr/cap_cmim.sym} 250 350 0 0 {name=CA2_1_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 350 0 0 {name=CA2_1_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 320 0 1 {name=l81 lab=A2}
 C {lab_pin.sym} 250 380 0 1 {name=l82 lab=PA2_1_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 450 0 0 {name=MSA2_1_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 270 520 0 1 {name=l87 lab=VCORE}
 C {lab_pin.sym} 270 550 0 1 {name=l88 lab=VCORE}
 C {lab_pin.sym} 270 580 0 1 {name=l89 lab=PA2_1_0}
 C {lab_pin.sym} 230 550 0 0 {name=l90 lab=BAND1}
-C {sg13g2_pr/cap_cmim.sym} 250 700 0 0 {name=CA2_1_1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 700 0 0 {name=CA2_1_1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 670 0 1 {name=l91 lab=A2}
 C {lab_pin.sym} 250 730 0 1 {name=l92 lab=PA2_1_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 800 0 0 {name=MSA2_1_1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -145,7 +145,7 @@ C {lab_pin.sym} 270 870 0 1 {name=l97 lab=VCORE}
 C {lab_pin.sym} 270 900 0 1 {name=l98 lab=VCORE}
 C {lab_pin.sym} 270 930 0 1 {name=l99 lab=PA2_1_1}
 C {lab_pin.sym} 230 900 0 0 {name=l100 lab=BAND1}
-C {sg13g2_pr/cap_cmim.sym} 250 1050 0 0 {name=CA2_2_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 1050 0 0 {name=CA2_2_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 1020 0 1 {name=l101 lab=A2}
 C {lab_pin.sym} 250 1080 0 1 {name=l102 lab=PA2_2_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 1150 0 0 {name=MSA2_2_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 270 1220 0 1 {name=l107 lab=VCORE}
 C {lab_pin.sym} 270 1250 0 1 {name=l108 lab=VCORE}
 C {lab_pin.sym} 270 1280 0 1 {name=l109 lab=PA2_2_0}
 C {lab_pin.sym} 230 1250 0 0 {name=l110 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 250 1400 0 0 {name=CA2_2_1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 1400 0 0 {name=CA2_2_1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 1370 0 1 {name=l111 lab=A2}
 C {lab_pin.sym} 250 1430 0 1 {name=l112 lab=PA2_2_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 1500 0 0 {name=MSA2_2_1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 270 1570 0 1 {name=l117 lab=VCORE}
 C {lab_pin.sym} 270 1600 0 1 {name=l118 lab=VCORE}
 C {lab_pin.sym} 270 1630 0 1 {name=l119 lab=PA2_2_1}
 C {lab_pin.sym} 230 1600 0 0 {name=l120 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 250 1750 0 0 {name=CA2_2_2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 1750 0 0 {name=CA2_2_2 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 1720 0 1 {name=l121 lab=A2}
 C {lab_pin.sym} 250 1780 0 1 {name=l122 lab=PA2_2_2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 1850 0 0 {name=MSA2_2_2 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -184,7 +184,7 @@ C {lab_pin.sym} 270 1920 0 1 {name=l127 lab=VCORE}
 C {lab_pin.sym} 270 1950 0 1 {name=l128 lab=VCORE}
 C {lab_pin.sym} 270 1980 0 1 {name=l129 lab=PA2_2_2}
 C {lab_pin.sym} 230 1950 0 0 {name=l130 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 250 2100 0 0 {name=CA2_2_3 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 2100 0 0 {name=CA2_2_3 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 2070 0 1 {name=l131 lab=A2}
 C {lab_pin.sym} 250 2130 0 1 {name=l132 lab=PA2_2_3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 2200 0 0 {name=MSA2_2_3 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 270 2270 0 1 {name=l137 lab=VCORE}
 C {lab_pin.sym} 270 2300 0 1 {name=l138 lab=VCORE}
 C {lab_pin.sym} 270 2330 0 1 {name=l139 lab=PA2_2_3}
 C {lab_pin.sym} 230 2300 0 0 {name=l140 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CA3_0_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=CA3_0_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l141 lab=A3}
 C {lab_pin.sym} 500 30 0 1 {name=l142 lab=PA3_0_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MSA3_0_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 520 170 0 1 {name=l147 lab=VCORE}
 C {lab_pin.sym} 520 200 0 1 {name=l148 lab=VCORE}
 C {lab_pin.sym} 520 230 0 1 {name=l149 lab=PA3_0_0}
 C {lab_pin.sym} 480 200 0 0 {name=l150 lab=BAND0}
-C {sg13g2_pr/cap_cmim.sym} 500 350 0 0 {name=CA3_1_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 350 0 0 {name=CA3_1_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 320 0 1 {name=l151 lab=A3}
 C {lab_pin.sym} 500 380 0 1 {name=l152 lab=PA3_1_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 450 0 0 {name=MSA3_1_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -223,7 +223,7 @@ C {lab_pin.sym} 520 520 0 1 {name=l157 lab=VCORE}
 C {lab_pin.sym} 520 550 0 1 {name=l158 lab=VCORE}
 C {lab_pin.sym} 520 580 0 1 {name=l159 lab=PA3_1_0}
 C {lab_pin.sym} 480 550 0 0 {name=l160 lab=BAND1}
-C {sg13g2_pr/cap_cmim.sym} 500 700 0 0 {name=CA3_1_1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 700 0 0 {name=CA3_1_1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 670 0 1 {name=l161 lab=A3}
 C {lab_pin.sym} 500 730 0 1 {name=l162 lab=PA3_1_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 800 0 0 {name=MSA3_1_1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 520 870 0 1 {name=l167 lab=VCORE}
 C {lab_pin.sym} 520 900 0 1 {name=l168 lab=VCORE}
 C {lab_pin.sym} 520 930 0 1 {name=l169 lab=PA3_1_1}
 C {lab_pin.sym} 480 900 0 0 {name=l170 lab=BAND1}
-C {sg13g2_pr/cap_cmim.sym} 500 1050 0 0 {name=CA3_2_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1050 0 0 {name=CA3_2_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1020 0 1 {name=l171 lab=A3}
 C {lab_pin.sym} 500 1080 0 1 {name=l172 lab=PA3_2_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1150 0 0 {name=MSA3_2_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 520 1220 0 1 {name=l177 lab=VCORE}
 C {lab_pin.sym} 520 1250 0 1 {name=l178 lab=VCORE}
 C {lab_pin.sym} 520 1280 0 1 {name=l179 lab=PA3_2_0}
 C {lab_pin.sym} 480 1250 0 0 {name=l180 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 500 1400 0 0 {name=CA3_2_1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1400 0 0 {name=CA3_2_1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1370 0 1 {name=l181 lab=A3}
 C {lab_pin.sym} 500 1430 0 1 {name=l182 lab=PA3_2_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1500 0 0 {name=MSA3_2_1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -262,7 +262,7 @@ C {lab_pin.sym} 520 1570 0 1 {name=l187 lab=VCORE}
 C {lab_pin.sym} 520 1600 0 1 {name=l188 lab=VCORE}
 C {lab_pin.sym} 520 1630 0 1 {name=l189 lab=PA3_2_1}
 C {lab_pin.sym} 480 1600 0 0 {name=l190 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 500 1750 0 0 {name=CA3_2_2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 1750 0 0 {name=CA3_2_2 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 1720 0 1 {name=l191 lab=A3}
 C {lab_pin.sym} 500 1780 0 1 {name=l192 lab=PA3_2_2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1850 0 0 {name=MSA3_2_2 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -275,7 +275,7 @@ C {lab_pin.sym} 520 1920 0 1 {name=l197 lab=VCORE}
 C {lab_pin.sym} 520 1950 0 1 {name=l198 lab=VCORE}
 C {lab_pin.sym} 520 1980 0 1 {name=l199 lab=PA3_2_2}
 C {lab_pin.sym} 480 1950 0 0 {name=l200 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 500 2100 0 0 {name=CA3_2_3 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 500 2100 0 0 {name=CA3_2_3 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 500 2070 0 1 {name=l201 lab=A3}
 C {lab_pin.sym} 500 2130 0 1 {name=l202 lab=PA3_2_3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 2200 0 0 {name=MSA3_2_3 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -288,7 +288,7 @@ C {lab_pin.sym} 520 2270 0 1 {name=l207 lab=VCORE}
 C {lab_pin.sym} 520 2300 0 1 {name=l208 lab=VCORE}
 C {lab_pin.sym} 520 2330 0 1 {name=l209 lab=PA3_2_3}
 C {lab_pin.sym} 480 2300 0 0 {name=l210 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 750 0 0 0 {name=CB1_0_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 0 0 0 {name=CB1_0_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 -30 0 1 {name=l211 lab=B1}
 C {lab_pin.sym} 750 30 0 1 {name=l212 lab=PB1_0_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 100 0 0 {name=MSB1_0_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -301,7 +301,7 @@ C {lab_pin.sym} 770 170 0 1 {name=l217 lab=VCORE}
 C {lab_pin.sym} 770 200 0 1 {name=l218 lab=VCORE}
 C {lab_pin.sym} 770 230 0 1 {name=l219 lab=PB1_0_0}
 C {lab_pin.sym} 730 200 0 0 {name=l220 lab=BAND0}
-C {sg13g2_pr/cap_cmim.sym} 750 350 0 0 {name=CB1_1_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 350 0 0 {name=CB1_1_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 320 0 1 {name=l221 lab=B1}
 C {lab_pin.sym} 750 380 0 1 {name=l222 lab=PB1_1_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 450 0 0 {name=MSB1_1_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -314,7 +314,7 @@ C {lab_pin.sym} 770 520 0 1 {name=l227 lab=VCORE}
 C {lab_pin.sym} 770 550 0 1 {name=l228 lab=VCORE}
 C {lab_pin.sym} 770 580 0 1 {name=l229 lab=PB1_1_0}
 C {lab_pin.sym} 730 550 0 0 {name=l230 lab=BAND1}
-C {sg13g2_pr/cap_cmim.sym} 750 700 0 0 {name=CB1_1_1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 700 0 0 {name=CB1_1_1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 670 0 1 {name=l231 lab=B1}
 C {lab_pin.sym} 750 730 0 1 {name=l232 lab=PB1_1_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 800 0 0 {name=MSB1_1_1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -327,7 +327,7 @@ C {lab_pin.sym} 770 870 0 1 {name=l237 lab=VCORE}
 C {lab_pin.sym} 770 900 0 1 {name=l238 lab=VCORE}
 C {lab_pin.sym} 770 930 0 1 {name=l239 lab=PB1_1_1}
 C {lab_pin.sym} 730 900 0 0 {name=l240 lab=BAND1}
-C {sg13g2_pr/cap_cmim.sym} 750 1050 0 0 {name=CB1_2_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 1050 0 0 {name=CB1_2_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 1020 0 1 {name=l241 lab=B1}
 C {lab_pin.sym} 750 1080 0 1 {name=l242 lab=PB1_2_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 1150 0 0 {name=MSB1_2_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -340,7 +340,7 @@ C {lab_pin.sym} 770 1220 0 1 {name=l247 lab=VCORE}
 C {lab_pin.sym} 770 1250 0 1 {name=l248 lab=VCORE}
 C {lab_pin.sym} 770 1280 0 1 {name=l249 lab=PB1_2_0}
 C {lab_pin.sym} 730 1250 0 0 {name=l250 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 750 1400 0 0 {name=CB1_2_1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 1400 0 0 {name=CB1_2_1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 1370 0 1 {name=l251 lab=B1}
 C {lab_pin.sym} 750 1430 0 1 {name=l252 lab=PB1_2_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 1500 0 0 {name=MSB1_2_1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -353,7 +353,7 @@ C {lab_pin.sym} 770 1570 0 1 {name=l257 lab=VCORE}
 C {lab_pin.sym} 770 1600 0 1 {name=l258 lab=VCORE}
 C {lab_pin.sym} 770 1630 0 1 {name=l259 lab=PB1_2_1}
 C {lab_pin.sym} 730 1600 0 0 {name=l260 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 750 1750 0 0 {name=CB1_2_2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 1750 0 0 {name=CB1_2_2 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 1720 0 1 {name=l261 lab=B1}
 C {lab_pin.sym} 750 1780 0 1 {name=l262 lab=PB1_2_2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 1850 0 0 {name=MSB1_2_2 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -366,7 +366,7 @@ C {lab_pin.sym} 770 1920 0 1 {name=l267 lab=VCORE}
 C {lab_pin.sym} 770 1950 0 1 {name=l268 lab=VCORE}
 C {lab_pin.sym} 770 1980 0 1 {name=l269 lab=PB1_2_2}
 C {lab_pin.sym} 730 1950 0 0 {name=l270 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 750 2100 0 0 {name=CB1_2_3 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 750 2100 0 0 {name=CB1_2_3 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 750 2070 0 1 {name=l271 lab=B1}
 C {lab_pin.sym} 750 2130 0 1 {name=l272 lab=PB1_2_3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 750 2200 0 0 {name=MSB1_2_3 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -379,7 +379,7 @@ C {lab_pin.sym} 770 2270 0 1 {name=l277 lab=VCORE}
 C {lab_pin.sym} 770 2300 0 1 {name=l278 lab=VCORE}
 C {lab_pin.sym} 770 2330 0 1 {name=l279 lab=PB1_2_3}
 C {lab_pin.sym} 730 2300 0 0 {name=l280 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CB2_0_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CB2_0_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l281 lab=B2}
 C {lab_pin.sym} 1000 30 0 1 {name=l282 lab=PB2_0_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MSB2_0_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 1020 170 0 1 {name=l287 lab=VCORE}
 C {lab_pin.sym} 1020 200 0 1 {name=l288 lab=VCORE}
 C {lab_pin.sym} 1020 230 0 1 {name=l289 lab=PB2_0_0}
 C {lab_pin.sym} 980 200 0 0 {name=l290 lab=BAND0}
-C {sg13g2_pr/cap_cmim.sym} 1000 350 0 0 {name=CB2_1_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 350 0 0 {name=CB2_1_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 320 0 1 {name=l291 lab=B2}
 C {lab_pin.sym} 1000 380 0 1 {name=l292 lab=PB2_1_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=MSB2_1_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -405,7 +405,7 @@ C {lab_pin.sym} 1020 520 0 1 {name=l297 lab=VCORE}
 C {lab_pin.sym} 1020 550 0 1 {name=l298 lab=VCORE}
 C {lab_pin.sym} 1020 580 0 1 {name=l299 lab=PB2_1_0}
 C {lab_pin.sym} 980 550 0 0 {name=l300 lab=BAND1}
-C {sg13g2_pr/cap_cmim.sym} 1000 700 0 0 {name=CB2_1_1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 700 0 0 {name=CB2_1_1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 670 0 1 {name=l301 lab=B2}
 C {lab_pin.sym} 1000 730 0 1 {name=l302 lab=PB2_1_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MSB2_1_1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -418,7 +418,7 @@ C {lab_pin.sym} 1020 870 0 1 {name=l307 lab=VCORE}
 C {lab_pin.sym} 1020 900 0 1 {name=l308 lab=VCORE}
 C {lab_pin.sym} 1020 930 0 1 {name=l309 lab=PB2_1_1}
 C {lab_pin.sym} 980 900 0 0 {name=l310 lab=BAND1}
-C {sg13g2_pr/cap_cmim.sym} 1000 1050 0 0 {name=CB2_2_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1050 0 0 {name=CB2_2_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1020 0 1 {name=l311 lab=B2}
 C {lab_pin.sym} 1000 1080 0 1 {name=l312 lab=PB2_2_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1150 0 0 {name=MSB2_2_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -431,7 +431,7 @@ C {lab_pin.sym} 1020 1220 0 1 {name=l317 lab=VCORE}
 C {lab_pin.sym} 1020 1250 0 1 {name=l318 lab=VCORE}
 C {lab_pin.sym} 1020 1280 0 1 {name=l319 lab=PB2_2_0}
 C {lab_pin.sym} 980 1250 0 0 {name=l320 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 1000 1400 0 0 {name=CB2_2_1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1400 0 0 {name=CB2_2_1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1370 0 1 {name=l321 lab=B2}
 C {lab_pin.sym} 1000 1430 0 1 {name=l322 lab=PB2_2_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1500 0 0 {name=MSB2_2_1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -444,7 +444,7 @@ C {lab_pin.sym} 1020 1570 0 1 {name=l327 lab=VCORE}
 C {lab_pin.sym} 1020 1600 0 1 {name=l328 lab=VCORE}
 C {lab_pin.sym} 1020 1630 0 1 {name=l329 lab=PB2_2_1}
 C {lab_pin.sym} 980 1600 0 0 {name=l330 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 1000 1750 0 0 {name=CB2_2_2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 1750 0 0 {name=CB2_2_2 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 1720 0 1 {name=l331 lab=B2}
 C {lab_pin.sym} 1000 1780 0 1 {name=l332 lab=PB2_2_2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1850 0 0 {name=MSB2_2_2 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -457,7 +457,7 @@ C {lab_pin.sym} 1020 1920 0 1 {name=l337 lab=VCORE}
 C {lab_pin.sym} 1020 1950 0 1 {name=l338 lab=VCORE}
 C {lab_pin.sym} 1020 1980 0 1 {name=l339 lab=PB2_2_2}
 C {lab_pin.sym} 980 1950 0 0 {name=l340 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 1000 2100 0 0 {name=CB2_2_3 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 2100 0 0 {name=CB2_2_3 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 2070 0 1 {name=l341 lab=B2}
 C {lab_pin.sym} 1000 2130 0 1 {name=l342 lab=PB2_2_3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 2200 0 0 {name=MSB2_2_3 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -470,7 +470,7 @@ C {lab_pin.sym} 1020 2270 0 1 {name=l347 lab=VCORE}
 C {lab_pin.sym} 1020 2300 0 1 {name=l348 lab=VCORE}
 C {lab_pin.sym} 1020 2330 0 1 {name=l349 lab=PB2_2_3}
 C {lab_pin.sym} 980 2300 0 0 {name=l350 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 1250 0 0 0 {name=CB3_0_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 0 0 0 {name=CB3_0_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 -30 0 1 {name=l351 lab=B3}
 C {lab_pin.sym} 1250 30 0 1 {name=l352 lab=PB3_0_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 100 0 0 {name=MSB3_0_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -483,7 +483,7 @@ C {lab_pin.sym} 1270 170 0 1 {name=l357 lab=VCORE}
 C {lab_pin.sym} 1270 200 0 1 {name=l358 lab=VCORE}
 C {lab_pin.sym} 1270 230 0 1 {name=l359 lab=PB3_0_0}
 C {lab_pin.sym} 1230 200 0 0 {name=l360 lab=BAND0}
-C {sg13g2_pr/cap_cmim.sym} 1250 350 0 0 {name=CB3_1_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 350 0 0 {name=CB3_1_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 320 0 1 {name=l361 lab=B3}
 C {lab_pin.sym} 1250 380 0 1 {name=l362 lab=PB3_1_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 450 0 0 {name=MSB3_1_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -496,7 +496,7 @@ C {lab_pin.sym} 1270 520 0 1 {name=l367 lab=VCORE}
 C {lab_pin.sym} 1270 550 0 1 {name=l368 lab=VCORE}
 C {lab_pin.sym} 1270 580 0 1 {name=l369 lab=PB3_1_0}
 C {lab_pin.sym} 1230 550 0 0 {name=l370 lab=BAND1}
-C {sg13g2_pr/cap_cmim.sym} 1250 700 0 0 {name=CB3_1_1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 700 0 0 {name=CB3_1_1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 670 0 1 {name=l371 lab=B3}
 C {lab_pin.sym} 1250 730 0 1 {name=l372 lab=PB3_1_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 800 0 0 {name=MSB3_1_1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -509,7 +509,7 @@ C {lab_pin.sym} 1270 870 0 1 {name=l377 lab=VCORE}
 C {lab_pin.sym} 1270 900 0 1 {name=l378 lab=VCORE}
 C {lab_pin.sym} 1270 930 0 1 {name=l379 lab=PB3_1_1}
 C {lab_pin.sym} 1230 900 0 0 {name=l380 lab=BAND1}
-C {sg13g2_pr/cap_cmim.sym} 1250 1050 0 0 {name=CB3_2_0 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 1050 0 0 {name=CB3_2_0 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 1020 0 1 {name=l381 lab=B3}
 C {lab_pin.sym} 1250 1080 0 1 {name=l382 lab=PB3_2_0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1150 0 0 {name=MSB3_2_0 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -522,7 +522,7 @@ C {lab_pin.sym} 1270 1220 0 1 {name=l387 lab=VCORE}
 C {lab_pin.sym} 1270 1250 0 1 {name=l388 lab=VCORE}
 C {lab_pin.sym} 1270 1280 0 1 {name=l389 lab=PB3_2_0}
 C {lab_pin.sym} 1230 1250 0 0 {name=l390 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 1250 1400 0 0 {name=CB3_2_1 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 1400 0 0 {name=CB3_2_1 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 1370 0 1 {name=l391 lab=B3}
 C {lab_pin.sym} 1250 1430 0 1 {name=l392 lab=PB3_2_1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1500 0 0 {name=MSB3_2_1 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -535,7 +535,7 @@ C {lab_pin.sym} 1270 1570 0 1 {name=l397 lab=VCORE}
 C {lab_pin.sym} 1270 1600 0 1 {name=l398 lab=VCORE}
 C {lab_pin.sym} 1270 1630 0 1 {name=l399 lab=PB3_2_1}
 C {lab_pin.sym} 1230 1600 0 0 {name=l400 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 1250 1750 0 0 {name=CB3_2_2 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 1750 0 0 {name=CB3_2_2 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 1720 0 1 {name=l401 lab=B3}
 C {lab_pin.sym} 1250 1780 0 1 {name=l402 lab=PB3_2_2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 1850 0 0 {name=MSB3_2_2 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -548,7 +548,7 @@ C {lab_pin.sym} 1270 1920 0 1 {name=l407 lab=VCORE}
 C {lab_pin.sym} 1270 1950 0 1 {name=l408 lab=VCORE}
 C {lab_pin.sym} 1270 1980 0 1 {name=l409 lab=PB3_2_2}
 C {lab_pin.sym} 1230 1950 0 0 {name=l410 lab=BAND2}
-C {sg13g2_pr/cap_cmim.sym} 1250 2100 0 0 {name=CB3_2_3 model=cap_cmim w=4.4e-6 l=4.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1250 2100 0 0 {name=CB3_2_3 model=cap_cmim w=4.8e-6 l=4.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1250 2070 0 1 {name=l411 lab=B3}
 C {lab_pin.sym} 1250 2130 0 1 {name=l412 lab=PB3_2_3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1250 2200 0 0 {name=MSB3_2_3 l=0.13u w=1.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -5,7 +5,7 @@
 # Run from this folder: tclsh band_bank.tcl > band_bank.sch
 
 set nodes {A1 A2 A3 B1 B2 B3}
-set unit_um  4.4
+set unit_um  4.8
 set switch_w 1.4
 set label    0
 
