@@ -25,13 +25,14 @@ puts {T {------------------------------------------------------------
 band_bank.sch  binary cap_cmim bank on the six ring nodes
 ------------------------------------------------------------
 Typed out by band_bank.tcl, do not edit by hand.} -40 -300 0 0 0.4 0.4 {}}
-puts "T {unit cap_cmim ${unit_um}u x ${unit_um}u (24.6 fF). At VCTRL 0.5 V the ring needs
-34 fF (slow_cold), 75 fF (typ) and 137 fF (fast_hot) of bank for 915 MHz, which
-lands on codes 1.4, 3.0 and 5.6. Every unit has a switch and a keeper of its own,
-drawn beside its plate, so the plate net stays a few um long and adds little in
-series with an open unit. Each ${switch_w}u/0.13u switch keeps its unit's Q above 10
-at 305 MHz. The 0.15u/4u pMOS holds an open bottom plate at VCORE through a high
-resistance, so the ring swing cannot forward-bias the switch drain.} -40 -200 0 0 0.25 0.25 {}"
+puts "T {unit cap_cmim ${unit_um}u x ${unit_um}u, 30.6 fF a step on the drawn bank at typ, with
+66.7 fF at code 0. At VCTRL 0.5 V the drawn core lands 915 MHz on code 1 (slow_cold),
+3 (typ) and 6 (fast_hot), one code from either end (band_plan, extracted).
+Every unit has a switch and a keeper of its own, drawn beside its plate, so
+the plate net stays a few um long and adds little in series with an open unit.
+Each ${switch_w}u/0.13u switch keeps its unit's Q above 10 at 305 MHz. The 0.15u/4u
+pMOS holds an open bottom plate at VCORE through a high resistance, so the
+ring swing cannot forward-bias the switch drain.} -40 -200 0 0 0.25 0.25 {}"
 
 # ---------------------------------------------------------------- units
 set x 0
