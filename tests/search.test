@@ -88,6 +88,12 @@ test search-4.3 {a dead ring stops the search with no code} -body {
         [dict get $figures message]
 } -match glob -result {1 0 {band_code: the ring did not start by *}}
 
+test search-4.4 {a ring still speeding up is not taken for a slow code} -body {
+    set figures [search band_starting]
+    list [dict get $figures status] [dict get $figures code] \
+        [format %.1f [expr {[dict get $figures frequency] / 1e6}]]
+} -result {0 3 955.0}
+
 test search-5.1 {a VCTRL step of 0.5 V settles to 50 uV within 40 ns} -body {
     set figures [search vctrl]
     list [dict get $figures status] \

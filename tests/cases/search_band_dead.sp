@@ -2,6 +2,6 @@ search test: band search, dead
 * ----------------------------------------------------------------------------
 * search_band_dead.sp  band search on a stand-in ring
 * ----------------------------------------------------------------------------
-.param x3_code0 = {950e6} tstop = 0
+.param x3_code0 = {950e6} ramp0 = 1 ramp = 1 tstop = 0
 .include search_bands.inc
 .end

@@ -2,12 +2,13 @@
 * search_bands.inc  stand-in ring that follows the BAND pins
 * ----------------------------------------------------------------------------
 * x3 goes as x3_code0 / (1 + 0.22 code), a steeper band step than the
-* search assumes, and A1 falls silent after tstop. The phase is the integral
+* search assumes, speeds up from ramp0 of that over ramp, and A1 falls
+* silent after tstop. The phase is the integral
 * of the ring frequency on a 1 F capacitor, so the run starts with uic.
 
 .subckt band_ring out band2 band1 band0
 bcode   code   0      v = (v(band0) + 2 * v(band1) + 4 * v(band2)) / 1.2
-bfreq   0      phase  i = x3_code0 / 3 / (1 + 0.22 * v(code))
+bfreq   0      phase  i = x3_code0 / 3 / (1 + 0.22 * v(code)) * min(1, ramp0 + time / ramp)
 cphase  phase  0      1
 ba1     a1     0      v = 0.45 + 0.5 * u(tstop - time) * sin(2 * pi * v(phase))
 r1      a1     out    1k
