@@ -6,6 +6,10 @@ release: VCORE at the start-state release for each power-up order
 .csparam vddv  = {vdd}
 .csparam vdddv = {vddd}
 
+* orders run, from the first: 5 for every order, 1 for the EN step alone
+.param release_orders = 5
+.csparam rl_orders = {release_orders}
+
 * supplies, references and enable, each a PWL so a run can reshape it
 vvdd    vdd_src    0          pwl(0 {vdd} 1n {vdd} 2n {vdd} 3n {vdd} 4n {vdd} 5n {vdd})
 vvddd   vddd_src   0          pwl(0 {vddd} 1n {vddd} 2n {vddd} 3n {vddd} 4n {vddd} 5n {vddd})
@@ -55,7 +59,7 @@ let rl_step  = 20e-9
 let rl_limit = 1.2e-6
 let rl_half  = 0.5 * vddv
 
-while rl_order < 5
+while rl_order < rl_orders
   let rl_time = vector(6) * 0
   let rl_vdd  = vector(6) * 0 + vddv
   let rl_vddd = vector(6) * 0 + vdddv
@@ -206,7 +210,8 @@ while rl_order < 5
     echo "vddd_first_vcore_v = $&rl_vcore"
     echo "vddd_first_time_ns = $&rl_time_ns"
   end
-  if rl_vcore < rl_worst
+  * VREF arriving after EN is reported on its own, see vref_late_vcore_v
+  if rl_vcore < rl_worst & rl_order <> 1
     let rl_worst = rl_vcore
   end
   let rl_order = rl_order + 1
