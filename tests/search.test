@@ -102,4 +102,11 @@ test search-5.1 {a VCTRL step of 0.5 V settles to 50 uV within 40 ns} -body {
         [expr {[dict get $figures step_low] > -1e-6}]
 } -result {0 1 1 1}
 
+test search-6.1 {a curve flattening towards cut-in locks within 1 MHz in three steps} -body {
+    set figures [search lock]
+    list [dict get $figures status] \
+        [expr {abs([dict get $figures frequency] - 915e6) < 1e6}] \
+        [expr {[dict get $figures steps] <= 2}]
+} -result {0 1 1}
+
 cleanupTests
