@@ -43,8 +43,8 @@ check: build layout rules test
 # ---------------------------------------------------------------- main job
 # The whole macro at the typical corner, nominal devices only
 .PHONY: lo
-lo: build
-	@echo "lo bench at typ, about 3 minutes on one core"
+lo: build layout
+	@echo "lo bench at typ, ring and band bank extracted, about 4 minutes on one core"
 	signoff sim signoff/liatrio.toml lo --corner typ --samples 0 \
 	  --out build/signoff/lo_typ > build/lo_typ.log
 	@tclsh tcl/summary.tcl build/signoff/lo_typ lo typ
@@ -54,7 +54,7 @@ lo: build
 BENCH  ?= lo
 CORNER ?= typ
 .PHONY: sim
-sim: build
+sim: build layout
 	signoff sim signoff/liatrio.toml $(BENCH) --corner $(CORNER) --samples 0 \
 	  --out build/signoff/sim_$(BENCH)_$(CORNER)
 
@@ -64,7 +64,7 @@ clean:
 
 # The ring's own dF3/dVCORE on a forced VCORE, outside CI
 .PHONY: ring_vcore
-ring_vcore: build
+ring_vcore: build layout
 	signoff sim signoff/liatrio.toml ring_vcore --corner $(CORNER) --samples 0 \
 	  --out build/signoff/ring_vcore_$(CORNER)
 

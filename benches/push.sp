@@ -30,10 +30,11 @@ echo "lock_vctrl_v = $&lock_vctrl"
 * supply pairs, each one supply step from the last
 * The pairs run low-low, low-high, high-high, high-low, so only two steps
 * move VDD and wait for the LDO. Each point is read once two 30 ns windows
-* of six ring periods agree within 40 kHz, inside the post script's 50 kHz
-* rule.
+* of eight ring periods agree within 40 kHz, inside the post script's 50 kHz
+* rule. Eight periods span nearly the whole window that the post script
+* reads, so a drift late in the window is seen by both.
 let window_length    = 30e-9
-let window_periods   = 6
+let window_periods   = 8
 let settle_tolerance = 40e3
 let settle_limit     = 12
 let supply_vdd  = vector(4) * 0

@@ -167,11 +167,13 @@ startup bench now prints VCORE at release, and the row startup_release
 5.1 Tuning curve falls below cut-in at ss, 85 C
 -----------------------------------------------
 
-At ss, 85 C with wcs passives (``make crossings``), x3 reads 815.41 MHz with
-VCTRL at 0 V and 814.37 MHz at 0.1 V, a fall of 1.04 MHz against the 1 MHz
-allowed by tune_monotonic. Both points lie below the converter's cut-in,
-where only the offset current tunes the ring, and the band rows are met.
-The cause has not been traced yet, and the case stands in the pending list.
+At ss, 85 C with wcs passives (``make crossings`` on the schematic), x3 read
+815.41 MHz with VCTRL at 0 V and 814.37 MHz at 0.1 V, a fall of 1.04 MHz
+against the 1 MHz allowed by tune_monotonic. The windows closed while x3
+still drifted after each VCTRL step, because the tuning path's slowest node
+(VTUNE) was still recharging. Every frequency now counts only once two
+consecutive windows agree (x3_settle.ngs), the points below 0.5 V are read
+going down, and the crossing was run again on the drawn core.
 
 6 Drawn core
 ============
@@ -215,3 +217,63 @@ within 1.6% of its 20.4 fF mean. Of the code 0 figure, 23.1 fF is in the
 schematic itself, where the 0.15u/4u keepers hold the open plates, and
 about 30 fF is the node's own TopMetal1 and TopMetal2 wiring and its
 coupling to the twin node.
+
+6.4 Drawn core far below the band
+---------------------------------
+
+With the ring and bank drawn and their wiring no longer estimated, the
+node capacitance at code 0 rose from about 90 fF to about 200 fF, and x3
+at VCTRL 0.5 V fell to 822 MHz at code 0 at typ and to 751 MHz at slow_cold
+(band_plan bench). No code reached 915 MHz at slow_cold. The ring's drivers,
+cross pair and tuning devices were widened by 1.37, the bank unit grown from
+4.0 to 4.8 um, and the tuning offset raised from 1.6 to 20 uA. At VCTRL
+0.5 V the drawn core now lands 915 MHz at code 1 (slow_cold, 944 MHz),
+code 3 (typ, 920 MHz) and code 6 (fast_hot, 903 MHz).
+
+6.5 Tuning gain lost to the offset current
+------------------------------------------
+
+Raising the tuning offset alone (28 and 40 uA) moved every code up, but each
+step gave less, and at 40 uA x3 at typ read 931 MHz at VCTRL 0.2 V and
+936 MHz at 0.44 V. The offset swamped the converter's current, the curve
+went flat below about 0.45 V and band_low could not be met. The offset was
+brought back to 20 uA and the ring widened instead (6.4).
+
+7 Start-up order
+================
+
+7.1 Release with VREF arriving after EN
+---------------------------------------
+
+With VREF ramping over 400 ns after EN, the start state is released at VCORE
+0.589 V (typ, release bench). The LDO holds VCORE at 1.5 VREF all along the
+ramp, and the release comparator weighs a VCORE divider against the same
+VREF, so it reports regulation, not a VCORE level. The first cut released at
+0.584 V in the same case, which its benches never ran. The macro has no
+absolute reference besides VREF, and a threshold made from IREF through an
+rppd resistor moves 10% over the resistor corners, against the 4% between
+0.81 and 0.9 V. The case has a row of its own and stays in the pending list.
+
+8 Benches
+=========
+
+8.1 Lock search overshoot on the drawn core
+-------------------------------------------
+
+The lock search assumed 400 MHz/V for its first step, the schematic's slope,
+where the drawn core gives about 125 MHz/V at typ. At slow_cold the curve
+flattens towards the converter's cut-in, and a plain secant took four steps
+and ended 1.65 MHz from 915 MHz, which left the lock row 0.3 MHz inside its
+limit. The first step now assumes 125 MHz/V, and once 915 MHz is bracketed
+each step interpolates between the bracket's ends, halving the error of an
+end kept twice (search-6.1 locks within 1 MHz in three steps on such a
+curve).
+
+8.2 Mismatch sample that stalled
+--------------------------------
+
+One mismatch sample of the release bench on the extracted core stopped
+converging 20 ns into the run, and each resume restarted the transient, so
+the run crawled for ten minutes without passing 20 ns. The schematic ran
+the same sample. A 1 Tohm shunt on every node (rshunt) lets it finish, and
+it moves VCORE at release of the nominal run by less than 0.1 mV.

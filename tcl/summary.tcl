@@ -67,7 +67,7 @@ set rows [list \
     "Corner"            [format "%s: %s, VDD %.2f V, VDDD %.2f V, %s C" $corner \
         [dict get $conditions process] [dict get $conditions vdd] \
         [dict get $conditions vddd] [dict get $conditions temp]] \
-    "Netlist"           "schematic, nominal devices, route estimates" \
+    "Netlist"           "ring and band bank extracted, other cells schematic, nominal devices" \
     "Lock point"        [format "band code %d, VCTRL %.3f V" \
         [expr {int([dict get $figures lock_code])}] [dict get $figures lock_vctrl_v]] \
     "x3 frequency"      [format "%.3f MHz" [dict get $figures lock_mhz]] \
