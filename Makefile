@@ -141,7 +141,8 @@ crossing-%: build/sweeps/crossings.toml build layout
 	done
 
 # ---------------------------------------------------------------- mismatch
-# Fixed-seed mismatch at typ, outside CI, release bench first. The lo sample
+# Fixed-seed mismatch at typ, outside CI, release bench first (EN step
+# alone, the order that the threshold row judges). The lo sample
 # count is what 30 minutes on 8 cores allow with the core extracted. Every
 # sample must print its figures, or the spread fails.
 MISMATCH_RELEASE_SAMPLES ?= 50
@@ -160,7 +161,7 @@ mismatch: build layout
 	    -j $(MISMATCH_CORES) --out build/signoff/mismatch_$$bench > $$log 2>&1 || status=1; \
 	  grep '^row' $$log; \
 	  case $$bench in \
-	    release) figures="vcore_release_v:min en_step_vcore_v:min vref_late_vcore_v:min" ;; \
+	    release) figures="vcore_release_v:min en_step_vcore_v:min" ;; \
 	    lo)      figures="spur610_dbc:max spur1220_dbc:max duty_pct:50 amplitude_mvpp:min lock_mhz:915" ;; \
 	  esac; \
 	  tclsh tcl/spread.tcl build/signoff/mismatch_$$bench/spec/$$bench $$figures || status=1; \

@@ -30,12 +30,16 @@ echo "lock_vctrl_v = $&lock_vctrl"
 * supply pairs, each one supply step from the last
 * The pairs run low-low, low-high, high-high, high-low, so only two steps
 * move VDD and wait for the LDO. Each point is read once two 30 ns windows
-* of eight ring periods agree within 40 kHz, inside the post script's 50 kHz
-* rule. Eight periods span nearly the whole window that the post script
-* reads, so a drift late in the window is seen by both.
+* of eight ring periods agree within 30 kHz, inside the post script's 50 kHz
+* rule over the whole windows (40 kHz let a 55 kHz drift through after a VDD
+* step at slow_cold). Eight periods span nearly the whole window that the post script
+* reads, so a drift late in the window is seen by both. The window right
+* after a supply step is skipped, since the step's own transient lies in it
+* (at slow_cold the post script saw 94 kHz across a VDDD step that the two
+* bench windows after it had passed).
 let window_length    = 30e-9
 let window_periods   = 8
-let settle_tolerance = 40e3
+let settle_tolerance = 30e3
 let settle_limit     = 12
 let supply_vdd  = vector(4) * 0
 let supply_vddd = vector(4) * 0
@@ -54,6 +58,9 @@ while supply_index < 4
   alter vvdd dc = $&supply_value
   let supply_value = supply_vddd[supply_index]
   alter vvddd dc = $&supply_value
+  let lock_time = lock_time + window_length
+  stop when time = $&lock_time
+  resume
   source $x3_settle
   let supply_a = supply_vdd[supply_index]
   let supply_b = supply_vddd[supply_index]

@@ -227,7 +227,7 @@ at VCTRL 0.5 V fell to 822 MHz at code 0 at typ and to 751 MHz at slow_cold
 (band_plan bench). No code reached 915 MHz at slow_cold. The ring's drivers,
 cross pair and tuning devices were widened by 1.37, the bank unit grown from
 4.0 to 4.8 um, and the tuning offset raised from 1.6 to 20 uA. At VCTRL
-0.5 V the drawn core now lands 915 MHz at code 1 (slow_cold, 944 MHz),
+0.5 V the drawn core then landed 915 MHz at code 1 (slow_cold, 944 MHz),
 code 3 (typ, 920 MHz) and code 6 (fast_hot, 903 MHz).
 
 6.5 Tuning gain lost to the offset current
@@ -238,6 +238,18 @@ step gave less, and at 40 uA x3 at typ read 931 MHz at VCTRL 0.2 V and
 936 MHz at 0.44 V. The offset swamped the converter's current, the curve
 went flat below about 0.45 V and band_low could not be met. The offset was
 brought back to 20 uA and the ring widened instead (6.4).
+
+6.6 Tuning range narrower than a band step
+------------------------------------------
+
+With the 20 uA offset and the converter's 18 uA limit, the tuning current
+only doubled from VCTRL 0 V to VDD, and x3 spanned about 8% at a code
+against a band step of about 9%. tune missed band_high at fast_hot
+(924.7 MHz at VDD) and at ff, 1.14 V, 85 C (922.4 MHz), and band_low at ss,
+1.32 V, -40 C (907.7 MHz at 0 V). The offset went down to 10 uA, the
+converter's resistor from 10 to 5 kohm and its limit from 18 to 36 uA, so
+the tuning current spans 10 to 46 uA and the slope at the lock point is
+about 300 MHz/V at typ.
 
 7 Start-up order
 ================
@@ -261,13 +273,14 @@ rppd resistor moves 10% over the resistor corners, against the 4% between
 -------------------------------------------
 
 The lock search assumed 400 MHz/V for its first step, the schematic's slope,
-where the drawn core gives about 125 MHz/V at typ. At slow_cold the curve
+where the drawn core gave about 125 MHz/V at typ with the 20 uA offset of
+6.4. At slow_cold the curve
 flattens towards the converter's cut-in, and a plain secant took four steps
 and ended 1.65 MHz from 915 MHz, which left the lock row 0.3 MHz inside its
-limit. The first step now assumes 125 MHz/V, and once 915 MHz is bracketed
-each step interpolates between the bracket's ends, halving the error of an
-end kept twice (search-6.1 locks within 1 MHz in three steps on such a
-curve).
+limit. The first step now assumes 300 MHz/V, the slope after 6.6, and
+once 915 MHz is bracketed each step interpolates between the bracket's
+ends, halving the error of an end kept twice (search-6.1 locks within 1 MHz
+in three steps on such a curve).
 
 8.2 Mismatch sample that stalled
 --------------------------------

@@ -200,17 +200,17 @@ C {devices/lab_pin.sym} 1820 -160 0 1 {name=ld14 sig_type=std_logic lab=VSS}
 N 1820 -130 1820 -110 {lab=NCS}
 N 1820 -110 1820 -90 {lab=NCS}
 C {devices/lab_pin.sym} 1820 -110 0 1 {name=ld15 sig_type=std_logic lab=NCS}
-C {sg13g2_pr/rppd.sym} 1820 -60 0 0 {name=R_CONV w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 -60 0 0 {name=R_CONV w=0.5u l=10u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1820 -30 1820 -10 {lab=NCL}
 N 1820 -10 1820 10 {lab=NCL}
 C {devices/lab_pin.sym} 1820 -10 0 1 {name=ld16 sig_type=std_logic lab=NCL}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 40 0 0 {name=MN_LIMIT l=2u w=9u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 40 0 0 {name=MN_LIMIT l=2u w=18u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1780 40 0 0 {name=ld17 sig_type=std_logic lab=NI}
 C {devices/lab_pin.sym} 1820 70 0 1 {name=ld18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 40 0 1 {name=ld19 sig_type=std_logic lab=VSS}
 T {half scale, cuts in near 0.3 V} 1860 -180 0 0 0.2 0.2 {}
-T {10 kohm} 1860 -70 0 0 0.2 0.2 {}
-T {18 uA limit} 1860 20 0 0 0.2 0.2 {}
+T {5 kohm} 1860 -70 0 0 0.2 0.2 {}
+T {36 uA limit} 1860 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -460 0 0 {name=MP_CMIR l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -490 0 1 {name=ld20 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2180 -460 0 1 {name=ld21 sig_type=std_logic lab=VDD}
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 2180 -360 0 1 {name=ld24 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2140 -360 0 0 {name=ld25 sig_type=std_logic lab=VCP}
 N 2180 -330 2180 -260 {lab=ND}
 N 2180 -260 2380 -260 {lab=ND}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -460 0 0 {name=MP_OFFSET l=0.5u w=10u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2360 -460 0 0 {name=MP_OFFSET l=0.5u w=5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -490 0 1 {name=ld26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2380 -460 0 1 {name=ld27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2340 -460 0 0 {name=ld28 sig_type=std_logic lab=PB}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} 2340 -360 0 0 {name=ld31 sig_type=std_logic lab=VCP}
 N 2380 -330 2380 -260 {lab=ND}
 N 2380 -260 2460 -260 {lab=ND}
 C {devices/lab_pin.sym} 2460 -260 0 1 {name=ld32 sig_type=std_logic lab=ND}
-T {20 uA offset, centres the drawn core} 2300 -540 0 0 0.2 0.2 {}
+T {10 uA offset} 2300 -540 0 0 0.2 0.2 {}
 T {The cascodes MP_CMIRC, MP_OFFSETC and
 MN_CONVC hold their mirrors' drains, so the
 tuning current moves 0.3% from VDD 1.14 to
