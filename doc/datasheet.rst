@@ -55,25 +55,30 @@ The blocks, their levels and their supplies are listed below.
 Cell          Level         Supply   Contents
 ============= ============= ======== ================================================
 bias          xschem leaf   VDD      IREF mirrors with series enable switches, VCTRL
-                                     converter and VTUNE sink, RUN release comparator
+                                     converter (5 kohm, 36 uA limit) with a 10 uA
+                                     offset, VTUNE sink, RUN release comparator
 ldo           xschem leaf   VDD      five-transistor OTA at 200 uA, 200u/0.5u pass
                                      device, rppd divider, 137 pF cap_cmim decap
-ring          xschem leaf   VCORE    three stages of A and B drivers, cross pairs
-                                     and tuning devices, hold devices on six nodes
-band_bank     xschem leaf   VCORE    1, 2 and 4 units of 17 fF cap_cmim per node
+ring          xschem leaf,  VCORE    three stages of A and B drivers (9.6u/0.2u),
+              drawn                  cross pairs (6.8u/0.2u) and tuning devices
+                                     (5.6u/0.5u), hold devices on six nodes
+band_bank     xschem leaf,  VCORE    1, 2 and 4 units of 4.8 um cap_cmim per node,
+              drawn                  each with its own switch and keeper
 lc_tank       xschem leaf   none     20 nH centre-tapped inductor model, 1.18 pF
 x3_buffer     xschem leaf   VDD      AC-coupled nMOS pair with 730 ohm rppd loads
-w0_squarer    xschem leaf   VDDD     AC-coupled inverter self-biased through a
-                                     replica, six copies
-liatrio_core  SPICE         VCORE    ring, band bank, squarer taps, wire estimates
+w0_squarer    xschem leaf   VDDD     A and B paths, AC-coupled and biased from
+                                     a replica, with a weak cross-coupled pair so
+                                     W0 switches where A1 minus B1 crosses,
+                                     parked on RUNB, six copies
+liatrio_core  SPICE         VCORE    ring, band bank, squarer taps, route estimates
 liatrio       SPICE                  the macro
 ============= ============= ======== ================================================
 
 3.1 Why an LDO
 --------------
 
-The ring's frequency follows its own supply at about 1.3 GHz/V of x3 (push
-bench, typical corner, schematic, in the CI run of section 4). Run from VDD
+The ring's frequency follows its own supply at about 1.3 GHz/V of x3 (first
+cut, schematic, push bench of the CI run of commit 921567c). Run from VDD
 directly, by hand calculation, the 0.18 V supply range would move the LO by
 over 200 MHz and a 20 mVpp supply ripple at 20 MHz would leave sidebands above
 -10 dBc. The capless LDO holds VCORE at 0.9 V from VREF and takes no
@@ -84,11 +89,14 @@ by the loop.
 3.2 Why a band bank
 -------------------
 
-At a fixed code and VCTRL the free-running ring moves by -23% to +30% over the
-corners, while the fine tuning span over VCTRL 0.2 to 0.8 V is 1.25 to 1.34
-(tune bench, schematic, in the CI run of section 4). A 3-bit binary bank of
+At a fixed code and VCTRL the drawn core runs 1.59 times faster at fast_hot
+than at slow_cold (code 1 at VCTRL 0.5 V, 869.6 and 1385.6 MHz, band_plan
+bench, extracted, commit cdc7e64), while the fine tuning span over VCTRL 0.2
+to 0.8 V is 1.19 to 1.22 (tune bench, extracted, CI run of section 4). A 3-bit binary bank of
 cap_cmim units on every ring node moves f0 in steps smaller than the fine
-span, so that one code covers 902 to 928 MHz at each corner. The units hang on
+span, so that one code covers 902 to 928 MHz at each corner. Codes 1 to 6
+span 1.61 at fast_hot, so 915 MHz falls on code 1 at slow_cold and code 5
+at fast_hot, one code from either end. The units hang on
 all six nodes alike to keep the rings symmetric, and each open unit's bottom
 plate is held at VCORE through a weak pMOS so that the ring swing cannot
 forward-bias the switch drain.
@@ -104,26 +112,67 @@ in, 200 fF per side), and the tank sees only the buffer's AC-coupled gates.
 4 Performance
 =============
 
-All figures of this section are from ngspice on the schematic of the whole
-macro, in the CI run of commit 921567c named in the README (section 1), which
-also lists every row of the specification with its worst corner. The plots
-were made from that run's bench folders by ``make plots``.
+The figures of this section are from ngspice on the whole macro with the
+ring core and band bank extracted from their layouts, in the CI run of
+commit cdc7e64 named in the README (section 4), which also lists every row
+of the specification with its worst corner. The plots were made from that
+run's bench folders by ``make plots``.
 
 The x3 frequency against VCTRL at the band code that each corner's search
-chose (typ code 4, slow_cold code 2, fast_hot code 7) is shown below. The
-grey box is the 902 to 928 MHz band over the 0.2 to 0.8 V lock range.
+chose (typ code 3, slow_cold code 1, fast_hot code 5) is shown below. The
+grey box is the 902 to 928 MHz band over the 0.2 to 0.8 V lock range. The
+lock points sit at VCTRL 0.641 V (typ), 0.599 V (slow_cold) and 0.483 V
+(fast_hot), where the slope is about 300 MHz/V. Above about 0.8 V the
+converter reaches its 36 uA limit and the curve flattens.
 
 .. image:: img/tune.png
 
-The start-up from EN at 5 ns at typ, band code 4 and the lock point's VCTRL,
-is shown below. VCORE reaches 90% 57 ns after EN, the start state is released
-at 85 ns and x3 reaches 90% of its final amplitude at 112 ns.
+The start-up from EN at 5 ns at typ, band code 3 and the lock point's VCTRL,
+is shown below. VCORE reaches 90% 56.5 ns after EN, the start state is
+released at 87.5 ns with VCORE at 0.867 V, and x3 reaches 90% of its final
+amplitude at 103.3 ns.
 
 .. image:: img/startup.png
 
 The LO spectrum at the mixer load at the lock point (typ, nominal devices,
-163.84 ns window with a Hanning window) is shown below. The spurs at 2 f0 and
-4 f0 sit near -70 dBc without mismatch. With the kit's mismatch models the
-worst of 20 samples is -43.8 dBc at 610 MHz and -38.4 dBc at 1220 MHz.
+98.3 ns window with a Hanning window) is shown below. The spurs at 2 f0 and
+4 f0 read -54.9 and -58.4 dBc with nominal devices. With the kit's mismatch
+models the worst of 20 samples is -44.3 dBc at 610 MHz and -42.4 dBc at
+1220 MHz (sample 8).
 
 .. image:: img/spectrum.png
+
+4.1 Drawn cells
+---------------
+
+The ring core and the band bank are drawn in Magic with the kit's device
+generators (``make layout``). Both pass DRC, LVS and extraction in their own
+configurations, and the project's layout rule script (``make rules``) finds
+no violation. The figures below are from the same CI run.
+
+========== ========= =============================================================
+Cell       Area      Drawn features
+========== ========= =============================================================
+ring       980 um2   one stage a row, B mirrored from A, one M4 trunk a node in a
+                     centre channel, 20.8 to 21.1 fF of wiring a node (1.4% spread)
+band_bank  7180 um2  42 units in a common-centroid 7 by 7 array inside a ring of
+                     dummies tied to VSS, a switch and keeper under each plate,
+                     A and B nodes matched within 0.54% at every code
+========== ========= =============================================================
+
+.. image:: img/ring_layout.png
+
+.. image:: img/band_bank_layout.png
+
+The routes between the drawn cells are estimated from their placement
+(``make routes``). Every ring node carries 4.40 fF to the bank and 5.32 fF to
+its two w0 taps, because each group's routes are drawn out to the longest.
+
+4.2 Tank inductor
+-----------------
+
+The kit has no inductor model, so the tank inductor is a subcircuit of two
+coupled halves with series loss. Its Q is 2.64 at 610 MHz, 3.93 at 915 MHz
+and 5.17 at 1220 MHz (``make inductor``). A drawn spiral's loss grows with
+frequency through the skin effect, so its Q at 1220 MHz would be lower than
+this model's.

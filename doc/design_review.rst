@@ -12,7 +12,9 @@ liatrio design review log
 The plan was reviewed before design work by working concrete cases through
 it. The table below keeps each finding with its failing case, its severity,
 the fix and the run that covers it. Results are from ngspice on the
-schematic, in the CI run of commit 921567c named in the README (section 1).
+schematic of the first cut, in its CI run of commit 921567c, before the
+ring core and band bank were drawn. Section 3 gives the drawn core's
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -163,3 +165,144 @@ held for the plan and both are fixed in the benches.
        more than 0.1 mV off fails.
      - window.test covers the pin check. Every window of the CI run
        passed it.
+
+3 Findings on the first cut
+===========================
+
+The first cut, the whole macro on its schematic, was reviewed by reading its
+netlists, benches and documents and by running short decks of its own. The
+revisions of the plan that followed were read again (G1 to G5). The table
+below keeps each finding with its fix and the run or test that covers it.
+Unless a row says otherwise, results are from the CI run of commit cdc7e64
+(README, section 4), with the ring core and band bank extracted from their
+layouts. G1 belongs to the Verilog-A model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 30 37
+
+   * - Id
+     - Finding
+     - Fix
+     - Run and result
+   * - F1
+     - The VDD ramp started at 1.0 V (``vector(4)`` holds 0 to 3), so
+       power-up from 0 V was never simulated.
+     - Every ramp shape is multiplied by 0 before it is filled. The ramp
+       runs go VDD first and VDDD first with EN tied to VDD, and a run
+       whose first VDD sample is above 0.1 V gives no figure.
+     - startup_ramp: 69.96 ns at worst (slow_cold) (worst of both orders). release: VCORE at
+       release 0.866 V at worst (VDD first) and 0.866 V at worst (VDDD first).
+   * - F2
+     - Windows closed while x3 still drifted, which hid pushing and made
+       the ss, 85 C tune_monotonic dip.
+     - A frequency counts only once two consecutive windows agree within a
+       tolerance that each bench states (x3_settle.ngs), inside its post
+       script's check over the same windows. Ripple drift is judged before
+       the ripple starts. Waits follow the tuning path's slowest node.
+     - window.test and search.test: drifting, stopping and still-starting
+       rings fail or step on as they must (``make test``, 144 tests).
+       tune_monotonic: +0.036 MHz at worst (slow_cold). The ss, 85 C crossing: section 5 of the
+       README.
+   * - F3
+     - The tuning current followed VDD through uncascoded mirrors.
+     - MP_CMIR, MP_OFFSET and MN_CONV cascoded (MP_CMIRC, MP_OFFSETC,
+       MN_CONVC).
+     - pushing: 10.32 MHz/V (typ), 11.22 (slow_cold) and 10.70 (fast_hot). The expected effect was under 8 MHz/V at
+       fast_hot.
+   * - F4
+     - RUN compared a VCORE divider with the VREF that sets VCORE, so a
+       late VREF released the start state early.
+     - Not fixed. The release bench runs EN with VREF present, VREF
+       arriving after EN, VREF following VDD, VDD first and VDDD first.
+     - startup_release (VREF present or following VDD): 0.848 V at worst (fast_hot, VREF following VDD).
+       startup_release_vref_late: 0.399 V (fast_hot), 0.588 V (typ) and 0.777 V (slow_cold), missed and listed in
+       ``signoff/pending`` (design failures, 7.1).
+       startup_release_mismatch (EN step, 20 samples): 0.864 V at worst.
+   * - F5
+     - The w0 squarers never powered down and W0 rested mid-rail.
+     - Every stage and the replica of all six squarers park at a rail
+       with EN low, while the rings are held and while VDD is absent.
+     - standby_current: 8.54 uA at worst (fast_hot, VDDD first). standby_w0: 0.005 mV at worst.
+   * - F6
+     - The ripple row had 1.2 dB of margin, because VTUNE lagged VCORE.
+     - A 1.9 pF cap_cmim from VTUNE to VCORE.
+     - ripple: -33.75 dBc (typ), -34.74 (slow_cold) and -36.52 (fast_hot). The expected effect was -34 dBc or better.
+   * - F7
+     - A failed measure kept an earlier window's value, and the lock point
+       was never judged.
+     - Every measured time starts from a sentinel, and the row lock_point
+       (913 to 917 MHz) holds the lock of the lo bench at every corner.
+     - lock_point: 914.53 to 914.90 MHz. window.test holds a stale-measure case.
+   * - F8
+     - The helper tests missed a factor of 2 in the in-phase guard, and the
+       post scripts' procedures had no tests.
+     - In-phase cases at 0.9 Vpp (must fail) and 1.3 Vpp (must pass). The
+       procedures moved into ``tcl/figures.tcl`` with known-answer tests.
+     - ``make test``: 144 tests pass.
+   * - F9
+     - fast_hot already needed band code 7, with no margin for the drawn
+       core's capacitance.
+     - The drawn core (design failures, 6.4 to 6.6) needed a wider ring,
+       a larger bank unit (4.8 um, 30.6 fF a step) and a wider tuning
+       range.
+     - Band codes chosen: code 1 (slow_cold), 3 (typ) and 5 (fast_hot). One code from either end at the three
+       corners. Crossings: README, section 5.
+   * - F10
+     - The duty came from the ring waveform, not from the squarer.
+     - The squarer resolves A1 against B1, AC-coupled and self-biased.
+     - duty (stretch): 51.88 to 52.49% at the three corners, nominal devices.
+   * - F11
+     - LO_P and LO_N carried no route, the inductor's loss was a series
+       resistance only, and BAND had ideal steps.
+     - 50 fF LO route estimates and per-node route estimates between
+       blocks (``spice/liatrio_routes.spice``); BAND changes through PWL
+       sources with 200 ps edges; the inductor's Q stated in the
+       datasheet.
+     - Inductor model (``make inductor``): Q of 2.64 at 610 MHz, 3.93 at
+       915 MHz and 5.17 at 1220 MHz. amplitude: 519.6 mVpp at worst (slow_cold).
+   * - F12
+     - A failed netlist survived, and an empty PDK_ROOT gave no path.
+     - ``.DELETE_ON_ERROR`` and a kit check that prints the path it used.
+     - build.test: an empty PDK_ROOT, a made-up kit and a missing symbol
+       fail and leave no netlist.
+   * - F13
+     - CI was at its 30-minute aim with the schematic alone.
+     - Shorter lock searches and windows, the forced-VCORE copy of the
+       core out of push (``make ring_vcore``), the release threshold's
+       mismatch on the EN step alone, and the fault on the release bench.
+     - {CICOST}
+   * - F14
+     - bias.sch and ldo.sch were typed out by a script and had no wires.
+     - Both drawn as xschem schematics with wires, the script removed.
+     - ``make build``.
+   * - F15
+     - The README started with internal nets, and ``make lo`` printed bare
+       names.
+     - README opens with pins, corners and a quick start. ``make lo``
+       prints a labelled summary with units and the corner's conditions,
+       and says which figures are nominal.
+     - ``make lo`` at typ.
+   * - G2
+     - Routes between the drawn cells would have been in no netlist.
+     - ``layout/routes.tcl`` computes per-node route estimates from the
+       drawn placement (``spice/liatrio_core_routes.spice``), and draws
+       each group's routes out to the longest, A and B alike.
+     - 4.40 fF to the bank and 5.32 fF to the taps on every ring node.
+   * - G3
+     - Parking only the squarer's ends left the replica at its trip point,
+       and RUN released the squarers when VDDD came first.
+     - See F5. The squarers park on RUNB, made on VDD, so they stay parked
+       with VDD absent.
+     - standby_current with VDDD first: 8.54 uA at worst (fast_hot, VDDD first).
+   * - G4
+     - One fixed unit per node only shifts the band plan.
+     - The unit grew from 4.0 to 4.8 um, and the crossings ran again on
+       the extracted core.
+     - See F9.
+   * - G5
+     - Two 50 kHz half-windows cannot be resolved in 15 ns, and waits from
+       the VCTRL pin alone are too short.
+     - The rule is stated per bench and tested, and each wait runs until
+       the frequency itself has settled.
+     - See F2.

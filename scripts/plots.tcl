@@ -26,13 +26,18 @@ foreach corner {typ slow_cold fast_hot} {
     set wave   [measure::read_table [file join $folder tune_wave.txt]]
     set points [measure::read_table [file join $folder tune_points.txt]]
     set path [file join $data tune_$corner.dat]
-    set channel [open $path w]
+    # points are read below 0.5 V going down, so they are sorted by VCTRL
+    set curve {}
     foreach vctrl  [measure::column $points vctrl] \
             from   [measure::column $points from] \
             middle [measure::column $points middle] \
             to     [measure::column $points to] {
         set frequency [window::settled $wave $from $middle $to 0.1e6]
-        puts $channel "$vctrl [expr {$frequency / 1e6}]"
+        lappend curve [list $vctrl [expr {$frequency / 1e6}]]
+    }
+    set channel [open $path w]
+    foreach point [lsort -real -index 0 $curve] {
+        puts $channel [join $point " "]
     }
     close $channel
     lappend curves "'$path' using 1:2 with linespoints title '$corner'"

@@ -8,8 +8,8 @@ of the ring frequency remains. A centre-tapped 20 nH inductor tuned to
 915 MHz joins SA and SB, so the x3 LO (902 to 928 MHz) is taken
 differentially from the tank and buffered into the mixer load. A ring stage
 gives the 305 MHz w0 clock that closes the PLL, so no divider or multiplier
-runs at the LO rate. The macro runs from 1.14 to 1.32 V on the kit's sg13_lv
-devices, from -40 to 85 C.
+runs at the LO rate. The ring core and the band bank are drawn in Magic, and
+every row is signed off with both extracted.
 
 ```
   IREF, VREF --> bias --+--> ldo --VCORE 0.9 V--> ring (3 stages, A and B) --A1..B3--> w0_squarer x6 --W0--> divider
@@ -22,158 +22,199 @@ devices, from -40 to 85 C.
                       bias --IBUF--> x3_buffer <--+----+      x3_buffer --LO_P, LO_N--> 150 fF per side
 ```
 
-## 1 Results
+## 1 Pins
 
-The table below comes from the CI run of commit 921567c (`bash .ci/run` on a
-clean clone with an empty HOME, 2026-12-25, 28 min 3 s wall, exit status 0).
-The runs of commits 8e17ac4 and 702ff0e, before a refactor of the
-measurement helpers and a comment change in a bench script, gave the same
-table. Every figure
-is from ngspice on the schematic of the whole macro, since no block is drawn
-yet, at the corners typ, slow_cold and fast_hot. The spur rows take the worst
-of 20 fixed-seed mismatch samples at typ. The rows from tune_vctrl0 on are the
-project's own. The run ended SIGNOFF OPEN: model_agreement fails because the
-model is not built yet, and it stands in `signoff/pending`. The duty row is a
-stretch row and gates nothing.
+The macro has the pins below. VDD and VDDD may differ by up to 0.18 V
+within their common range, and either may come up first.
 
-| Row | Limit | Worst (schematic) | Where | Status |
-|---|---|---|---|---|
-| function_typ | at least 2.99, at most 3.01 | 3 | typ | met |
-| function | at least 2.99, at most 3.01 | 3 | typ | met |
-| band_low | at most 902 MHz | 844.48 MHz | fast_hot | met |
-| band_high | at least 928 MHz | 1054.6 MHz | fast_hot | met |
-| amplitude | at least 150 mVpp | 454.9 mVpp | slow_cold | met |
-| spur_610 | at most -30 dBc | -43.78 dBc | typ sample 5 | met |
-| spur_1220 | at most -30 dBc | -38.38 dBc | typ sample 5 | met |
-| pushing | at most 20 MHz/V | 16.02 MHz/V | fast_hot | met |
-| ripple | at most -30 dBc | -31.2 dBc | slow_cold | met |
-| startup | at most 300 ns | 139.35 ns | slow_cold | met |
-| supply_current | at most 2.2 mA | 1.6067 mA | typ | met |
-| ldo_phase_margin | at least 45 deg | 63.788 deg | slow_cold | met |
-| ldo_gain_margin | at least 10 dB | 19.148 dB | slow_cold | met |
-| w0_startup | at most 300 ns | 119.44 ns | slow_cold | met |
-| model_agreement | at most 1 % | not measured |  | not measured |
-| duty | at least 45, at most 55 % | 42.98 % | typ | missed (stretch) |
-| phase_noise | at most -90 dBc/Hz | not measured |  | not measured (stretch) |
-| tune_vctrl0 | at least 600 MHz | 813.86 MHz | slow_cold | met |
-| tune_vctrl_vdd | at most 1800 MHz | 1151.7 MHz | slow_cold | met |
-| tune_monotonic | at least -1 MHz | -0.53 MHz | slow_cold | met |
-| startup_release | at least 0.81 V | 0.864 V | fast_hot | met |
-| startup_ramp | at most 300 ns | 186.78 ns | slow_cold | met |
-
-Figures of the same run that no row judges are listed below (schematic).
-
-| Figure | typ | slow_cold | fast_hot |
+| Pin | Direction | Level | Function |
 |---|---|---|---|
-| lock frequency, lo bench | 915.03 MHz | 914.68 MHz | 914.98 MHz |
-| band code at the lock point | 4 | 2 | 7 |
-| tuning slope at VCTRL 0.3, 0.5, 0.7 V | 320, 409, 463 MHz/V | 195, 495, 693 MHz/V | 347, 363, 341 MHz/V |
-| pushing, rails together and apart | 8.41, 8.93 MHz/V | 6.30, 9.66 MHz/V | 12.88, 16.02 MHz/V |
-| ripple sideband, in phase and in antiphase | -33.7, -35.4 dBc | -31.2, -33.5 dBc | -34.8, -35.4 dBc |
-| A1 minus B1 at release | -0.862 V | -0.861 V | -0.862 V |
-| VCORE at 90% after EN | 56.7 ns | 78.3 ns | 33.1 ns |
-| bias settled after EN | 14.8 ns | 14.0 ns | 15.7 ns |
-| LDO 20 MHz rejection, light and heavy load | -29.5, -28.6 dB | -29.7, -28.3 dB | -29.7, -29.1 dB |
-| LDO tail VDS, heavy load | 0.157 V | 0.119 V | 0.191 V |
-| supply current, VDD and VDDD | 1.61 mA | 1.31 mA | 2.04 mA |
+| VDD | supply | 1.14 to 1.32 V | bias, LDO input, x3 buffer |
+| VDDD | supply | 1.14 to 1.32 V | the six w0 squarers |
+| VSS | ground | 0 V | common ground and substrate |
+| VREF | input | 0.600 V | LDO and release reference, gate load only |
+| IREF | input | 10 uA into the pin | bias current |
+| VCTRL | input | 0 V to VDD | tuning voltage, 0.2 to 0.8 V in lock |
+| EN | input | VDD CMOS | high is on |
+| BAND2, BAND1, BAND0 | input | VDD CMOS | static band code, BAND2 the MSB |
+| LO_P, LO_N | output | differential | x3 LO into 150 fF per side |
+| W0 | output | VDDD CMOS | f0 clock (305 MHz) for the PLL divider |
 
-## 2 Commands
+## 2 Corners
 
-The main job runs the whole macro on transistors at the typical corner and
-prints the LO figures (ratio, lock frequency, amplitude, spurs, supply
-current, duty):
+Every row is judged at the three corners below. The passives (rppd,
+cap_cmim) and bipolars follow the process corner as listed.
+
+| Corner | MOS | VDD and VDDD | Temperature | Passives |
+|---|---|---|---|---|
+| typ | tt | 1.20 V | 27 C | typical |
+| slow_cold | ss | 1.14 V | -40 C | wcs |
+| fast_hot | ff | 1.32 V | 85 C | bcs |
+
+## 3 Quick start
+
+The main job runs the whole macro at typ (ring and band bank extracted,
+nominal devices), finds the band code and VCTRL that put x3 at 915 MHz, and
+prints a labelled summary with the corner's conditions:
 
     make lo
 
-The test command builds every netlist from the xschem sources and runs the
-measurement helpers' known-answer tests. CI runs it, then `signoff run` on
-each configuration in `signoff/`, then prints `signoff/pending`:
+It takes about 4 minutes on one core. The test command builds every netlist
+and both layouts, checks the layout rules of the project's own script and
+runs the known-answer tests of the measurement helpers and bench scripts:
 
     make check
 
-`make sim BENCH=tune CORNER=slow_cold` runs one bench at one corner, and
-`make divider` runs the kit divide-by-2 toggle check outside CI.
+CI (`.ci/run`) runs `make check`, then `signoff run` on each configuration
+in `signoff/`, then prints `signoff/pending`. `make sim BENCH=tune
+CORNER=slow_cold` runs one bench at one corner.
 
-## 3 Tools
+## 4 Results
 
-The project needs `signoff`, the sign-off command installed on the machine,
-with ngspice 45, xschem, tclsh 8.6 with tcllib, and the IHP SG13G2 kit under
-`PDK_ROOT`. `.ci/run` installs the distribution packages (make, tcl, tcllib,
-patch) and checks that the others are on the path. Only a run whose last line
-is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
-listed in `signoff/pending`.
+The table below comes from the CI run of commit cdc7e64 (`bash .ci/run` on a
+clean clone with an empty HOME, 2026-12-25, {CIWALL} wall, exit status
+{CIEXIT}). Every figure is from ngspice on the whole macro with the ring
+core and band bank extracted from their layouts (Magic, capacitance only),
+the other cells from their schematics, and route estimates between the
+cells, at the corners typ, slow_cold and fast_hot. The spur rows and
+startup_release_mismatch take the worst of 20 fixed-seed mismatch samples
+at typ. The rows from lock_point on are the project's own. The duty and
+phase_noise rows are stretch rows and gate nothing. The run ended {VERDICT}:
+every failing item is in `signoff/pending`.
+
+| Row | Limit | Worst (extracted) | Where | Status |
+|---|---|---|---|---|
+| function_typ | at least 2.99, at most 3.01 | 3 | typ | met |
+| function | at least 2.99, at most 3.01 | 3 | typ | met |
+| band_low | at most 902 MHz | 828.8 MHz | fast_hot | met |
+| band_high | at least 928 MHz | 937.53 MHz | typ | met |
+| amplitude | at least 150 mVpp | 519.6 mVpp | slow_cold | met |
+| spur_610 | at most -30 dBc | -44.3 dBc | typ sample 8 | met |
+| spur_1220 | at most -30 dBc | -42.42 dBc | typ sample 8 | met |
+| pushing | at most 20 MHz/V | 11.22 MHz/V | slow_cold | met |
+| ripple | at most -30 dBc | -33.75 dBc | typ | met |
+| startup | at most 300 ns | 131.6 ns | slow_cold | met |
+| supply_current | at most 2.2 mA | 1.9696 mA | typ | met |
+| ldo_phase_margin | at least 45 deg | 63.83 deg | slow_cold | met |
+| ldo_gain_margin | at least 10 dB | 19.19 dB | slow_cold | met |
+| w0_startup | at most 300 ns | 126.63 ns | slow_cold | met |
+| model_agreement | at most 1 % | not measured |  | not measured, model not built (pending) |
+| duty | at least 45, at most 55 % | 52.49 % | slow_cold | met (stretch) |
+| phase_noise | at most -90 dBc/Hz | not measured |  | not measured (stretch) |
+| lock_point | at least 913, at most 917 MHz | 914.53 MHz | typ | met |
+| tune_vctrl0 | at least 600 MHz | 779.83 MHz | typ | met |
+| tune_vctrl_vdd | at most 1800 MHz | 998.95 MHz | slow_cold | met |
+| tune_monotonic | at least -1 MHz | 0.036 MHz | slow_cold | met |
+| startup_release | at least 0.81 V | 0.84828 V | fast_hot | met |
+| startup_release_vref_late | at least 0.81 V | 0.39856 V | fast_hot | missed (pending) |
+| startup_release_mismatch | at least 0.81 V | 0.86423 V | typ release_orders=1 sample 9 | met |
+| standby_current | at most 10 uA | 8.5397 uA | fast_hot | met |
+| standby_w0 | at most 100 mV | 0.0046612 mV | fast_hot | met |
+| startup_ramp | at most 300 ns | 69.96 ns | slow_cold | met |
+
+The drawn cells' own configurations gave the figures below in the same run.
+
+| Cell | Area | Row | Worst (extracted) | Verdict |
+|---|---|---|---|---|
+| ring | 980.2 um2 | ring_f0_leak (free-running drawn ring into the tank) | -57.2 dB at fast_hot (at most -50 dB) | SIGNOFF PASS |
+| band_bank | 7180.1 um2 | bank_ab_match (A against B node capacitance, every code) | 0.544 % (at most 1 %) | SIGNOFF PASS |
+
+The datasheet (`doc/datasheet.rst`) gives the curves, the band plan, the
+crossings and the mismatch spread.
+
+## 5 Crossings and mismatch
+
+These runs are outside CI and were made on commit cdc7e64.
+
+`make crossings` ran tune, lo, ldo_loop and release once at each crossing
+of the specification's ranges. Every row was met except those below.
+
+| Crossing | Bench | Row | Result |
+|---|---|---|---|
+| ss, 1.14 V, -40 C, bcs passives | tune | band rows | no value: the post script saw x3 move 127.6 kHz across its two windows at VCTRL 0 V, where the bench's three-period windows had agreed; the points read 851.5 to 1040.6 MHz at code 1 |
+| every crossing run | release | startup_release_vref_late | 0.427 to 0.749 V, as at the corners |
+{CROSSEXTRA}
+
+supply_current, which the specification states at typ alone, reads up to
+2.49 mA at ff, 85 C. Both failing items stand in `signoff/pending`.
+
+`make mismatch` ran the release bench's EN step with 50 fixed-seed samples
+at typ: VCORE at release is 0.8612 V at worst (sample 41), with a mean of
+0.8676 V and a sigma of 2.2 mV. It ran on commit 7a4b3ff, before the last
+change to the tuning converter. The lo bench's 20 mismatch samples of the
+CI run above are the record of the spurs and duty at typ: the 610 MHz spur
+reads -60.1 to -44.3 dBc, the 1220 MHz spur -57.3 to -42.4 dBc and the w0
+duty 48.5 to 56.2%, so one sample misses the duty stretch row's 55%. The 30 minutes on 8 cores that `make mismatch` would
+take for more lo samples were not spent.
+
+## 6 Simulation cost
+
+The table gives each bench's run time in the CI run of section 4, read from
+its run folder (deck written to last file written). The runs went eight at
+a time on eight cores, so each time is close to the run's CPU time.
+
+| Bench | typ | slow_cold | fast_hot | Samples at typ |
+|---|---|---|---|---|
+| lo | 345 s | 405 s | 294 s | 20, 326 s on average |
+| tune | 763 s | 843 s | 666 s | |
+| push | 739 s | 865 s | 600 s | |
+| ripple | 924 s | 1031 s | 789 s | |
+| startup (three runs) | 1373 s | 1427 s | 1180 s | |
+| release | 63 s | 64 s | 75 s | 20, 8 s on average |
+| standby | 29 s | 34 s | 24 s | |
+| ldo_loop | 1 s | 2 s | 1 s | |
+| release with the planted fault | {FAULTT} | {FAULTS} | {FAULTF} | |
+
+{CITOTAL}
+
+This misses the budget of 150 CPU minutes and 30 minutes on 8 cores by far,
+and a 2-core machine would pass its 120-minute limit. The lo bench at typ
+takes about 690 s per simulated microsecond against 282 s on the first
+cut's schematic. The bank now has a switch and a keeper for each unit (84
+devices in place of 36) and its extraction adds 487 capacitors; which of
+these costs most was not measured. The levers left are the planted fault,
+whose release runs never see RUN fall in the three supply-ramp orders and
+so run to their 1.2 us limit (a fault aimed at an EN-step row would take
+seconds), the startup bench's three runs, and the ripple and push
+settling.
+
+## 7 Tools
+
+The project needs `signoff`, the sign-off command installed on the
+machine, with ngspice 45, xschem, Magic, KLayout, tclsh 8.6 with tcllib and
+the IHP SG13G2 kit under `PDK_ROOT`. `.ci/run` installs the distribution
+packages (make, tcl, tcllib, patch) and checks that the others are on the
+path. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item is listed in `signoff/pending`. `make plots`
+needs gnuplot.
 
 The macro holds no synthesised logic, so the logic checks of the
 specification (self-checking bench, reset test in Icarus, OpenROAD flow and
 slack) do not apply to it.
 
-## 4 Simulation cost
-
-The whole macro runs at about 4.5 CPU minutes per simulated microsecond in
-ngspice 45 on one thread (lo bench at typ: 186 s for 0.66 us). The table gives
-each bench's simulated time and the time of each of its single-threaded runs
-in the CI run of commit 702ff0e, which gave the same figures as the run
-above. The runs went eight at a time on eight cores, so each
-time is close to the run's CPU time.
-
-| Bench | Simulated time at typ | typ | slow_cold | fast_hot |
-|---|---|---|---|---|
-| lo | 0.66 us | 186 s | 185 s | 128 s |
-| lo, 20 mismatch samples at typ | 0.66 us each | 175 s on average | | |
-| tune | 1.37 us | 382 s | 376 s | 314 s |
-| push (macro and forced-VCORE core) | 0.82 us | 457 s | 480 s | 337 s |
-| ripple (20 ps step) | 1.21 us | 357 s | 337 s | 264 s |
-| startup (three runs) | 1.30 us | 334 s | 314 s | 253 s |
-| ldo_loop | .ac only | under 2 s | under 2 s | under 2 s |
-
-That run took 25 min 44 s of wall time and 152 CPU minutes on 8 cores (the
-run of commit 921567c took 28 min 3 s and 164 CPU minutes): 19 min for
-the spec check and 6.5 min for the planted fault, which reruns startup at the
-three corners. On a 2-core machine the same run would take about 80 minutes.
-
-## 5 Ring spread and band plan
-
-The free-running ring was read at band code 4 and VCTRL 0.5 V in the first
-window of each bench's band search, in the CI run of section 1 (tune bench,
-schematic). The band code that each corner's search chose, and the ring's own
-supply sensitivity, read by the push bench on a copy of the core with VCORE
-forced 10 mV either side of 0.9 V, are listed below.
-
-| Corner | x3 at code 4, VCTRL 0.5 V | Against typ | Band code used | dF3/dVCORE |
-|---|---|---|---|---|
-| typ | 920.8 MHz | | 4 | 1303 MHz/V |
-| slow_cold | 710.3 MHz | -22.9% | 2 | 1542 MHz/V |
-| fast_hot | 1192.4 MHz | +29.5% | 7 | 1222 MHz/V |
-
-The fast corner already needs the top code, so the band plan has no room
-left on that side. The ff, -40 C crossing with bcs passives (`make
-crossings`, schematic) still lands at code 7 with 848 to 1055 MHz, but any
-more spread would need a larger bank unit or a smaller fixed node
-capacitance. The decap
-was not re-sized from dF3/dVCORE. The ring's 1.2 to 1.5 GHz/V is below the
-3 GHz/V that the LDO was budgeted for, and the ripple sideband is set by the
-LDO's rejection at 20 MHz, which a 200 uA OTA brought to -28.3 dB at worst.
-
-## 6 Repository
+## 8 Repository
 
 The sources are laid out as below.
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf cells and symbols, the band bank's generator `band_bank.tcl`, and `gen/`, which types out the ldo and bias schematics |
-| `spice/` | the hand-written levels above (`liatrio_core.spice`, `liatrio.spice`), the core's wire-load estimates and the tank inductor model |
-| `benches/` | ngspice benches, the lock-point scripts they source and their Tcl post scripts |
-| `tcl/` | measurement helpers (`measure.tcl`) and the bench window checks (`window.tcl`) |
-| `tests/` | tcltest known-answer tests, their inputs in `tests/cases/` and the planted fault in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and `pending` |
+| `xschem/` | leaf cells and symbols, and `band_bank.tcl`, which types out the band bank's regular array |
+| `layout/` | Magic scripts of the ring core and band bank, the route estimates between them (`routes.tcl`) and the project's own layout rule script (`rules.tcl`) |
+| `spice/` | the hand-written levels above (`liatrio_core.spice`, `liatrio.spice`), the route estimates and the tank inductor model |
+| `benches/` | ngspice benches, the search scripts they source and their Tcl post scripts |
+| `tcl/` | measurement helpers, window checks, bench figures, the mismatch spread and the `make lo` summary |
+| `tests/` | tcltest known-answer tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and `pending` |
 | `doc/` | datasheet, design review log, design failures and plots |
-| `sweeps/` | checks run outside CI (`make divider`) |
+| `sweeps/` | checks run outside CI (`make divider`, `make inductor`, `make bias-supply`) |
 | `scripts/` | the plot generator (`make plots` after a whole sign-off run) |
 
-## 7 Open items
+## 9 Open items
 
 `signoff/pending` holds every row that is not met yet, with its figure, and
 every part of the specification that is not built yet: the Verilog-A model
-and the model agreement row, the phase noise estimate, the drawn and
-extracted ring and band bank with their own rule script, the layout fault,
-the fault that moves a model figure, and the crossing runs outside CI.
+and its agreement row, the phase-noise estimate and the fault that moves a
+model figure. It also holds startup_release_vref_late, missed with VREF
+arriving after EN (section 4 and the design failures, 7.1), and the
+crossing case of section 5 that gave no value. The CI budget of section 6
+is not met.
