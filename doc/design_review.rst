@@ -202,8 +202,8 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
        the ripple starts. Waits follow the tuning path's slowest node.
      - window.test and search.test: drifting, stopping and still-starting
        rings fail or step on as they must (``make test``, 144 tests).
-       tune_monotonic: +0.036 MHz at worst (slow_cold). The ss, 85 C crossing: section 5 of the
-       README.
+       tune_monotonic: +0.036 MHz at worst (slow_cold). The ss, 85 C crossing
+       with wcs passives (``make crossings``): +2.385 MHz.
    * - F3
      - The tuning current followed VDD through uncascoded mirrors.
      - MP_CMIR, MP_OFFSET and MN_CONV cascoded (MP_CMIRC, MP_OFFSETC,
@@ -271,7 +271,10 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
      - Shorter lock searches and windows, the forced-VCORE copy of the
        core out of push (``make ring_vcore``), the release threshold's
        mismatch on the EN step alone, and the fault on the release bench.
-     - {CICOST}
+     - Not met. The spec runs add up to 320 CPU minutes (48 minutes of wall
+       time on 8 cores), and the planted fault's release runs took over 25
+       minutes each, because with RUN following EN the three supply-ramp
+       orders run to their 1.2 us limit (README, section 6).
    * - F14
      - bias.sch and ldo.sch were typed out by a script and had no wires.
      - Both drawn as xschem schematics with wires, the script removed.

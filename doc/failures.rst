@@ -173,7 +173,8 @@ against the 1 MHz allowed by tune_monotonic. The windows closed while x3
 still drifted after each VCTRL step, because the tuning path's slowest node
 (VTUNE) was still recharging. Every frequency now counts only once two
 consecutive windows agree (x3_settle.ngs), the points below 0.5 V are read
-going down, and the crossing was run again on the drawn core.
+going down, and the crossing was run again on the drawn core, where
+tune_monotonic reads +2.385 MHz (commit cdc7e64).
 
 6 Drawn core
 ============

@@ -72,15 +72,18 @@ CORNER=slow_cold` runs one bench at one corner.
 ## 4 Results
 
 The table below comes from the CI run of commit cdc7e64 (`bash .ci/run` on a
-clean clone with an empty HOME, 2026-12-25, {CIWALL} wall, exit status
-{CIEXIT}). Every figure is from ngspice on the whole macro with the ring
+clean clone with an empty HOME, 2026-12-25, started at 14:49). That run had
+not finished 75 minutes later, when these results were taken: the planted
+fault's release runs were still going (section 6), so it printed no final
+verdict and no exit status. Every figure is from ngspice on the whole macro with the ring
 core and band bank extracted from their layouts (Magic, capacitance only),
 the other cells from their schematics, and route estimates between the
 cells, at the corners typ, slow_cold and fast_hot. The spur rows and
 startup_release_mismatch take the worst of 20 fixed-seed mismatch samples
 at typ. The rows from lock_point on are the project's own. The duty and
-phase_noise rows are stretch rows and gate nothing. The run ended {VERDICT}:
-every failing item is in `signoff/pending`.
+phase_noise rows are stretch rows and gate nothing. The spec check of `signoff/liatrio.toml`
+ended OPEN after 48 minutes (23 of 25 items passed), and both failing items
+are in `signoff/pending`.
 
 | Row | Limit | Worst (extracted) | Where | Status |
 |---|---|---|---|---|
@@ -112,40 +115,46 @@ every failing item is in `signoff/pending`.
 | standby_w0 | at most 100 mV | 0.0046612 mV | fast_hot | met |
 | startup_ramp | at most 300 ns | 69.96 ns | slow_cold | met |
 
-The drawn cells' own configurations gave the figures below in the same run.
+The drawn cells' own configurations gave the figures below. band_bank ran
+in the CI run. ring, which CI runs last, was run on its own on the same
+sources with `signoff run signoff/ring.toml`.
 
 | Cell | Area | Row | Worst (extracted) | Verdict |
 |---|---|---|---|---|
 | ring | 980.2 um2 | ring_f0_leak (free-running drawn ring into the tank) | -57.2 dB at fast_hot (at most -50 dB) | SIGNOFF PASS |
 | band_bank | 7180.1 um2 | bank_ab_match (A against B node capacitance, every code) | 0.544 % (at most 1 %) | SIGNOFF PASS |
 
-The datasheet (`doc/datasheet.rst`) gives the curves, the band plan, the
-crossings and the mismatch spread.
+The datasheet (`doc/datasheet.rst`) gives the curves, the band plan and the
+drawn cells.
 
 ## 5 Crossings and mismatch
 
 These runs are outside CI and were made on commit cdc7e64.
 
 `make crossings` ran tune, lo, ldo_loop and release once at each crossing
-of the specification's ranges. Every row was met except those below.
+of the specification's ranges. Four crossings ran to the end. At ss, 85 C
+with wcs passives and at ff, -40 C with bcs passives tune met every row
+(tune_monotonic +2.385 MHz at ss, 85 C, where the first cut dipped by
+1.04 MHz), and their lo, ldo_loop and release runs were still going when these results were taken. Every row that
+ran was met except those below.
 
 | Crossing | Bench | Row | Result |
 |---|---|---|---|
 | ss, 1.14 V, -40 C, bcs passives | tune | band rows | no value: the post script saw x3 move 127.6 kHz across its two windows at VCTRL 0 V, where the bench's three-period windows had agreed; the points read 851.5 to 1040.6 MHz at code 1 |
 | every crossing run | release | startup_release_vref_late | 0.427 to 0.749 V, as at the corners |
-{CROSSEXTRA}
 
 supply_current, which the specification states at typ alone, reads up to
 2.49 mA at ff, 85 C. Both failing items stand in `signoff/pending`.
 
-`make mismatch` ran the release bench's EN step with 50 fixed-seed samples
-at typ: VCORE at release is 0.8612 V at worst (sample 41), with a mean of
-0.8676 V and a sigma of 2.2 mV. It ran on commit 7a4b3ff, before the last
-change to the tuning converter. The lo bench's 20 mismatch samples of the
-CI run above are the record of the spurs and duty at typ: the 610 MHz spur
-reads -60.1 to -44.3 dBc, the 1220 MHz spur -57.3 to -42.4 dBc and the w0
-duty 48.5 to 56.2%, so one sample misses the duty stretch row's 55%. The 30 minutes on 8 cores that `make mismatch` would
-take for more lo samples were not spent.
+The release bench's EN step ran with 50 fixed-seed samples at typ (the
+release half of `make mismatch`, commit cdc7e64): VCORE at release is
+0.8609 V at worst (sample 41), with a mean of 0.8674 V and a sigma of
+2.2 mV. The lo bench's 20 mismatch samples of the CI run above are the
+record of the spurs and duty at typ: the 610 MHz spur reads -60.1 to
+-44.3 dBc, the 1220 MHz spur -57.3 to -42.4 dBc and the w0 duty 48.5 to
+56.2%, so one sample misses the duty stretch row's 55%. The 30 minutes on
+8 cores that `make mismatch` would take for more lo samples were not
+spent.
 
 ## 6 Simulation cost
 
@@ -163,9 +172,11 @@ a time on eight cores, so each time is close to the run's CPU time.
 | release | 63 s | 64 s | 75 s | 20, 8 s on average |
 | standby | 29 s | 34 s | 24 s | |
 | ldo_loop | 1 s | 2 s | 1 s | |
-| release with the planted fault | {FAULTT} | {FAULTS} | {FAULTF} | |
+| release with the planted fault | over 25 min | over 25 min | over 25 min | |
 
-{CITOTAL}
+The spec runs above add up to 320 CPU minutes, and the spec check took
+48 minutes of wall time. The planted fault's three release runs were still
+going after 25 minutes each, at fast_hot in the fourth of five orders.
 
 This misses the budget of 150 CPU minutes and 30 minutes on 8 cores by far,
 and a 2-core machine would pass its 120-minute limit. The lo bench at typ
