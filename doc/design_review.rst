@@ -271,10 +271,12 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
      - Shorter lock searches and windows, the forced-VCORE copy of the
        core out of push (``make ring_vcore``), the release threshold's
        mismatch on the EN step alone, and the fault on the release bench.
-     - Not met. The spec runs add up to 320 CPU minutes (48 minutes of wall
-       time on 8 cores), and the planted fault's release runs took over 25
-       minutes each, because with RUN following EN the three supply-ramp
-       orders run to their 1.2 us limit (README, section 6).
+     - Not met. The whole run took 406 CPU minutes and 1 h 19 min of wall
+       time on 8 cores, of which the spec runs took 320 CPU minutes. The
+       planted fault's release runs timed out after 30 minutes each,
+       because with RUN following EN the three supply-ramp orders run to
+       their 1.2 us limit, and that run failed. The fault now aims at
+       startup_release_en, the EN step alone (README, sections 4 and 6).
    * - F14
      - bias.sch and ldo.sch were typed out by a script and had no wires.
      - Both drawn as xschem schematics with wires, the script removed.

@@ -291,3 +291,14 @@ converging 20 ns into the run, and each resume restarted the transient, so
 the run crawled for ten minutes without passing 20 ns. The schematic ran
 the same sample. A 1 Tohm shunt on every node (rshunt) lets it finish, and
 it moves VCORE at release of the nominal run by less than 0.1 mV.
+
+8.3 Planted fault past the time-out
+-----------------------------------
+
+The planted fault lets RUN follow EN, and it was aimed at startup_release,
+which the release bench judges over five power-up orders. With the slip in
+place RUN never fell in the three supply-ramp orders, so each ran to its
+1.2 us limit, and each corner's run passed signoff's 30-minute time-out in
+the CI run of commit cdc7e64. The fault check then had no figure and
+failed. The fault now aims at startup_release_en, the EN step alone at
+every corner, whose patched runs end within seconds.

@@ -72,10 +72,18 @@ CORNER=slow_cold` runs one bench at one corner.
 ## 4 Results
 
 The table below comes from the CI run of commit cdc7e64 (`bash .ci/run` on a
-clean clone with an empty HOME, 2026-12-25, started at 14:49). That run had
-not finished 75 minutes later, when these results were taken: the planted
-fault's release runs were still going (section 6), so it printed no final
-verdict and no exit status. Every figure is from ngspice on the whole macro with the ring
+clean clone with an empty HOME, 2026-12-25, 1 h 19 min 30 s wall, 406 CPU
+minutes, exit status 1). That run failed: the planted fault was aimed at
+startup_release, whose release runs with RUN following EN ran into
+signoff's 30-minute time-out, so the fault check could not show the slip
+caught (section 6). The fault now aims at startup_release_en, the EN step
+alone at every corner. `signoff run signoff/liatrio.toml --only faults`,
+which first reruns every row unpatched, was started on that change but not
+let finish. On a patched copy, `signoff sim` of the release bench's EN step
+gave startup_release_en 0.0001 V (typ), 0.0054 V (fast_hot) and no value
+(slow_cold), against 0.863 to 0.869 V unpatched in the CI run. The whole CI
+was not run again.
+Every figure is from ngspice on the whole macro with the ring
 core and band bank extracted from their layouts (Magic, capacitance only),
 the other cells from their schematics, and route estimates between the
 cells, at the corners typ, slow_cold and fast_hot. The spur rows and
@@ -83,7 +91,7 @@ startup_release_mismatch take the worst of 20 fixed-seed mismatch samples
 at typ. The rows from lock_point on are the project's own. The duty and
 phase_noise rows are stretch rows and gate nothing. The spec check of `signoff/liatrio.toml`
 ended OPEN after 48 minutes (23 of 25 items passed), and both failing items
-are in `signoff/pending`.
+are in `signoff/pending`. startup_release_en was added after this run.
 
 | Row | Limit | Worst (extracted) | Where | Status |
 |---|---|---|---|---|
@@ -115,9 +123,8 @@ are in `signoff/pending`.
 | standby_w0 | at most 100 mV | 0.0046612 mV | fast_hot | met |
 | startup_ramp | at most 300 ns | 69.96 ns | slow_cold | met |
 
-The drawn cells' own configurations gave the figures below. band_bank ran
-in the CI run. ring, which CI runs last, was run on its own on the same
-sources with `signoff run signoff/ring.toml`.
+The drawn cells' own configurations gave the figures below in the same
+run.
 
 | Cell | Area | Row | Worst (extracted) | Verdict |
 |---|---|---|---|---|
@@ -171,11 +178,11 @@ a time on eight cores, so each time is close to the run's CPU time.
 | release | 63 s | 64 s | 75 s | 20, 8 s on average |
 | standby | 29 s | 34 s | 24 s | |
 | ldo_loop | 1 s | 2 s | 1 s | |
-| release with the planted fault | over 25 min | over 25 min | over 25 min | |
+| release with the planted fault | 30 min, timed out | 30 min, timed out | 30 min, timed out | |
 
 The spec runs above add up to 320 CPU minutes, and the spec check took
-48 minutes of wall time. The planted fault's three release runs were still
-going after 25 minutes each, at fast_hot in the fourth of five orders.
+48 minutes of wall time. The whole run took 406 CPU minutes and 1 h 19 min
+of wall time.
 
 This misses the budget of 150 CPU minutes and 30 minutes on 8 cores by far,
 and a 2-core machine would pass its 120-minute limit. The lo bench at typ
@@ -227,4 +234,4 @@ and its agreement row, the phase-noise estimate and the fault that moves a
 model figure. It also holds startup_release_vref_late, missed with VREF
 arriving after EN (section 4 and the design failures, 7.1), and the
 crossing case of section 5 that gave no value. The CI budget of section 6
-is not met.
+is not met, and the last whole CI run failed on the fault's time-out.
