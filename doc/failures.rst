@@ -301,4 +301,4 @@ place RUN never fell in the three supply-ramp orders, so each ran to its
 1.2 us limit, and each corner's run passed signoff's 30-minute time-out in
 the CI run of commit cdc7e64. The fault check then had no figure and
 failed. The fault now aims at startup_release_en, the EN step alone at
-every corner, whose patched runs end within seconds.
+every corner, whose patched runs ended within a minute a corner.
