@@ -41,8 +41,7 @@ lassign [dict get $bank bbox] bank_left bank_bottom bank_right bank_top
 # it, and each bank port runs down and across to the top end of its node's
 # trunk in the ring's centre channel. The six taps are stacked on the ring's
 # left. The taps are not drawn, so each gets a plain footprint with its two
-# inputs on the edge facing the ring. Stacking the stage 2 pair lowest and stage 3 highest evens out the
-# stages' total route load.
+# inputs on the edge facing the ring.
 set gap          5.0
 set channel     15.0
 set tap_width   40.0

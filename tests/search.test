@@ -104,6 +104,8 @@ test search-5.1 {a VCTRL step of 0.5 V settles to 50 uV within 40 ns} -body {
 
 test search-6.1 {a curve flattening towards cut-in locks within 1 MHz in three steps} -body {
     set figures [search lock]
+    # lock_point.ngs writes lock.txt where ngspice runs, the project's root
+    file delete [file join $root lock.txt]
     list [dict get $figures status] \
         [expr {abs([dict get $figures frequency] - 915e6) < 1e6}] \
         [expr {[dict get $figures steps] <= 2}]
