@@ -25,7 +25,7 @@ let settle_limit     = 12
 let band_code = 3
 let lock_time = 150e-9
 stop when time = 150n
-tran 10p 2u 0 20p
+tran 10p 2u 0 30p
 let x3_frequency = 0
 let start_count  = 0
 while x3_frequency <= 0

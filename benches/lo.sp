@@ -26,7 +26,7 @@ let steady_from = 0
 * start-up and lock search
 let lock_time = 150e-9
 stop when time = 150n
-tran 12p 900n 0 20p
+tran 12p 900n 0 30p
 source $ROOT/benches/band_code.ngs
 source $ROOT/benches/lock_point.ngs
 echo "lock_code = $&band_code"

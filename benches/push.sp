@@ -21,7 +21,7 @@ save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 * start-up and lock search
 let lock_time = 150e-9
 stop when time = 150n
-tran 10p 2u 0 20p
+tran 10p 2u 0 30p
 source $ROOT/benches/band_code.ngs
 source $ROOT/benches/lock_point.ngs
 echo "lock_code = $&band_code"

@@ -37,7 +37,7 @@ save v(xdut.a1) v(xdut.b1) v(a12) v(b12) v(vctrl_pin)
 * lock point of the macro, which the copy shares
 let lock_time = 150e-9
 stop when time = 150n
-tran 10p 1.2u 0 20p
+tran 10p 1.2u 0 30p
 source $ROOT/benches/band_code.ngs
 source $ROOT/benches/lock_point.ngs
 

@@ -29,10 +29,15 @@ save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 let window_start = vector(3) * 0
 let window_size  = vector(3) * 0
 
+* Windows of 8192 points over 250 ns, five ripple periods, so the 20 MHz
+* sidebands fall on bins 4 MHz apart and five bins from the carrier, clear
+* of the carrier's own skirt.
+let ripple_step = 250e-9 / 8192
+
 * start-up and lock search
 let lock_time = 150e-9
 stop when time = 150n
-tran 20p 1.5u 0 20p
+tran $&ripple_step 1.5u 0 30p
 source $ROOT/benches/band_code.ngs
 source $ROOT/benches/lock_point.ngs
 echo "lock_code = $&band_code"
@@ -46,22 +51,20 @@ let settle_tolerance = 75e3
 let settle_start     = lock_frequency
 source $x3_settle
 let window_start[0] = settle_from
-let window_size[0]  = floor(2 * window_length / 20e-12 + 0.5)
+let window_size[0]  = floor(2 * window_length / ripple_step + 0.5)
 
-* In phase, then antiphase. Each window of 16384 points at 20 ps follows
-* 30 ns of ripple. Its 3 MHz bins put the 20 MHz sidebands 6.5 bins from
-* the carrier, clear of the carrier's own skirt.
+* in phase, then antiphase, each window after 30 ns of ripple
 alter vgate dc = 1
 alter vgated dc = 1
 let window_start[1] = lock_time + 30e-9
-let window_size[1]  = 16384
-let lock_time = window_start[1] + 16384 * 20e-12
+let window_size[1]  = 8192
+let lock_time = window_start[1] + 8192 * ripple_step
 stop when time = $&lock_time
 resume
 alter vgated dc = -1
 let window_start[2] = lock_time + 30e-9
-let window_size[2]  = 16384
-let lock_time = window_start[2] + 16384 * 20e-12
+let window_size[2]  = 8192
+let lock_time = window_start[2] + 8192 * ripple_step
 stop when time = $&lock_time
 resume
 
@@ -69,7 +72,7 @@ linearize v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 set run_plot = $curplot
 foreach window_case 0 1 2
   setplot $run_plot
-  let sample_first = floor(window_start[$window_case] / 20e-12 + 0.5)
+  let sample_first = floor(window_start[$window_case] / ripple_step + 0.5)
   let sample_last  = sample_first + window_size[$window_case] - 1
   let w_time = time[sample_first, sample_last]
   let w_lo   = v(lo_p)[sample_first, sample_last] - v(lo_n)[sample_first, sample_last]

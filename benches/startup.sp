@@ -29,7 +29,7 @@ let ramp_second   = vector(8) * 0
 * lock point first, in a run of its own
 let lock_time = 150e-9
 stop when time = 150n
-tran 20p 900n 0 20p
+tran 20p 900n 0 30p
 source $ROOT/benches/band_code.ngs
 source $ROOT/benches/lock_point.ngs
 echo "lock_code = $&band_code"
@@ -47,7 +47,7 @@ source $band_set
 alter vctrl dc = $&lock_setting
 save v(lo_p) v(lo_n) v(w0) v(xdut.a1) v(xdut.b1) v(en_pin) v(xdut.run)
 + v(xdut.vcore) v(xdut.ibuf)
-tran 20p 400n 0 20p
+tran 20p 400n 0 30p
 linearize v(lo_p) v(lo_n) v(w0) v(xdut.a1) v(xdut.b1) v(en_pin) v(xdut.run)
 + v(xdut.vcore) v(xdut.ibuf)
 let lo    = v(lo_p) - v(lo_n)
@@ -96,7 +96,7 @@ foreach ramp_case 1 2
     alter @ven[pwl]   = ramp_second
   end
   save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vdd_pin) v(vddd_pin) v(xdut.run) v(xdut.vcore)
-  tran 20p 600n 0 20p uic
+  tran 20p 600n 0 30p uic
   linearize v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vdd_pin) v(vddd_pin) v(xdut.run) v(xdut.vcore)
   let lo    = v(lo_p) - v(lo_n)
   let a1b1  = v(xdut.a1) - v(xdut.b1)

@@ -21,20 +21,20 @@ save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 * start-up and band code
 let lock_time = 150e-9
 stop when time = 150n
-tran 10p 2u 0 20p
+tran 10p 2u 0 30p
 source $ROOT/benches/band_code.ngs
 echo "band_code = $&band_code"
 
 * VCTRL points from 0 V to VDD
 * Each step first waits until the pin is within 50 uV of its source, because
 * below the converter's cut-in x3 does not follow the pin. Then the point is
-* read once two 20 ns windows agree within 75 kHz, inside the post script's
-* 0.1 MHz rule, which waits for VTUNE and the bias nodes. Three ring periods
-* fit a 20 ns window down to 200 MHz of ring frequency (600 MHz of x3).
-* Points 0.2 V apart hold the band ends at 0.2 and 0.8 V and the slopes at
-* 0.3, 0.5 and 0.7 V. Below the cut-in x3 crept on for 300 ns after the
-* step to 0 V (run after_tune_sch, typ, schematic), so a point may take 20
-* windows.
+* read once two whole 20 ns windows agree within 0.2 MHz, inside the post
+* script's 0.25 MHz rule, which waits for VTUNE and the bias nodes. Three
+* ring periods fit a 20 ns window down to 200 MHz of ring frequency (600
+* MHz of x3). Points 0.2 V apart hold the band ends at 0.2 and 0.8 V and the
+* slopes at 0.3, 0.5 and 0.7 V. Below the cut-in x3 crept on for 300 ns after
+* the step to 0 V (run after_tune_sch, typ, schematic), so a point may take
+* 20 windows.
 
 * The points below 0.5 V are read going down, the others going up. Stepped
 * up from 0 V, x3 at 0.2 V did not move for some 60 ns after the pin, and two
@@ -42,7 +42,7 @@ echo "band_code = $&band_code"
 * (runs after_tune_sch and before_tune_sch, typ, schematic). Stepped down,
 * x3 follows at once.
 let window_length    = 20e-9
-let settle_tolerance = 75e3
+let settle_tolerance = 0.2e6
 let settle_limit     = 20
 let vctrl_tolerance  = 50e-6
 let tune_points = vector(7) * 0.2

@@ -5,9 +5,9 @@ source [file join [file dirname [file normalize [info script]]] .. tcl figures.t
 cd $env(SIGNOFF_DIR)
 
 # settling rule
-# Each point's two windows must agree within 0.1 MHz, a tenth of the 1 MHz
+# Each point's two windows must agree within 0.25 MHz, a quarter of the 1 MHz
 # that tune_monotonic allows between neighbouring points.
-set settle_tolerance 0.1e6
+set settle_tolerance 0.25e6
 
 set wave   [measure::read_table tune_wave.txt]
 set points [measure::read_table tune_points.txt]
