@@ -414,7 +414,7 @@ N 4420 -380 4420 -350 {lab=CMPN}
 N 4420 -380 4480 -380 {lab=CMPN}
 C {devices/lab_pin.sym} 4480 -380 0 1 {name=lh6 sig_type=std_logic lab=CMPN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -460 0 0 {name=MP_NOR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 4720 -490 0 1 {name=lh7 sig_type=std_logic lab=VDD}
+N 4720 -550 4720 -490 {lab=NNOR0}
 C {devices/lab_pin.sym} 4720 -460 0 1 {name=lh8 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 4680 -460 0 0 {name=lh9 sig_type=std_logic lab=ENB}
 N 4720 -430 4720 -415 {lab=NNOR}
@@ -436,7 +436,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 4860 -250 0 0 {name=MN_NOR2 l=0.13u w=0.5u ng=1 m
 C {devices/lab_pin.sym} 4840 -250 0 0 {name=lh16 sig_type=std_logic lab=CMPN}
 C {devices/lab_pin.sym} 4880 -220 0 1 {name=lh17 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4880 -250 0 1 {name=lh18 sig_type=std_logic lab=VSS}
-T {RUNB is EN and CMP} 4640 -560 0 0 0.2 0.2 {}
+T {RUNB is EN and CMP with
+VREF at rest} 4800 -540 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5100 -370 0 0 {name=MP_RUN l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5120 -400 0 1 {name=lh19 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 5120 -370 0 1 {name=lh20 sig_type=std_logic lab=VDD}
@@ -451,3 +452,108 @@ N 5120 -340 5120 -310 {lab=RUN}
 N 5120 -310 5120 -280 {lab=RUN}
 N 5120 -310 5180 -310 {lab=RUN}
 C {devices/lab_pin.sym} 5180 -310 0 1 {name=lh24 sig_type=std_logic lab=RUN}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4700 -580 0 0 {name=MP_NOR0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4720 -610 0 1 {name=lh25 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4720 -580 0 1 {name=lh26 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4680 -580 0 0 {name=lh27 sig_type=std_logic lab=RISING}
+C {devices/lab_pin.sym} 4720 -520 0 1 {name=lh28 sig_type=std_logic lab=NNOR0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4960 -150 0 0 {name=MN_NOR0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4980 -180 0 1 {name=lh29 sig_type=std_logic lab=RUNB}
+C {devices/lab_pin.sym} 4940 -150 0 0 {name=lh30 sig_type=std_logic lab=RISING}
+C {devices/lab_pin.sym} 4980 -120 0 1 {name=lh31 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4980 -150 0 1 {name=lh32 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4400 120 0 0 {name=MP_RINV1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4420 90 0 1 {name=lh33 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4420 120 0 1 {name=lh34 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 240 0 0 {name=MN_RINV1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4420 270 0 1 {name=lh35 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4420 240 0 1 {name=lh36 sig_type=std_logic lab=VSS}
+N 4380 120 4380 180 {lab=RISE}
+N 4380 180 4380 240 {lab=RISE}
+N 4340 180 4380 180 {lab=RISE}
+C {devices/lab_pin.sym} 4340 180 0 0 {name=lh37 sig_type=std_logic lab=RISE}
+N 4420 150 4420 180 {lab=STEADY}
+N 4420 180 4420 210 {lab=STEADY}
+N 4420 180 4540 180 {lab=STEADY}
+C {devices/lab_pin.sym} 4480 180 0 1 {name=lh38 sig_type=std_logic lab=STEADY}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4560 120 0 0 {name=MP_RINV2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4580 90 0 1 {name=lh39 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4580 120 0 1 {name=lh40 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4560 240 0 0 {name=MN_RINV2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4580 270 0 1 {name=lh41 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4580 240 0 1 {name=lh42 sig_type=std_logic lab=VSS}
+N 4540 120 4540 180 {lab=STEADY}
+N 4540 180 4540 240 {lab=STEADY}
+N 4580 150 4580 180 {lab=RISING}
+N 4580 180 4580 210 {lab=RISING}
+N 4580 180 4640 180 {lab=RISING}
+C {devices/lab_pin.sym} 4640 180 0 1 {name=lh43 sig_type=std_logic lab=RISING}
+T {RISE buffered for the NOR} 4340 40 0 0 0.2 0.2 {}
+T {settle detector} 3480 60 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 3540 260 0 0 {name=R_LAG w=0.5u l=34u model=rhigh body=VSS spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3540 230 0 0 {name=li1 sig_type=std_logic lab=VREF}
+N 3540 290 3540 340 {lab=VLAG}
+N 3540 340 3540 370 {lab=VLAG}
+C {devices/lab_pin.sym} 3540 340 0 0 {name=li2 sig_type=std_logic lab=VLAG}
+C {sg13g2_pr/cap_cmim.sym} 3540 400 0 0 {name=C_LAG model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 3540 430 0 0 {name=li3 sig_type=std_logic lab=VSS}
+T {100 kohm and 1 pF, VLAG
+trails VREF by 100 ns} 3420 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 260 0 0 {name=MP_RM l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3720 230 0 1 {name=li4 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3720 260 0 1 {name=li5 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 260 0 0 {name=MP_RMP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 3920 230 0 1 {name=li6 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3920 260 0 1 {name=li7 sig_type=std_logic lab=VDD}
+N 3680 260 3680 200 {lab=RM}
+N 3680 200 3800 200 {lab=RM}
+N 3800 200 3880 200 {lab=RM}
+N 3880 200 3880 260 {lab=RM}
+N 3800 200 3800 320 {lab=RM}
+N 3720 290 3720 320 {lab=RM}
+N 3720 320 3800 320 {lab=RM}
+N 3720 320 3720 350 {lab=RM}
+C {devices/lab_pin.sym} 3680 200 0 0 {name=li8 sig_type=std_logic lab=RM}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 380 0 0 {name=MN_RREF l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3680 380 0 0 {name=li9 sig_type=std_logic lab=VREF}
+C {devices/lab_pin.sym} 3720 380 0 1 {name=li10 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 380 0 0 {name=MN_RLAG l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3880 380 0 0 {name=li11 sig_type=std_logic lab=VLAG}
+C {devices/lab_pin.sym} 3920 380 0 1 {name=li12 sig_type=std_logic lab=VSS}
+N 3920 290 3920 320 {lab=RISE}
+N 3920 320 3920 350 {lab=RISE}
+N 3920 320 4000 320 {lab=RISE}
+C {devices/lab_pin.sym} 4000 320 0 1 {name=li13 sig_type=std_logic lab=RISE}
+N 3720 410 3720 440 {lab=RT}
+N 3920 410 3920 440 {lab=RT}
+N 3720 440 3820 440 {lab=RT}
+N 3820 440 3920 440 {lab=RT}
+N 3820 440 3820 470 {lab=RT}
+C {devices/lab_pin.sym} 3820 440 0 0 {name=li14 sig_type=std_logic lab=RT}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 500 0 0 {name=MN_RTAILSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3780 500 0 0 {name=li15 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 3820 500 0 1 {name=li16 sig_type=std_logic lab=VSS}
+N 3820 530 3820 550 {lab=NRTS}
+N 3820 550 3820 570 {lab=NRTS}
+C {devices/lab_pin.sym} 3820 550 0 1 {name=li17 sig_type=std_logic lab=NRTS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 600 0 0 {name=MN_RTAIL l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 3780 600 0 0 {name=li18 sig_type=std_logic lab=NI}
+C {devices/lab_pin.sym} 3820 630 0 1 {name=li19 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3820 600 0 1 {name=li20 sig_type=std_logic lab=VSS}
+T {2 uA} 3860 590 0 0 0.2 0.2 {}
+T {MN_RLAG is twice MN_RREF, so
+RISE falls once VREF is within
+about 25 mV of VLAG} 3960 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4080 260 0 0 {name=MP_RISEOFF l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 4100 230 0 1 {name=li21 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4100 260 0 1 {name=li22 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4060 260 0 0 {name=li23 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 4100 290 0 1 {name=li24 sig_type=std_logic lab=RISE}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4080 380 0 0 {name=MN_RISEHOLD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 4100 350 0 1 {name=li25 sig_type=std_logic lab=RISE}
+C {devices/lab_pin.sym} 4060 380 0 0 {name=li26 sig_type=std_logic lab=RUNB}
+C {devices/lab_pin.sym} 4100 410 0 1 {name=li27 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4100 380 0 1 {name=li28 sig_type=std_logic lab=VSS}
+T {RISE held low once released,
+so a later VREF step cannot
+restore the start state} 4160 340 0 0 0.2 0.2 {}
