@@ -44,7 +44,7 @@ check: build layout rules test
 # The whole macro at the typical corner, nominal devices only
 .PHONY: lo
 lo: build layout
-	@echo "lo bench at typ, ring and band bank extracted, about 4 minutes on one core"
+	@echo "lo bench at typ, ring and band bank extracted, about 90 s on one core"
 	signoff sim signoff/liatrio.toml lo --corner typ --samples 0 \
 	  --out build/signoff/lo_typ > build/lo_typ.log
 	@tclsh tcl/summary.tcl build/signoff/lo_typ lo typ

@@ -213,12 +213,13 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
    * - F4
      - RUN compared a VCORE divider with the VREF that sets VCORE, so a
        late VREF released the start state early.
-     - Not fixed. The release bench runs EN with VREF present, VREF
-       arriving after EN, VREF following VDD, VDD first and VDDD first.
-     - startup_release (VREF present or following VDD): 0.848 V at worst (fast_hot, VREF following VDD).
-       startup_release_vref_late: 0.399 V (fast_hot), 0.588 V (typ) and 0.777 V (slow_cold), missed and listed in
-       ``signoff/pending`` (design failures, 7.1).
-       startup_release_mismatch (EN step, 20 samples): 0.864 V at worst.
+     - The release bench runs EN with VREF present, VREF arriving after
+       EN, VREF following VDD, VDD first and VDDD first. A settle detector
+       in bias (VREF against a 100 ns RC copy of itself) holds RUNB while
+       VREF rises (design failures, 7.1).
+     - startup_release_vref_late: 0.892 V at typ (``signoff sim`` of the
+       release bench, commit 78cb9f6); the corners are in the README,
+       section 4. startup_release_mismatch: EN step, 20 samples at typ.
    * - F5
      - The w0 squarers never powered down and W0 rested mid-rail.
      - Every stage and the replica of all six squarers park at a rail

@@ -258,14 +258,27 @@ about 300 MHz/V at typ.
 7.1 Release with VREF arriving after EN
 ---------------------------------------
 
-With VREF ramping over 400 ns after EN, the start state is released at VCORE
-0.589 V (typ, release bench). The LDO holds VCORE at 1.5 VREF all along the
-ramp, and the release comparator weighs a VCORE divider against the same
-VREF, so it reports regulation, not a VCORE level. The first cut released at
-0.584 V in the same case, which its benches never ran. The macro has no
-absolute reference besides VREF, and a threshold made from IREF through an
-rppd resistor moves 10% over the resistor corners, against the 4% between
-0.81 and 0.9 V. The case has a row of its own and stays in the pending list.
+With VREF ramping over 400 ns after EN, the start state was released at
+VCORE 0.589 V (typ, release bench). The LDO holds VCORE at 1.5 VREF all
+along the ramp, and the release comparator weighs a VCORE divider against
+the same VREF, so it reports regulation, not a VCORE level. The first cut
+released at 0.584 V in the same case, which its benches never ran. The
+macro has no absolute reference besides VREF, and a threshold made from IREF
+through an rppd resistor moves 10% over the resistor corners, against the 4%
+between 0.81 and 0.9 V, so no such threshold was used. The CI run of commit
+cdc7e64 gave 0.399 V (fast_hot), 0.588 V (typ) and 0.777 V (slow_cold).
+
+Fix: bias holds RUNB while VREF is still rising. VREF drives a 92 kohm rhigh
+and a 1 pF cap_cmim (VLAG, 100 ns behind it), and a diff pair with a 2 uA
+tail, its VLAG side twice as wide, reports RISE while VREF leads VLAG by
+more than the pair's built-in offset, about 25 mV (n UT ln 2 in weak
+inversion). RISING enters the RUNB gate as a third input, and the check latches once RUN falls. With it the
+release bench gave startup_release_vref_late 0.893 V (typ), 0.888 V
+(fast_hot) and 0.898 V (slow_cold), and startup_release_mismatch 0.862 V at
+worst of 20 samples (``signoff sim`` of the release bench before the solver
+change of 8.4, ring and band bank extracted). A VREF that rises slower than
+about 0.25 V/us is not seen as rising, and the release then follows it as
+before; the bench's ramp is 400 ns, long against the LDO's settling.
 
 8 Benches
 =========
@@ -278,8 +291,8 @@ where the drawn core gave about 125 MHz/V at typ with the 20 uA offset of
 6.4. At slow_cold the curve
 flattens towards the converter's cut-in, and a plain secant took four steps
 and ended 1.65 MHz from 915 MHz, which left the lock row 0.3 MHz inside its
-limit. The first step now assumes 300 MHz/V, the slope after 6.6, and
-once 915 MHz is bracketed each step interpolates between the bracket's
+limit. The first step then assumed 300 MHz/V, the slope after 6.6 (350
+MHz/V since 8.4), and once 915 MHz is bracketed each step interpolates between the bracket's
 ends, halving the error of an end kept twice (search-6.1 locks within 1 MHz
 in three steps on such a curve).
 
@@ -302,3 +315,19 @@ place RUN never fell in the three supply-ramp orders, so each ran to its
 the CI run of commit cdc7e64. The fault check then had no figure and
 failed. The fault now aims at startup_release_en, the EN step alone at
 every corner, whose patched runs ended within a minute a corner.
+
+8.4 CI past its budget
+----------------------
+
+The CI run of commit cdc7e64 took 406 CPU minutes, 320 of them in the spec
+runs. The decks held the step at 20 ps with gear at reltol 1e-4, and the
+error estimate cut it to about 14 ps and rejected one step in five. The
+trapezoidal rule with trtol 20 keeps each deck's limit, now 30 ps: over a
+200 ns start of the lo deck at typ, x3 read 866.08 MHz against 866.44 MHz
+with gear at 10 ps, in half the time of gear with its own steps. The lock
+search now stops within 1.5 MHz of 915 MHz and starts from 350 MHz/V, the
+ripple windows hold 8192 points over 250 ns (4 MHz bins), and x3 is read
+over each whole window. At typ, one thread, the lo bench took 90 s, tune
+176 s, push 178 s, ripple 197 s and startup 373 s, against 345, 763, 739,
+924 and 1373 s in the cdc7e64 run.
+

@@ -59,9 +59,10 @@ prints a labelled summary with the corner's conditions:
 
     make lo
 
-It takes about 4 minutes on one core. The test command builds every netlist
-and both layouts, checks the layout rules of the project's own script and
-runs the known-answer tests of the measurement helpers and bench scripts:
+It takes about 90 s on one core (lo at typ, section 6). The test command
+builds every netlist and both layouts, checks the layout rules of the
+project's own script and runs the known-answer tests of the measurement
+helpers and bench scripts:
 
     make check
 
