@@ -144,6 +144,12 @@ while rl_order < rl_orders
   end
 
   reset
+  * These runs keep gear at reltol 1e-4 with the usual truncation limit. With
+  * 1 ns steps the sign-off's trapezoidal setting stopped at 101 ns ("timestep
+  * too small" on the supply's 1 nH, ss, -40 C, 1.32 V, make crossings), and
+  * gear with trtol 20 stopped the same way at 254 ns (fast_hot). RUN is read
+  * here, not the ring's frequency.
+  option method=gear reltol=1e-4 trtol=7
   alter @vvdd[pwl]  = rl_wave_vdd
   alter @vvddd[pwl] = rl_wave_vddd
   alter @vvref[pwl] = rl_wave_vref

@@ -78,6 +78,9 @@ while sb_order < 2
   end
 
   reset
+  * gear at reltol 1e-4, as in the release bench: the supply ramps run with
+  * 2 ns steps
+  option method=gear reltol=1e-4 trtol=7
   alter @vvdd[pwl]  = sb_wave_vdd
   alter @vvddd[pwl] = sb_wave_vddd
   save i(vvdd) i(vvddd) v(w0) v(vdd_pin) v(vddd_pin)

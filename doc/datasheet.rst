@@ -57,6 +57,8 @@ Cell          Level         Supply   Contents
 bias          xschem leaf   VDD      IREF mirrors with series enable switches, VCTRL
                                      converter (5 kohm, 36 uA limit) with a 10 uA
                                      offset, VTUNE sink, RUN release comparator
+                                     and a VREF settle detector that holds RUN
+                                     while VREF rises
 ldo           xschem leaf   VDD      five-transistor OTA at 200 uA, 200u/0.5u pass
                                      device, rppd divider, 137 pF cap_cmim decap
 ring          xschem leaf,  VCORE    three stages of A and B drivers (9.6u/0.2u),

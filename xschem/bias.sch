@@ -495,10 +495,13 @@ C {devices/lab_pin.sym} 3540 230 0 0 {name=li1 sig_type=std_logic lab=VREF}
 N 3540 290 3540 340 {lab=VLAG}
 N 3540 340 3540 370 {lab=VLAG}
 C {devices/lab_pin.sym} 3540 340 0 0 {name=li2 sig_type=std_logic lab=VLAG}
-C {sg13g2_pr/cap_cmim.sym} 3540 400 0 0 {name=C_LAG model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3540 400 0 0 {name=C_LAG model=cap_cmim w=18.4e-6 l=18.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3540 430 0 0 {name=li3 sig_type=std_logic lab=VSS}
-T {100 kohm and 1 pF, VLAG
-trails VREF by 100 ns} 3420 460 0 0 0.2 0.2 {}
+T {90 kohm and 0.5 pF: VLAG trails
+VREF by 45 ns, 70 mV behind a
+400 ns ramp, and comes within
+25 mV of a VREF step in 150 ns,
+before VCORE is up from 0 V} 3420 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 260 0 0 {name=MP_RM l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3720 230 0 1 {name=li4 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3720 260 0 1 {name=li5 sig_type=std_logic lab=VDD}
