@@ -215,11 +215,13 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
        late VREF released the start state early.
      - The release bench runs EN with VREF present, VREF arriving after
        EN, VREF following VDD, VDD first and VDDD first. A settle detector
-       in bias (VREF against a 100 ns RC copy of itself) holds RUNB while
+       in bias (VREF against a 45 ns RC copy of itself) holds RUNB while
        VREF rises (design failures, 7.1).
-     - startup_release_vref_late: 0.892 V at typ (``signoff sim`` of the
-       release bench, commit 78cb9f6); the corners are in the README,
-       section 4. startup_release_mismatch: EN step, 20 samples at typ.
+     - startup_release_vref_late: 0.884 V (fast_hot) and 0.897 V
+       (slow_cold), ``signoff sim`` of the release bench on commit 773b410,
+       and 0.883 to 0.896 V at the six crossings; the CI run is in the
+       README, section 4. startup_release_mismatch: EN step, 20 samples at
+       typ. startup_ramp: 78.1 ns at slow_cold (design failures, 7.2).
    * - F5
      - The w0 squarers never powered down and W0 rested mid-rail.
      - Every stage and the replica of all six squarers park at a rail

@@ -268,17 +268,34 @@ through an rppd resistor moves 10% over the resistor corners, against the 4%
 between 0.81 and 0.9 V, so no such threshold was used. The CI run of commit
 cdc7e64 gave 0.399 V (fast_hot), 0.588 V (typ) and 0.777 V (slow_cold).
 
-Fix: bias holds RUNB while VREF is still rising. VREF drives a 92 kohm rhigh
-and a 1 pF cap_cmim (VLAG, 100 ns behind it), and a diff pair with a 2 uA
-tail, its VLAG side twice as wide, reports RISE while VREF leads VLAG by
-more than the pair's built-in offset, about 25 mV (n UT ln 2 in weak
-inversion). RISING enters the RUNB gate as a third input, and the check latches once RUN falls. With it the
-release bench gave startup_release_vref_late 0.893 V (typ), 0.888 V
-(fast_hot) and 0.898 V (slow_cold), and startup_release_mismatch 0.862 V at
-worst of 20 samples (``signoff sim`` of the release bench before the solver
-change of 8.4, ring and band bank extracted). A VREF that rises slower than
-about 0.25 V/us is not seen as rising, and the release then follows it as
-before; the bench's ramp is 400 ns, long against the LDO's settling.
+Fix: bias holds RUNB while VREF is still rising. VREF drives an rhigh of
+about 90 kohm and a 0.5 pF cap_cmim (VLAG, 45 ns behind it), and a diff
+pair with a 2 uA tail, its VLAG side twice as wide, reports RISE while VREF
+leads VLAG by more than the pair's built-in offset, about 25 mV (n UT ln 2
+in weak inversion). A 400 ns ramp leads VLAG by about 70 mV. RISING enters
+the RUNB gate as a third input, and the check latches once RUN falls. The
+first version had a 100 ns lag (1 pF) and gave startup_release_vref_late
+0.893 V (typ), 0.888 V (fast_hot) and 0.898 V (slow_cold), and
+startup_release_mismatch 0.862 V at worst of 20 samples (``signoff sim`` of
+the release bench on commit 78cb9f6 with the solver settings of commit
+142e8dd), but see 7.2. With the 45 ns lag, ``signoff sim`` of the release
+bench on commit 773b410 gave startup_release_vref_late 0.884 V (fast_hot)
+and 0.897 V (slow_cold), and 0.883 to 0.896 V at the six crossings; the
+README, section 4, gives the CI run. A VREF that rises slower than about
+0.5 V/us is not seen as rising, and the release then follows it as before;
+the bench's ramp is 400 ns, long against the LDO's settling.
+
+7.2 Settle detector that held the power-up
+------------------------------------------
+
+With the 100 ns lag, the supply-ramp runs of the startup bench, whose VREF
+is present from 0 s while VLAG starts from 0 V, released RUN only once VLAG
+had come within 25 mV of VREF, 3.2 time constants later: startup_ramp read
+117 ns at typ and 315 ns at slow_cold against its 300 ns limit (``signoff
+sim`` of the startup bench on commit 78cb9f6), where VCORE had passed 0.81 V
+at 172 ns (typ). Halving the capacitor to 0.5 pF brought startup_ramp to
+78.1 ns at slow_cold (commit 773b410) and still leaves a 400 ns ramp about
+three times the offset ahead of VLAG.
 
 8 Benches
 =========
@@ -331,3 +348,8 @@ over each whole window. At typ, one thread, the lo bench took 90 s, tune
 176 s, push 178 s, ripple 197 s and startup 373 s, against 345, 763, 739,
 924 and 1373 s in the cdc7e64 run.
 
+The release and standby benches keep gear at reltol 1e-4 for their supply
+ramps, which run with steps of up to 1 and 2 ns and read RUN and the supply
+current, not a frequency. With the trapezoidal setting the release bench
+stopped at 101 ns ("timestep too small" on the supply's 1 nH, ss, -40 C,
+1.32 V, ``make crossings``), and with gear at trtol 20 at 254 ns (fast_hot).

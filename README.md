@@ -137,26 +137,40 @@ drawn cells.
 
 ## 5 Crossings and mismatch
 
-These runs are outside CI and were made on commit cdc7e64.
+These runs are outside CI, with the ring and band bank extracted.
 
 `make crossings` ran tune, lo, ldo_loop and release once at each crossing
-of the specification's ranges, with the ring and band bank extracted. Every
-row was met except those below. At ss, 85 C with wcs passives, where the
-first cut's tuning curve dipped by 1.04 MHz, tune_monotonic reads
-+2.385 MHz.
+of the specification's ranges on commit 8a9b4d3. The settle detector's
+capacitor went from 1 to 0.5 pF during that run (commit 773b410), which
+moves only the release timing, and the release bench then ran again at
+every crossing on commit 773b410, with the command that `make crossings`
+uses. Every row was met at every crossing except supply_current at the
+three crossings below. At ss, 85 C with wcs passives, where the first
+cut's tuning curve dipped by 1.04 MHz, tune_monotonic reads +2.371 MHz, and
+at ss, 1.14 V, -40 C with bcs passives, which gave no value in the run of
+commit cdc7e64, the tune bench reads 851.6 to 1040.2 MHz at its band code
+with tune_monotonic +0.062 MHz.
 
 | Crossing | Bench | Row | Result |
 |---|---|---|---|
-| ss, 1.14 V, -40 C, bcs passives | tune | band rows | no value: the post script saw x3 move 127.6 kHz across its two windows at VCTRL 0 V, where the bench's three-period windows had agreed; the points read 851.5 to 1040.6 MHz at code 1 |
-| every crossing run | release | startup_release_vref_late | 0.427 to 0.749 V, as at the corners |
+| ff, 1.14 V, 85 C, bcs passives | lo | supply_current | 2.268 mA |
+| ff, 1.32 V, 85 C, wcs passives | lo | supply_current | 2.510 mA |
+| ff, 1.32 V, -40 C, bcs passives | lo | supply_current | 2.298 mA |
 
-supply_current, which the specification states at typ alone, reads up to
-2.49 mA at ff, 85 C. Both failing items stand in `signoff/pending`.
+supply_current's limit of 2.2 mA holds at typ alone in the specification,
+so these are not misses of the specification, but `make crossings` marks
+them missed and exits non-zero; they stand in `signoff/pending` under
+crossings. At every crossing startup_release_vref_late reads 0.883 to
+0.896 V, lock_point 913.69 to 915.34 MHz and the LDO's phase margin 61.95
+deg at worst (ss, -40 C, 1.32 V).
 
-The release bench's EN step ran with 50 fixed-seed samples at typ (the
-release half of `make mismatch`, commit cdc7e64): VCORE at release is
-0.8609 V at worst (sample 41), with a mean of 0.8674 V and a sigma of
-2.2 mV. The lo bench's 20 mismatch samples of the CI run above are the
+The release bench's EN step ran with 50 fixed-seed samples at typ on commit
+773b410 (the release half of `make mismatch`, with its command and two
+threads): VCORE at release is 0.8615 V at worst (sample 9), with a mean of
+0.8679 V and a sigma of 2.5 mV. The nominal run of that bench read
+startup_release_vref_late 0.8915 V at typ.
+
+The lo bench's 20 mismatch samples of the CI run above are the
 record of the spurs and duty at typ: the 610 MHz spur reads -60.1 to
 -44.3 dBc, the 1220 MHz spur -57.3 to -42.4 dBc and the w0 duty 48.5 to
 56.2%, so one sample misses the duty stretch row's 55%. The 30 minutes on
