@@ -26,15 +26,27 @@ let steady_from = 0
 * start-up and lock search
 let lock_time = 150e-9
 stop when time = 150n
-tran 12p 900n 0 30p
+tran 12p 1.2u 0 30p
 source $ROOT/benches/band_code.ngs
 source $ROOT/benches/lock_point.ngs
 echo "lock_code = $&band_code"
 echo "lock_vctrl_v = $&lock_vctrl"
 
+* The post script reads the steady window's two halves, 49.2 ns each, and
+* needs them within 0.25 MHz. The lock point's 15 ns pair allows a drift
+* three times faster: at typ in the CI run of commit 8422b80 it passed at
+* 0.25 MHz and the halves then read 260.7 kHz apart. So the halves are
+* settled here, within 0.15 MHz, which leaves room for the bench reading
+* whole ring periods of A1 and the post script reading LO crossings.
+let window_length    = 4096 * 12e-12
+let window_periods   = 12
+let settle_tolerance = 0.15e6
+let settle_limit     = 12
+source $x3_settle
+
 * Steady window of 8192 points at 12 ps, so fft needs no zero padding and
-* its 10.2 MHz bins resolve the 610 and 1220 MHz spurs. It opens with the
-* lock point's settled pair.
+* its 10.2 MHz bins resolve the 610 and 1220 MHz spurs. It is the settled
+* pair of halves.
 let steady_from = settle_from
 let window_end  = steady_from + 8192 * 12e-12 + 12e-12
 stop when time = $&window_end

@@ -45,10 +45,15 @@ echo "lock_vctrl_v = $&lock_vctrl"
 
 * drift before the ripple
 * The allowed FM moves a window by up to 0.25 MHz once the ripple runs, so
-* settling is judged here, on two 15 ns windows within 75 kHz, inside the
-* post script's 0.1 MHz rule. The lock point's last window is the first.
-let settle_tolerance = 75e3
-let settle_start     = lock_frequency
+* settling is judged here, on two 30 ns windows within 60 kHz, inside the
+* post script's 0.1 MHz rule on the same two windows. Two 15 ns windows
+* within 75 kHz read 103.3 kHz apart in the post script (typ, CI run of
+* commit 8422b80), since the bench reads whole ring periods of A1 and the
+* post script LO crossings, and four ring periods fill a 15 ns window.
+let window_length    = 30e-9
+let window_periods   = 8
+let settle_tolerance = 60e3
+let settle_limit     = 12
 source $x3_settle
 let window_start[0] = settle_from
 let window_size[0]  = floor(2 * window_length / ripple_step + 0.5)

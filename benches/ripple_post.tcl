@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] .. tcl window.tc
 cd $env(SIGNOFF_DIR)
 
 # settling rule
-# x3 must agree within 0.1 MHz over the two 15 ns windows before the ripple
+# x3 must agree within 0.1 MHz over the two 30 ns windows before the ripple
 # starts, since the ripple's own FM moves any window once it runs.
 set settle_tolerance 0.1e6
 

@@ -342,9 +342,10 @@ error estimate cut it to about 14 ps and rejected one step in five. The
 trapezoidal rule with trtol 20 keeps each deck's limit, now 30 ps: over a
 200 ns start of the lo deck at typ, x3 read 866.08 MHz against 866.44 MHz
 with gear at 10 ps, in half the time of gear with its own steps. The lock
-search now stops within 1.5 MHz of 915 MHz and starts from 350 MHz/V, the
-ripple windows hold 8192 points over 250 ns (4 MHz bins), and x3 is read
-over each whole window. At typ, one thread, the lo bench took 90 s, tune
+search now starts from 350 MHz/V and still stops within 1 MHz of 915 MHz
+(stopping within 1.5 MHz left the lo bench 0.79 MHz inside the lock row at
+typ), the ripple windows hold 8192 points over 250 ns (4 MHz bins), and
+x3 is read over each whole window. At typ, one thread, the lo bench took 90 s, tune
 176 s, push 178 s, ripple 197 s and startup 373 s, against 345, 763, 739,
 924 and 1373 s in the cdc7e64 run.
 
@@ -353,3 +354,19 @@ ramps, which run with steps of up to 1 and 2 ns and read RUN and the supply
 current, not a frequency. With the trapezoidal setting the release bench
 stopped at 101 ns ("timestep too small" on the supply's 1 nH, ss, -40 C,
 1.32 V, ``make crossings``), and with gear at trtol 20 at 254 ns (fast_hot).
+
+8.5 Bench windows looser than the post script's
+-----------------------------------------------
+
+In the CI run of commit 8422b80 the lo post script at typ and in 6 of its
+20 mismatch samples, and the ripple post script at typ, gave no value:
+their halves read x3 260.7 kHz (lo, 0.25 MHz allowed) and 103.3 kHz
+(ripple, 0.1 MHz allowed) apart. The lo bench opened its steady window on
+the lock point's pair of 15 ns windows, which allows a drift three times
+faster than the post script's pair of 49.2 ns halves, and the ripple bench
+settled 15 ns windows within 75 kHz, in which four ring periods of A1 stand
+against the post script's LO crossings. The lo bench now settles the two
+halves themselves within 0.15 MHz, and the ripple bench two 30 ns windows
+within 60 kHz, the same windows that the post scripts read. With both
+(``make sim`` at typ, extracted core) the lo bench read lock_point 914.94
+MHz in 121 s and the ripple bench -33.17 dBc in 298 s.
