@@ -44,7 +44,7 @@ check: build layout rules test
 # The whole macro at the typical corner, nominal devices only
 .PHONY: lo
 lo: build layout
-	@echo "lo bench at typ, ring and band bank extracted, about 90 s on one core"
+	@echo "lo bench at typ, ring and band bank extracted, about 2 minutes on one core"
 	signoff sim signoff/liatrio.toml lo --corner typ --samples 0 \
 	  --out build/signoff/lo_typ > build/lo_typ.log
 	@tclsh tcl/summary.tcl build/signoff/lo_typ lo typ
@@ -143,10 +143,11 @@ crossing-%: build/sweeps/crossings.toml build layout
 # ---------------------------------------------------------------- mismatch
 # Fixed-seed mismatch at typ, outside CI, release bench first (EN step
 # alone, the order that the threshold row judges). The lo sample
-# count is what 30 minutes on 8 cores allow with the core extracted. Every
-# sample must print its figures, or the spread fails.
+# count is what 30 minutes on 8 cores allow with the core extracted (100
+# samples took 13164 CPU s on commit 52b063c). Every sample must print its
+# figures, or the spread fails.
 MISMATCH_RELEASE_SAMPLES ?= 50
-MISMATCH_LO_SAMPLES      ?= 40
+MISMATCH_LO_SAMPLES      ?= 100
 MISMATCH_CORES           ?= 8
 
 .PHONY: mismatch
@@ -168,11 +169,12 @@ mismatch: build layout
 	done; \
 	exit $$status
 
-# Tuning current of the bias block alone against VDD, outside CI
+# Tuning current of the bias block alone, and VCORE of the LDO with the
+# bias at the lock point's VCTRL, against VDD, outside CI
 BIAS_CORNERS := typ:mos_tt:res_typ:cap_typ:27 slow_cold:mos_ss:res_wcs:cap_wcs:-40 \
                 fast_hot:mos_ff:res_bcs:cap_bcs:85
 .PHONY: bias-supply
-bias-supply: build/netlist/bias.spice
+bias-supply: build/netlist/bias.spice build/netlist/ldo.spice
 	@for corner in $(BIAS_CORNERS); do \
 	  set -- $$(echo $$corner | tr : ' '); \
 	  dir=build/sweeps/bias_$$1; mkdir -p $$dir; \
@@ -182,6 +184,9 @@ bias-supply: build/netlist/bias.spice
 	  (cd $$dir && ngspice -b ../../../sweeps/bias_supply.sp > run.log 2>&1); \
 	  grep -c '^tuning current' $$dir/run.log | grep -qx 3 || { echo "$$1: bias sweep failed, see $$dir/run.log"; exit 1; }; \
 	  grep '^tuning current' $$dir/run.log | sed "s/^/$$1: /"; \
+	  (cd $$dir && ngspice -b ../../../sweeps/ldo_line.sp > line.log 2>&1); \
+	  grep -q '^line regulation' $$dir/line.log || { echo "$$1: line sweep failed, see $$dir/line.log"; exit 1; }; \
+	  grep '^line regulation' $$dir/line.log | sed "s/^/$$1: /"; \
 	done
 
 # ---------------------------------------------------------------- layout

@@ -32,22 +32,52 @@ set x3_window  = $ROOT/benches/x3_window.ngs
 set x3_settle  = $ROOT/benches/x3_settle.ngs
 set band_set   = $ROOT/benches/band_set.ngs
 set vctrl_step = $ROOT/benches/vctrl_step.ngs
+set run_to     = $ROOT/benches/run_to.ngs
 save v(xdut.a1) v(xdut.b1) v(a12) v(b12) v(vctrl_pin)
 
 * lock point of the macro, which the copy shares
 let lock_time = 150e-9
 stop when time = 150n
-tran 10p 1.2u 0 30p
+tran 10p 2u 0 30p
 source $ROOT/benches/band_code.ngs
 source $ROOT/benches/lock_point.ngs
 
-* VCORE 10 mV either side of 0.9 V, each followed by two 30 ns windows
+* VCORE 10 mV either side of 0.9 V. After each step the copy runs on in
+* 30 ns windows until two in a row read x3 within 40 kHz, inside the post
+* script's 50 kHz, since VTUNE follows VCORE through its capacitor and the
+* tuning path settles over a few windows. x3 is read over whole periods of
+* the copy's A1.
 echo "vcore from middle to" > ring_points.txt
 foreach core_value 0.89 0.91
   alter vcore2 dc = $core_value
-  let lock_time = lock_time + 120e-9
-  stop when time = $&lock_time
-  resume
+  let core_previous = -1e12
+  let core_error    = 1e12
+  let core_count    = 0
+  while core_error > 40e3
+    if core_count >= 12
+      echo "ring_vcore: the copy's x3 still moves $&core_error Hz per window at $&lock_time s"
+      quit 1
+    end
+    let lock_time = lock_time + 30e-9
+    stop when time = $&lock_time
+    resume
+    let core_from   = lock_time - 30e-9
+    let rise_first  = -1
+    let rise_second = -1
+    let rise_last   = -1
+    meas tran rise_first when v(a12)=$&crossing_level rise=1 from=$&core_from
+    meas tran rise_second when v(a12)=$&crossing_level rise=2 from=$&core_from
+    meas tran rise_last when v(a12)=$&crossing_level rise=last from=$&core_from
+    if rise_first < 0 | rise_second <= rise_first | rise_last <= rise_second
+      echo "ring_vcore: the copy's A1 has no periods in the window at $&lock_time s"
+      quit 1
+    end
+    let core_cycles   = floor((rise_last - rise_first) / (rise_second - rise_first) + 0.5)
+    let core_f3       = 3 * core_cycles / (rise_last - rise_first)
+    let core_error    = abs(core_f3 - core_previous)
+    let core_previous = core_f3
+    let core_count    = core_count + 1
+  end
   let core_from = lock_time - 60e-9
   let core_mid  = lock_time - 30e-9
   echo "$core_value $&core_from $&core_mid $&lock_time" >> ring_points.txt

@@ -9,7 +9,7 @@ cd $env(SIGNOFF_DIR)
 set settle_tolerance 50e3
 
 set wave   [measure::read_table ring_wave.txt]
-set points [measure::read_table ring_points.txt]
+set points [measure::read_table ring_points.txt 2]
 set t      [measure::column $wave time]
 set ring   [measure::column $wave ring]
 

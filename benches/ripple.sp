@@ -23,6 +23,7 @@ set x3_window  = $ROOT/benches/x3_window.ngs
 set x3_settle  = $ROOT/benches/x3_settle.ngs
 set band_set   = $ROOT/benches/band_set.ngs
 set vctrl_step = $ROOT/benches/vctrl_step.ngs
+set run_to     = $ROOT/benches/run_to.ngs
 save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 
 * window starts, kept in the constant plot so that later plots see them

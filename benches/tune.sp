@@ -16,6 +16,7 @@ set x3_window  = $ROOT/benches/x3_window.ngs
 set x3_settle  = $ROOT/benches/x3_settle.ngs
 set band_set   = $ROOT/benches/band_set.ngs
 set vctrl_step = $ROOT/benches/vctrl_step.ngs
+set run_to     = $ROOT/benches/run_to.ngs
 save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 
 * start-up and band code
@@ -28,8 +29,12 @@ echo "band_code = $&band_code"
 * VCTRL points from 0 V to VDD
 * Each step first waits until the pin is within 50 uV of its source, because
 * below the converter's cut-in x3 does not follow the pin. Then the point is
-* read once two whole 20 ns windows agree within 0.2 MHz, inside the post
-* script's 0.25 MHz rule, which waits for VTUNE and the bias nodes. Three
+* read once two whole 20 ns windows agree within 0.15 MHz, inside the post
+* script's 0.25 MHz rule, which waits for VTUNE and the bias nodes. The bench
+* reads whole periods of A1 and the post script LO crossings, so a drifting
+* pair reads differently in each: at 0.2 MHz the 0.6 V point of the ss,
+* 85 C crossing with wcs passives passed here and read 280 kHz in the post
+* script (make crossings, commit 52b063c). Three
 * ring periods fit a 20 ns window down to 200 MHz of ring frequency (600
 * MHz of x3). Points 0.2 V apart hold the band ends at 0.2 and 0.8 V and the
 * slopes at 0.3, 0.5 and 0.7 V. Below the cut-in x3 crept on for 300 ns after
@@ -42,7 +47,7 @@ echo "band_code = $&band_code"
 * (runs after_tune_sch and before_tune_sch, typ, schematic). Stepped down,
 * x3 follows at once.
 let window_length    = 20e-9
-let settle_tolerance = 0.2e6
+let settle_tolerance = 0.15e6
 let settle_limit     = 20
 let vctrl_tolerance  = 50e-6
 let tune_points = vector(7) * 0.2

@@ -116,31 +116,33 @@ in, 200 fF per side), and the tank sees only the buffer's AC-coupled gates.
 
 The figures of this section are from ngspice on the whole macro with the
 ring core and band bank extracted from their layouts, in the CI run of
-commit cdc7e64 named in the README (section 4), which also lists every row
+commit 52b063c named in the README (section 4), which also lists every row
 of the specification with its worst corner. The plots were made from that
 run's bench folders by ``make plots``.
 
 The x3 frequency against VCTRL at the band code that each corner's search
 chose (typ code 3, slow_cold code 1, fast_hot code 5) is shown below. The
 grey box is the 902 to 928 MHz band over the 0.2 to 0.8 V lock range. The
-lock points sit at VCTRL 0.641 V (typ), 0.599 V (slow_cold) and 0.483 V
-(fast_hot), where the slope is about 300 MHz/V. Above about 0.8 V the
-converter reaches its 36 uA limit and the curve flattens.
+lock points sit at VCTRL 0.642 V (typ), 0.599 V (slow_cold) and 0.484 V
+(fast_hot). The slope at VCTRL 0.3, 0.5 and 0.7 V is 235, 370 and
+170 MHz/V at typ, 118, 424 and 330 MHz/V at slow_cold and 281, 331 and
+155 MHz/V at fast_hot. Below about 0.3 V the converter nears its cut-in,
+and above about 0.8 V it reaches its 36 uA limit, so the curve flattens at
+both ends and never falls.
 
 .. image:: img/tune.png
 
 The start-up from EN at 5 ns at typ, band code 3 and the lock point's VCTRL,
-is shown below. VCORE reaches 90% 56.5 ns after EN, the start state is
-released at 87.5 ns with VCORE at 0.867 V, and x3 reaches 90% of its final
-amplitude at 103.3 ns.
+is shown below. VCORE reaches 90% 56.9 ns after EN, the start state is
+released at 87.8 ns with VCORE at 0.867 V, and x3 reaches 90% of its final
+amplitude at 108.0 ns (84.7 ns at fast_hot, 135.2 ns at slow_cold).
 
 .. image:: img/startup.png
 
 The LO spectrum at the mixer load at the lock point (typ, nominal devices,
 98.3 ns window with a Hanning window) is shown below. The spurs at 2 f0 and
-4 f0 read -54.9 and -58.4 dBc with nominal devices. With the kit's mismatch
-models the worst of 20 samples is -44.3 dBc at 610 MHz and -42.4 dBc at
-1220 MHz (sample 8).
+4 f0 read -55.4 and -59.5 dBc with nominal devices. Section 4.3 gives their
+spread with the kit's mismatch models.
 
 .. image:: img/spectrum.png
 
@@ -178,3 +180,28 @@ coupled halves with series loss. Its Q is 2.64 at 610 MHz, 3.93 at 915 MHz
 and 5.17 at 1220 MHz (``make inductor``). A drawn spiral's loss grows with
 frequency through the skin effect, so its Q at 1220 MHz would be lower than
 this model's.
+
+4.3 Mismatch
+------------
+
+The figures below come from fixed-seed mismatch samples of the kit's
+mismatch models at typ, the ring core and band bank extracted, run by
+``make mismatch`` on commit 52b063c (100 lo samples and 50 release samples;
+the first 20 lo samples are the ones that CI runs). Each figure is the worst
+sample, the mean and the sigma over the samples.
+
+=========================== ======== ================= ========= ======== ===================
+Figure                      Samples  Worst (sample)    Mean      Sigma    Limit
+=========================== ======== ================= ========= ======== ===================
+spur at 2 f0 (610 MHz)      100      -43.79 dBc (59)   -51.27    4.79     at most -30 dBc
+spur at 4 f0 (1220 MHz)     100      -39.79 dBc (59)   -49.26    5.90     at most -30 dBc
+w0 duty                     100      57.77 % (28)      52.86     1.93     45 to 55 % (stretch)
+x3 amplitude                100      524 mVpp (70)     554.1     11.7     at least 150 mVpp
+lock point                  100      916.38 MHz (100)  915.05    0.51     913 to 917 MHz
+VCORE at release, EN step   50       0.8615 V (9)      0.8679    0.0025   at least 0.81 V
+=========================== ======== ================= ========= ======== ===================
+
+The w0 duty falls outside the stretch row's 45 to 55% in 14 of the 100
+samples (48.49 to 57.77%); with nominal devices it reads 52.4%. The duty
+row is a stretch row and gates nothing, and which devices set its spread
+was not measured. Every other figure meets its limit in every sample.

@@ -173,7 +173,7 @@ The first cut, the whole macro on its schematic, was reviewed by reading its
 netlists, benches and documents and by running short decks of its own. The
 revisions of the plan that followed were read again (G1 to G5). The table
 below keeps each finding with its fix and the run or test that covers it.
-Unless a row says otherwise, results are from the CI run of commit cdc7e64
+Unless a row says otherwise, results are from the CI run of commit 52b063c
 (README, section 4), with the ring core and band bank extracted from their
 layouts. G1 belongs to the Verilog-A model, which is not built yet.
 
@@ -191,25 +191,34 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
      - Every ramp shape is multiplied by 0 before it is filled. The ramp
        runs go VDD first and VDDD first with EN tied to VDD, and a run
        whose first VDD sample is above 0.1 V gives no figure.
-     - startup_ramp: 69.96 ns at worst (slow_cold) (worst of both orders). release: VCORE at
-       release 0.866 V at worst (VDD first) and 0.866 V at worst (VDDD first).
+     - startup_ramp: 78.09 ns at worst (slow_cold, VDDD first). release:
+       VCORE at release 0.8635 V at worst with VDD first and 0.8679 V with
+       VDDD first (both typ).
    * - F2
      - Windows closed while x3 still drifted, which hid pushing and made
        the ss, 85 C tune_monotonic dip.
      - A frequency counts only once two consecutive windows agree within a
        tolerance that each bench states (x3_settle.ngs), inside its post
        script's check over the same windows. Ripple drift is judged before
-       the ripple starts. Waits follow the tuning path's slowest node.
+       the ripple starts. Waits follow the tuning path's slowest node, and
+       each wait of a VCTRL step ends at a stop with a spare
+       (``run_to.ngs``, design failures, 8.7).
      - window.test and search.test: drifting, stopping and still-starting
-       rings fail or step on as they must (``make test``, 144 tests).
-       tune_monotonic: +0.036 MHz at worst (slow_cold). The ss, 85 C crossing
-       with wcs passives (``make crossings``): +2.385 MHz.
+       rings fail or step on as they must, and a passed stop ends at its
+       spare (``make test``, 145 tests).
+       tune_monotonic: +0.063 MHz at worst (slow_cold). The ss, 85 C
+       crossing with wcs passives (``make crossings``): SS85.
    * - F3
      - The tuning current followed VDD through uncascoded mirrors.
      - MP_CMIR, MP_OFFSET and MN_CONV cascoded (MP_CMIRC, MP_OFFSETC,
        MN_CONVC).
-     - pushing: 10.32 MHz/V (typ), 11.22 (slow_cold) and 10.70 (fast_hot). The expected effect was under 8 MHz/V at
-       fast_hot.
+     - pushing: 11.88 MHz/V (typ), 10.24 (slow_cold) and 11.17 (fast_hot),
+       with the rails apart; 8.78, 5.22 and 9.69 MHz/V with them together.
+       The expected effect, under 8 MHz/V, is not reached. What is left
+       comes through VCORE: the LDO's line regulation is 6.4 mV/V at typ
+       (5.9 to 6.7 mV/V at the three corners, ``make bias-supply``), and
+       the ring moves x3 by about 1.3 GHz/V of VCORE (design failures,
+       3.4).
    * - F4
      - RUN compared a VCORE divider with the VREF that sets VCORE, so a
        late VREF released the start state early.
@@ -217,32 +226,39 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
        EN, VREF following VDD, VDD first and VDDD first. A settle detector
        in bias (VREF against a 45 ns RC copy of itself) holds RUNB while
        VREF rises (design failures, 7.1).
-     - startup_release_vref_late: 0.884 V (fast_hot) and 0.897 V
-       (slow_cold), ``signoff sim`` of the release bench on commit 773b410,
-       and 0.883 to 0.896 V at the six crossings; the CI run is in the
-       README, section 4. startup_release_mismatch: EN step, 20 samples at
-       typ. startup_ramp: 78.1 ns at slow_cold (design failures, 7.2).
+     - startup_release_vref_late: 0.8844 V (fast_hot) to 0.8972 V
+       (slow_cold); VREF following VDD: 0.8855 V at worst (fast_hot).
+       startup_release_mismatch, EN step, 20 samples at typ: 0.8615 V
+       (sample 9); 50 samples (``make mismatch``, README, section 5):
+       0.8615 V at worst, sigma 2.5 mV. startup_ramp: 78.09 ns at
+       slow_cold (design failures, 7.2).
    * - F5
      - The w0 squarers never powered down and W0 rested mid-rail.
      - Every stage and the replica of all six squarers park at a rail
        with EN low, while the rings are held and while VDD is absent.
-     - standby_current: 8.54 uA at worst (fast_hot, VDDD first). standby_w0: 0.005 mV at worst.
+     - standby_current: 8.56 uA at worst (fast_hot, VDDD first; 6.56 uA
+       VDD first). standby_w0: 0.005 mV at worst (fast_hot).
    * - F6
      - The ripple row had 1.2 dB of margin, because VTUNE lagged VCORE.
      - A 1.9 pF cap_cmim from VTUNE to VCORE.
-     - ripple: -33.75 dBc (typ), -34.74 (slow_cold) and -36.52 (fast_hot). The expected effect was -34 dBc or better.
+     - ripple: -33.17 dBc (typ), -33.65 (slow_cold) and -35.83 (fast_hot).
+       The expected effect, -34 dBc or better, is missed by 0.8 dB at typ
+       and 0.35 dB at slow_cold. The ripple reaches x3 through the same
+       VCORE path as pushing (F3); in the CI run of commit cdc7e64, whose
+       ripple windows were 2 x 49 ns, typ read -33.75 dBc.
    * - F7
      - A failed measure kept an earlier window's value, and the lock point
        was never judged.
      - Every measured time starts from a sentinel, and the row lock_point
        (913 to 917 MHz) holds the lock of the lo bench at every corner.
-     - lock_point: 914.53 to 914.90 MHz. window.test holds a stale-measure case.
+     - lock_point: 914.75 to 915.07 MHz. window.test holds a
+       stale-measure case.
    * - F8
      - The helper tests missed a factor of 2 in the in-phase guard, and the
        post scripts' procedures had no tests.
      - In-phase cases at 0.9 Vpp (must fail) and 1.3 Vpp (must pass). The
        procedures moved into ``tcl/figures.tcl`` with known-answer tests.
-     - ``make test``: 144 tests pass.
+     - ``make test``: 145 tests pass.
    * - F9
      - fast_hot already needed band code 7, with no margin for the drawn
        core's capacitance.
@@ -254,7 +270,8 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
    * - F10
      - The duty came from the ring waveform, not from the squarer.
      - The squarer resolves A1 against B1, AC-coupled and self-biased.
-     - duty (stretch): 51.88 to 52.49% at the three corners, nominal devices.
+     - duty (stretch): 51.91 to 52.5% at the three corners, nominal
+       devices; MMDUTY
    * - F11
      - LO_P and LO_N carried no route, the inductor's loss was a series
        resistance only, and BAND had ideal steps.
@@ -263,7 +280,8 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
        sources with 200 ps edges; the inductor's Q stated in the
        datasheet.
      - Inductor model (``make inductor``): Q of 2.64 at 610 MHz, 3.93 at
-       915 MHz and 5.17 at 1220 MHz. amplitude: 519.6 mVpp at worst (slow_cold).
+       915 MHz and 5.17 at 1220 MHz. amplitude: 519.5 mVpp at worst
+       (slow_cold).
    * - F12
      - A failed netlist survived, and an empty PDK_ROOT gave no path.
      - ``.DELETE_ON_ERROR`` and a kit check that prints the path it used.
@@ -274,12 +292,11 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
      - Shorter lock searches and windows, the forced-VCORE copy of the
        core out of push (``make ring_vcore``), the release threshold's
        mismatch on the EN step alone, and the fault on the release bench.
-     - Not met. The whole run took 406 CPU minutes and 1 h 19 min of wall
-       time on 8 cores, of which the spec runs took 320 CPU minutes. The
-       planted fault's release runs timed out after 30 minutes each,
-       because with RUN following EN the three supply-ramp orders run to
-       their 1.2 us limit, and that run failed. The fault now aims at
-       startup_release_en, the EN step alone (README, sections 4 and 6).
+     - Met: 122.4 CPU minutes and 20 min 7 s of wall time on 8 cores,
+       exit status 0, of which the spec runs took about 120 CPU minutes and
+       the faults check 9 s (README, section 6). The CI run of commit
+       cdc7e64 had taken 406 CPU minutes, and its fault check timed out
+       (design failures, 8.3 and 8.4).
    * - F14
      - bias.sch and ldo.sch were typed out by a script and had no wires.
      - Both drawn as xschem schematics with wires, the script removed.
@@ -302,7 +319,8 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
        and RUN released the squarers when VDDD came first.
      - See F5. The squarers park on RUNB, made on VDD, so they stay parked
        with VDD absent.
-     - standby_current with VDDD first: 8.54 uA at worst (fast_hot, VDDD first).
+     - standby_current with VDDD first: 8.56 uA at worst (fast_hot), and
+       0.88 uA with VDDD up and VDD absent.
    * - G4
      - One fixed unit per node only shifts the band plan.
      - The unit grew from 4.0 to 4.8 um, and the crossings ran again on

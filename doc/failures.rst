@@ -130,6 +130,26 @@ limit. A low-pass from the first inverter's output into the feedback
 resistor would keep the servo at DC and block the 305 MHz current. It has
 not been tried.
 
+3.4 Pushing and ripple short of their aims
+------------------------------------------
+
+With the tuning path's mirrors cascoded (design review, F3) pushing was
+expected under 8 MHz/V, and with the VTUNE capacitor (F6) ripple at
+-34 dBc or better. The CI run of commit 52b063c read pushing 11.88 MHz/V
+(typ) with the rails apart and 8.78 MHz/V with them together, and ripple
+-33.17 dBc (typ) and -33.65 dBc (slow_cold); both rows are met. What is
+left comes through VCORE. The LDO with the bias at the lock point's VCTRL
+and the ldo_loop bench's heavy load moves VCORE by 6.4 mV per volt of VDD
+at typ (5.9 and 6.7 mV/V at slow_cold and fast_hot, ``make bias-supply``,
+schematic), while the tuning current moves by 0.56% over 1.14 to 1.32 V.
+The drawn core on a forced VCORE moves x3 by 1386 MHz/V at typ (``make
+ring_vcore``, extracted), so the LDO alone gives 8.8 MHz/V, the figure
+with the rails together; VDDD adds about 1.5 MHz/V of the opposite sign
+through the squarers. The five-transistor OTA, with its L of 0.5 um load
+mirror, sets the loop's DC gain. Not fixed yet: a longer load mirror or a
+cascoded OTA would double the DC gain, and the LDO's phase margin and its
+20 MHz rejection (3.1) would have to be shown again with it.
+
 4 Bench start-up
 ================
 
@@ -370,3 +390,33 @@ halves themselves within 0.15 MHz, and the ripple bench two 30 ns windows
 within 60 kHz, the same windows that the post scripts read. With both
 (``make sim`` at typ, extracted core) the lo bench read lock_point 914.94
 MHz in 121 s and the ripple bench -33.17 dBc in 298 s.
+
+8.6 Forced-VCORE bench with fixed waits
+---------------------------------------
+
+``make ring_vcore`` stopped on commit 52b063c: its post script read a
+two-row table of points with the table reader's three-row default, and
+after each 10 mV step of the copy's VCORE, 120 ns of fixed wait left x3
+moving 68.6 kHz between its two 30 ns windows against the post script's
+50 kHz. The points table is now read with a two-row minimum, and each step
+runs on in 30 ns windows until two read the copy's x3 within 40 kHz. At
+typ (extracted core) it read 1386 MHz/V.
+
+8.7 Crossings of the tune bench on commit 52b063c
+-------------------------------------------------
+
+``make crossings`` on commit 52b063c gave no tune figures at two crossings.
+At ss, 85 C, 1.14 V with wcs passives the 0.6 V point, stepped up from 0 V,
+passed the bench's 0.2 MHz rule on whole periods of A1 and read 280 kHz
+between the same windows in the post script, against 0.25 MHz; the bench
+now settles within 0.15 MHz. At ff, 85 C, 1.32 V with wcs passives ngspice
+passed the 'stop when time' point 17.6 ns after the step to 1 V without
+stopping, ran to its end and started again from 0 s (rerun alike, so not
+a chance). The waits of a VCTRL step now go through ``run_to.ngs``, which
+sets a spare stop 10 ps after each point and fails when the run is at
+neither; search.test holds a stop that holds and one that is passed.
+ngspice takes a stop time with six digits, 10 ps apart above 1 us, so the
+first cut of that script found the run 5 ps from its spare and stopped the
+same crossing; both times are now put on a 10 ps grid. A spare of 100 ps
+kept the VCTRL source at its doubled step 100 ps too long, and the pin
+then overshot by 3.9 mV (search.test).

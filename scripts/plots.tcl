@@ -26,13 +26,14 @@ foreach corner {typ slow_cold fast_hot} {
     set wave   [measure::read_table [file join $folder tune_wave.txt]]
     set points [measure::read_table [file join $folder tune_points.txt]]
     set path [file join $data tune_$corner.dat]
-    # points are read below 0.5 V going down, so they are sorted by VCTRL
+    # points are read below 0.5 V going down, so they are sorted by VCTRL;
+    # each is settled by the tune post script's rule, 0.25 MHz
     set curve {}
     foreach vctrl  [measure::column $points vctrl] \
             from   [measure::column $points from] \
             middle [measure::column $points middle] \
             to     [measure::column $points to] {
-        set frequency [window::settled $wave $from $middle $to 0.1e6]
+        set frequency [window::settled $wave $from $middle $to 0.25e6]
         lappend curve [list $vctrl [expr {$frequency / 1e6}]]
     }
     set channel [open $path w]
@@ -79,6 +80,7 @@ set arrow 1 from $enable, graph 0 to $enable, graph 1 nohead dashtype 2 linecolo
 set label 1 'EN' at $enable, graph 0.95 offset 0.5,0
 set arrow 2 from $limit, graph 0 to $limit, graph 1 nohead dashtype 3 linecolor rgb '#c00000'
 set label 2 '300 ns limit' at $limit, graph 0.95 right offset -0.5,0 textcolor rgb '#c00000'
+set key right bottom opaque
 plot '$path' using 1:2 with lines title 'LO_P - LO_N', '$path' using 1:3 with lines title 'VCORE'"
 
 # ---------------------------------------------------------------- spectrum

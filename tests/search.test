@@ -102,6 +102,13 @@ test search-5.1 {a VCTRL step of 0.5 V settles to 50 uV within 40 ns} -body {
         [expr {[dict get $figures step_low] > -1e-6}]
 } -result {0 1 1 1}
 
+test search-5.2 {run_to ends at its spare whether its stop holds or is passed} -body {
+    set figures [search run_to]
+    list [dict get $figures status] \
+        [expr {abs([dict get $figures held_offset]) < 1e-13}] \
+        [expr {abs([dict get $figures passed_offset]) < 1e-13}]
+} -result {0 1 1}
+
 test search-6.1 {a curve flattening towards cut-in locks within 1 MHz in three steps} -body {
     set figures [search lock]
     # lock_point.ngs writes lock.txt where ngspice runs, the project's root

@@ -23,6 +23,7 @@ rnode   node   0          1k
 set x3_window  = benches/x3_window.ngs
 set x3_settle  = benches/x3_settle.ngs
 set vctrl_step = benches/vctrl_step.ngs
+set run_to     = benches/run_to.ngs
 let lock_time       = 100e-9
 let lock_target     = 915e6
 let crossing_level  = 0.45

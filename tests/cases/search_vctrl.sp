@@ -10,6 +10,7 @@ cgate   vctrl_pin  0          60f
 
 .control
 set vctrl_step = benches/vctrl_step.ngs
+set run_to     = benches/run_to.ngs
 let lock_time = 20e-9
 stop when time = 20n
 tran 10p 1u 0 20p

@@ -59,7 +59,7 @@ prints a labelled summary with the corner's conditions:
 
     make lo
 
-It takes about 90 s on one core (lo at typ, section 6). The test command
+It takes about 2 minutes on one core (lo at typ, section 6). The test command
 builds every netlist and both layouts, checks the layout rules of the
 project's own script and runs the known-answer tests of the measurement
 helpers and bench scripts:
@@ -72,57 +72,56 @@ CORNER=slow_cold` runs one bench at one corner.
 
 ## 4 Results
 
-The table below comes from the CI run of commit cdc7e64 (`bash .ci/run` on a
-clean clone with an empty HOME, 2026-12-25, 1 h 19 min 30 s wall, 406 CPU
-minutes, exit status 1). That run failed: the planted fault was aimed at
-startup_release, whose release runs with RUN following EN ran into
-signoff's 30-minute time-out, so the fault check could not show the slip
-caught (section 6). The fault now aims at startup_release_en, the EN step
-alone at every corner. `signoff run signoff/liatrio.toml --only faults`,
-which first reruns every row unpatched, was started on that change but not
-let finish. On a patched copy, `signoff sim` of the release bench's EN step
-gave startup_release_en 0.0001 V (typ), 0.0054 V (fast_hot) and no value
-(slow_cold), against 0.863 to 0.869 V unpatched in the CI run. The whole CI
-was not run again.
-Every figure is from ngspice on the whole macro with the ring
-core and band bank extracted from their layouts (Magic, capacitance only),
-the other cells from their schematics, and route estimates between the
-cells, at the corners typ, slow_cold and fast_hot. The spur rows and
-startup_release_mismatch take the worst of 20 fixed-seed mismatch samples
-at typ. The rows from lock_point on are the project's own. The duty and
-phase_noise rows are stretch rows and gate nothing. The spec check of `signoff/liatrio.toml`
-ended OPEN after 48 minutes (23 of 25 items passed), and both failing items
-are in `signoff/pending`. startup_release_en was added after this run.
+The table below comes from the CI run of commit 52b063c (`bash .ci/run` on a
+clean clone with an empty HOME, 2026-12-25, 20 min 7 s wall on 8 cores,
+122.4 CPU minutes, exit status 0). `signoff run signoff/liatrio.toml` ended
+SIGNOFF OPEN: its spec check passed 25 of 26 items in 1122 s, the one open
+item, model_agreement, stands in `signoff/pending`, and its faults check
+passed (the planted fault is caught). Every figure is from ngspice on the
+whole macro with the ring core and band bank extracted from their layouts
+(Magic, capacitance only), the other cells from their schematics, and route
+estimates between the cells, at the corners typ, slow_cold and fast_hot.
+signoff's own table calls each row "met on the schematic", since bias, LDO,
+tank, buffer and squarers are schematics; each bench's `cells.spice` holds
+the ring and band bank as extracted by Magic. The spur rows and
+startup_release_mismatch take the worst of 20 fixed-seed mismatch samples at
+typ. The rows from lock_point on are the project's own. The duty and
+phase_noise rows are stretch rows and gate nothing.
 
 | Row | Limit | Worst (extracted) | Where | Status |
 |---|---|---|---|---|
 | function_typ | at least 2.99, at most 3.01 | 3 | typ | met |
 | function | at least 2.99, at most 3.01 | 3 | typ | met |
-| band_low | at most 902 MHz | 828.8 MHz | fast_hot | met |
-| band_high | at least 928 MHz | 937.53 MHz | typ | met |
-| amplitude | at least 150 mVpp | 519.6 mVpp | slow_cold | met |
-| spur_610 | at most -30 dBc | -44.3 dBc | typ sample 8 | met |
-| spur_1220 | at most -30 dBc | -42.42 dBc | typ sample 8 | met |
-| pushing | at most 20 MHz/V | 11.22 MHz/V | slow_cold | met |
-| ripple | at most -30 dBc | -33.75 dBc | typ | met |
-| startup | at most 300 ns | 131.6 ns | slow_cold | met |
-| supply_current | at most 2.2 mA | 1.9696 mA | typ | met |
-| ldo_phase_margin | at least 45 deg | 63.83 deg | slow_cold | met |
-| ldo_gain_margin | at least 10 dB | 19.19 dB | slow_cold | met |
-| w0_startup | at most 300 ns | 126.63 ns | slow_cold | met |
+| band_low | at most 902 MHz | 828.76 MHz | fast_hot | met |
+| band_high | at least 928 MHz | 937.77 MHz | typ | met |
+| amplitude | at least 150 mVpp | 519.5 mVpp | slow_cold | met |
+| spur_610 | at most -30 dBc | -46.19 dBc | typ sample 7 | met |
+| spur_1220 | at most -30 dBc | -41.61 dBc | typ sample 6 | met |
+| pushing | at most 20 MHz/V | 11.88 MHz/V | typ | met |
+| ripple | at most -30 dBc | -33.17 dBc | typ | met |
+| startup | at most 300 ns | 135.2 ns | slow_cold | met |
+| supply_current | at most 2.2 mA | 1.9947 mA | typ | met |
+| ldo_phase_margin | at least 45 deg | 64.93 deg | slow_cold | met |
+| ldo_gain_margin | at least 10 dB | 19.39 dB | slow_cold | met |
+| w0_startup | at most 300 ns | 126.96 ns | slow_cold | met |
 | model_agreement | at most 1 % | not measured |  | not measured, model not built (pending) |
-| duty | at least 45, at most 55 % | 52.49 % | slow_cold | met (stretch) |
+| duty | at least 45, at most 55 % | 52.5 % | slow_cold | met (stretch) |
 | phase_noise | at most -90 dBc/Hz | not measured |  | not measured (stretch) |
-| lock_point | at least 913, at most 917 MHz | 914.53 MHz | typ | met |
-| tune_vctrl0 | at least 600 MHz | 779.83 MHz | typ | met |
-| tune_vctrl_vdd | at most 1800 MHz | 998.95 MHz | slow_cold | met |
-| tune_monotonic | at least -1 MHz | 0.036 MHz | slow_cold | met |
-| startup_release | at least 0.81 V | 0.84828 V | fast_hot | met |
-| startup_release_vref_late | at least 0.81 V | 0.39856 V | fast_hot | missed (pending) |
-| startup_release_mismatch | at least 0.81 V | 0.86423 V | typ release_orders=1 sample 9 | met |
-| standby_current | at most 10 uA | 8.5397 uA | fast_hot | met |
+| lock_point | at least 913, at most 917 MHz | 914.75 MHz | slow_cold | met |
+| tune_vctrl0 | at least 600 MHz | 780.22 MHz | typ | met |
+| tune_vctrl_vdd | at most 1800 MHz | 998.57 MHz | slow_cold | met |
+| tune_monotonic | at least -1 MHz | 0.063 MHz | slow_cold | met |
+| startup_release | at least 0.81 V | 0.8635 V | typ | met |
+| startup_release_vref_late | at least 0.81 V | 0.88441 V | fast_hot | met |
+| startup_release_en | at least 0.81 V | 0.86385 V | fast_hot | met |
+| startup_release_mismatch | at least 0.81 V | 0.86154 V | typ sample 9 | met |
+| standby_current | at most 10 uA | 8.5566 uA | fast_hot | met |
 | standby_w0 | at most 100 mV | 0.0046612 mV | fast_hot | met |
-| startup_ramp | at most 300 ns | 69.96 ns | slow_cold | met |
+| startup_ramp | at most 300 ns | 78.09 ns | slow_cold | met |
+
+startup_ramp is timed from the later supply's 90% point. At fast_hot x3
+has followed the ramp up and is at 90% of its final amplitude 1.08 ns after
+that point.
 
 The drawn cells' own configurations gave the figures below in the same
 run.
@@ -181,34 +180,31 @@ spent.
 
 The table gives each bench's run time in the CI run of section 4, read from
 its run folder (deck written to last file written). The runs went eight at
-a time on eight cores, so each time is close to the run's CPU time.
+a time on eight cores, one thread each, so each time is close to the run's
+CPU time.
 
 | Bench | typ | slow_cold | fast_hot | Samples at typ |
 |---|---|---|---|---|
-| lo | 345 s | 405 s | 294 s | 20, 326 s on average |
-| tune | 763 s | 843 s | 666 s | |
-| push | 739 s | 865 s | 600 s | |
-| ripple | 924 s | 1031 s | 789 s | |
-| startup (three runs) | 1373 s | 1427 s | 1180 s | |
-| release | 63 s | 64 s | 75 s | 20, 8 s on average |
-| standby | 29 s | 34 s | 24 s | |
-| ldo_loop | 1 s | 2 s | 1 s | |
-| release with the planted fault | 30 min, timed out | 30 min, timed out | 30 min, timed out | |
+| lo | 126 s | 135 s | 131 s | 20, 121 s on average |
+| tune | 273 s | 259 s | 293 s | |
+| push | 236 s | 264 s | 212 s | |
+| ripple | 264 s | 273 s | 256 s | |
+| startup (three runs) | 502 s | 479 s | 501 s | |
+| release (five orders) | 76 s | 84 s | 74 s | |
+| release, EN step alone | 9 s | 7 s | 14 s | 20, 9 s on average |
+| standby | 36 s | 38 s | 35 s | |
+| ldo_loop | 1 s | 2 s | 2 s | |
 
-The spec runs above add up to 320 CPU minutes, and the spec check took
-48 minutes of wall time. The whole run took 406 CPU minutes and 1 h 19 min
-of wall time.
-
-This misses the budget of 150 CPU minutes and 30 minutes on 8 cores by far,
-and a 2-core machine would pass its 120-minute limit. The lo bench at typ
-takes about 690 s per simulated microsecond against 282 s on the first
-cut's schematic. The bank now has a switch and a keeper for each unit (84
-devices in place of 36) and its extraction adds 487 capacitors; which of
-these costs most was not measured. The levers left are the planted fault,
-whose release runs never see RUN fall in the three supply-ramp orders and
-so run to their 1.2 us limit (a fault aimed at an EN-step row would take
-seconds), the startup bench's three runs, and the ripple and push
-settling.
+The spec runs add up to about 120 CPU minutes, and the spec check took 1122
+s of wall time. The faults check took 9 s, since the patched copy reruns
+only startup_release_en, the EN step alone, at the three corners (it gave no
+release at typ and slow_cold, so the row failed), and the ring and band bank
+configurations took about 45 s between them. The whole run took 122.4 CPU
+minutes (7315 s user, 27 s system) and 20 min 7 s of wall time on 8 cores,
+within the budget of 150 CPU minutes and 30 minutes on 8 cores. Its CPU time
+over 2 cores is 61 minutes, within a 2-core machine's 120-minute limit; no
+2-core run was made. The CI run of commit cdc7e64 had taken 406 CPU minutes;
+the changes that brought it down are in the design failures, 8.3 and 8.4.
 
 ## 7 Tools
 
@@ -243,10 +239,12 @@ The sources are laid out as below.
 
 ## 9 Open items
 
-`signoff/pending` holds every row that is not met yet, with its figure, and
-every part of the specification that is not built yet: the Verilog-A model
-and its agreement row, the phase-noise estimate and the fault that moves a
-model figure. It also holds startup_release_vref_late, missed with VREF
-arriving after EN (section 4 and the design failures, 7.1), and the
-crossing case of section 5 that gave no value. The CI budget of section 6
-is not met, and the last whole CI run failed on the fault's time-out.
+`signoff/pending` holds every part of the specification that is not built
+yet: the Verilog-A model and its agreement row, the phase-noise estimate and
+the fault that moves a model figure. It also holds the crossings entry of
+section 5, whose lo bench marks supply_current missed at the ff crossings
+against a limit that the specification states at typ alone. Two margins
+stop short of the aims set for the extracted core at the worst corner:
+pushing reads 10.2 to 11.9 MHz/V against an aim of under 8 MHz/V, and
+ripple -33.17 dBc at typ against an aim of -34 dBc; both rows are met
+(design failures, 3.4).
