@@ -116,7 +116,7 @@ in, 200 fF per side), and the tank sees only the buffer's AC-coupled gates.
 
 The figures of this section are from ngspice on the whole macro with the
 ring core and band bank extracted from their layouts, in the CI run of
-commit 52b063c named in the README (section 4), which also lists every row
+commit cfaa8b9 named in the README (section 4), which also lists every row
 of the specification with its worst corner. The plots were made from that
 run's bench folders by ``make plots``.
 
@@ -125,7 +125,7 @@ chose (typ code 3, slow_cold code 1, fast_hot code 5) is shown below. The
 grey box is the 902 to 928 MHz band over the 0.2 to 0.8 V lock range. The
 lock points sit at VCTRL 0.642 V (typ), 0.599 V (slow_cold) and 0.484 V
 (fast_hot). The slope at VCTRL 0.3, 0.5 and 0.7 V is 235, 370 and
-170 MHz/V at typ, 118, 424 and 330 MHz/V at slow_cold and 281, 331 and
+170 MHz/V at typ, 118, 424 and 329 MHz/V at slow_cold and 281, 331 and
 155 MHz/V at fast_hot. Below about 0.3 V the converter nears its cut-in,
 and above about 0.8 V it reaches its 36 uA limit, so the curve flattens at
 both ends and never falls.
@@ -135,13 +135,13 @@ both ends and never falls.
 The start-up from EN at 5 ns at typ, band code 3 and the lock point's VCTRL,
 is shown below. VCORE reaches 90% 56.9 ns after EN, the start state is
 released at 87.8 ns with VCORE at 0.867 V, and x3 reaches 90% of its final
-amplitude at 108.0 ns (84.7 ns at fast_hot, 135.2 ns at slow_cold).
+amplitude at 107.9 ns (84.7 ns at fast_hot, 135.2 ns at slow_cold).
 
 .. image:: img/startup.png
 
 The LO spectrum at the mixer load at the lock point (typ, nominal devices,
 98.3 ns window with a Hanning window) is shown below. The spurs at 2 f0 and
-4 f0 read -55.4 and -59.5 dBc with nominal devices. Section 4.3 gives their
+4 f0 read -55.4 and -59.4 dBc with nominal devices. Section 4.3 gives their
 spread with the kit's mismatch models.
 
 .. image:: img/spectrum.png

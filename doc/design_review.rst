@@ -173,7 +173,7 @@ The first cut, the whole macro on its schematic, was reviewed by reading its
 netlists, benches and documents and by running short decks of its own. The
 revisions of the plan that followed were read again (G1 to G5). The table
 below keeps each finding with its fix and the run or test that covers it.
-Unless a row says otherwise, results are from the CI run of commit 52b063c
+Unless a row says otherwise, results are from the CI run of commit cfaa8b9
 (README, section 4), with the ring core and band bank extracted from their
 layouts. G1 belongs to the Verilog-A model, which is not built yet.
 
@@ -191,7 +191,7 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
      - Every ramp shape is multiplied by 0 before it is filled. The ramp
        runs go VDD first and VDDD first with EN tied to VDD, and a run
        whose first VDD sample is above 0.1 V gives no figure.
-     - startup_ramp: 78.09 ns at worst (slow_cold, VDDD first). release:
+     - startup_ramp: 78.07 ns at worst (slow_cold, VDDD first). release:
        VCORE at release 0.8635 V at worst with VDD first and 0.8679 V with
        VDDD first (both typ).
    * - F2
@@ -206,14 +206,15 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
      - window.test and search.test: drifting, stopping and still-starting
        rings fail or step on as they must, and a passed stop ends at its
        spare (``make test``, 145 tests).
-       tune_monotonic: +0.063 MHz at worst (slow_cold). The ss, 85 C
-       crossing with wcs passives (``make crossings``): SS85.
+       tune_monotonic: +0.011 MHz at worst (slow_cold). The ss, 85 C
+       crossing with wcs passives (``make crossings`` on commit cfaa8b9):
+       +2.379 MHz, and -0.009 MHz at worst over the six crossings.
    * - F3
      - The tuning current followed VDD through uncascoded mirrors.
      - MP_CMIR, MP_OFFSET and MN_CONV cascoded (MP_CMIRC, MP_OFFSETC,
        MN_CONVC).
-     - pushing: 11.88 MHz/V (typ), 10.24 (slow_cold) and 11.17 (fast_hot),
-       with the rails apart; 8.78, 5.22 and 9.69 MHz/V with them together.
+     - pushing: 11.95 MHz/V (typ), 10.39 (slow_cold) and 11.17 (fast_hot),
+       with the rails apart; 8.60, 5.30 and 9.69 MHz/V with them together.
        The expected effect, under 8 MHz/V, is not reached. What is left
        comes through VCORE: the LDO's line regulation is 6.4 mV/V at typ
        (5.9 to 6.7 mV/V at the three corners, ``make bias-supply``), and
@@ -230,7 +231,7 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
        (slow_cold); VREF following VDD: 0.8855 V at worst (fast_hot).
        startup_release_mismatch, EN step, 20 samples at typ: 0.8615 V
        (sample 9); 50 samples (``make mismatch``, README, section 5):
-       0.8615 V at worst, sigma 2.5 mV. startup_ramp: 78.09 ns at
+       0.8615 V at worst, sigma 2.5 mV. startup_ramp: 78.07 ns at
        slow_cold (design failures, 7.2).
    * - F5
      - The w0 squarers never powered down and W0 rested mid-rail.
@@ -241,9 +242,9 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
    * - F6
      - The ripple row had 1.2 dB of margin, because VTUNE lagged VCORE.
      - A 1.9 pF cap_cmim from VTUNE to VCORE.
-     - ripple: -33.17 dBc (typ), -33.65 (slow_cold) and -35.83 (fast_hot).
-       The expected effect, -34 dBc or better, is missed by 0.8 dB at typ
-       and 0.35 dB at slow_cold. The ripple reaches x3 through the same
+     - ripple: -33.21 dBc (typ), -33.69 (slow_cold) and -35.83 (fast_hot).
+       The expected effect, -34 dBc or better, is missed by 0.79 dB at typ
+       and 0.31 dB at slow_cold. The ripple reaches x3 through the same
        VCORE path as pushing (F3); in the CI run of commit cdc7e64, whose
        ripple windows were 2 x 49 ns, typ read -33.75 dBc.
    * - F7
@@ -251,7 +252,7 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
        was never judged.
      - Every measured time starts from a sentinel, and the row lock_point
        (913 to 917 MHz) holds the lock of the lo bench at every corner.
-     - lock_point: 914.75 to 915.07 MHz. window.test holds a
+     - lock_point: 914.74 to 915.07 MHz. window.test holds a
        stale-measure case.
    * - F8
      - The helper tests missed a factor of 2 in the in-phase guard, and the
@@ -265,13 +266,16 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
      - The drawn core (design failures, 6.4 to 6.6) needed a wider ring,
        a larger bank unit (4.8 um, 30.6 fF a step) and a wider tuning
        range.
-     - Band codes chosen: code 1 (slow_cold), 3 (typ) and 5 (fast_hot). One code from either end at the three
-       corners. Crossings: README, section 5.
+     - Band codes chosen: code 1 (slow_cold), 3 (typ) and 5 (fast_hot),
+       and codes 1 to 5 at the six crossings (``make crossings`` on commit
+       cfaa8b9, README, section 5), so one code is left at either end
+       everywhere.
    * - F10
      - The duty came from the ring waveform, not from the squarer.
      - The squarer resolves A1 against B1, AC-coupled and self-biased.
-     - duty (stretch): 51.91 to 52.5% at the three corners, nominal
-       devices; MMDUTY
+     - duty (stretch): 51.91 to 52.51% at the three corners, nominal
+       devices; 48.49 to 57.77% over 100 mismatch samples at typ, outside
+       45 to 55% in 14 (``make mismatch``, README, section 5).
    * - F11
      - LO_P and LO_N carried no route, the inductor's loss was a series
        resistance only, and BAND had ideal steps.
@@ -280,7 +284,7 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
        sources with 200 ps edges; the inductor's Q stated in the
        datasheet.
      - Inductor model (``make inductor``): Q of 2.64 at 610 MHz, 3.93 at
-       915 MHz and 5.17 at 1220 MHz. amplitude: 519.5 mVpp at worst
+       915 MHz and 5.17 at 1220 MHz. amplitude: 519.3 mVpp at worst
        (slow_cold).
    * - F12
      - A failed netlist survived, and an empty PDK_ROOT gave no path.
@@ -292,9 +296,9 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
      - Shorter lock searches and windows, the forced-VCORE copy of the
        core out of push (``make ring_vcore``), the release threshold's
        mismatch on the EN step alone, and the fault on the release bench.
-     - Met: 122.4 CPU minutes and 20 min 7 s of wall time on 8 cores,
-       exit status 0, of which the spec runs took about 120 CPU minutes and
-       the faults check 9 s (README, section 6). The CI run of commit
+     - Met: 119.7 CPU minutes and 19 min 5 s of wall time on 8 cores,
+       exit status 0, of which the spec runs took about 117 CPU minutes and
+       the faults check 8 s (README, section 6). The CI run of commit
        cdc7e64 had taken 406 CPU minutes, and its fault check timed out
        (design failures, 8.3 and 8.4).
    * - F14

@@ -135,16 +135,16 @@ not been tried.
 
 With the tuning path's mirrors cascoded (design review, F3) pushing was
 expected under 8 MHz/V, and with the VTUNE capacitor (F6) ripple at
--34 dBc or better. The CI run of commit 52b063c read pushing 11.88 MHz/V
-(typ) with the rails apart and 8.78 MHz/V with them together, and ripple
--33.17 dBc (typ) and -33.65 dBc (slow_cold); both rows are met. What is
+-34 dBc or better. The CI run of commit cfaa8b9 read pushing 11.95 MHz/V
+(typ) with the rails apart and 8.60 MHz/V with them together, and ripple
+-33.21 dBc (typ) and -33.69 dBc (slow_cold); both rows are met. What is
 left comes through VCORE. The LDO with the bias at the lock point's VCTRL
 and the ldo_loop bench's heavy load moves VCORE by 6.4 mV per volt of VDD
 at typ (5.9 and 6.7 mV/V at slow_cold and fast_hot, ``make bias-supply``,
 schematic), while the tuning current moves by 0.56% over 1.14 to 1.32 V.
 The drawn core on a forced VCORE moves x3 by 1386 MHz/V at typ (``make
-ring_vcore``, extracted), so the LDO alone gives 8.8 MHz/V, the figure
-with the rails together; VDDD adds about 1.5 MHz/V of the opposite sign
+ring_vcore``, extracted), so the LDO alone gives 8.8 MHz/V, near the
+figure with the rails together; VDDD adds about 1.5 MHz/V of the opposite sign
 through the squarers. The five-transistor OTA, with its L of 0.5 um load
 mirror, sets the loop's DC gain. Not fixed yet: a longer load mirror or a
 cascoded OTA would double the DC gain, and the LDO's phase margin and its

@@ -72,10 +72,10 @@ CORNER=slow_cold` runs one bench at one corner.
 
 ## 4 Results
 
-The table below comes from the CI run of commit 52b063c (`bash .ci/run` on a
-clean clone with an empty HOME, 2026-12-25, 20 min 7 s wall on 8 cores,
-122.4 CPU minutes, exit status 0). `signoff run signoff/liatrio.toml` ended
-SIGNOFF OPEN: its spec check passed 25 of 26 items in 1122 s, the one open
+The table below comes from the CI run of commit cfaa8b9 (`bash .ci/run` on a
+clean clone with an empty HOME, 2026-12-25, 19 min 5 s wall on 8 cores,
+119.7 CPU minutes, exit status 0). `signoff run signoff/liatrio.toml` ended
+SIGNOFF OPEN: its spec check passed 25 of 26 items in 1061 s, the one open
 item, model_agreement, stands in `signoff/pending`, and its faults check
 passed (the planted fault is caught). Every figure is from ngspice on the
 whole macro with the ring core and band bank extracted from their layouts
@@ -92,32 +92,32 @@ phase_noise rows are stretch rows and gate nothing.
 |---|---|---|---|---|
 | function_typ | at least 2.99, at most 3.01 | 3 | typ | met |
 | function | at least 2.99, at most 3.01 | 3 | typ | met |
-| band_low | at most 902 MHz | 828.76 MHz | fast_hot | met |
-| band_high | at least 928 MHz | 937.77 MHz | typ | met |
-| amplitude | at least 150 mVpp | 519.5 mVpp | slow_cold | met |
-| spur_610 | at most -30 dBc | -46.19 dBc | typ sample 7 | met |
-| spur_1220 | at most -30 dBc | -41.61 dBc | typ sample 6 | met |
-| pushing | at most 20 MHz/V | 11.88 MHz/V | typ | met |
-| ripple | at most -30 dBc | -33.17 dBc | typ | met |
-| startup | at most 300 ns | 135.2 ns | slow_cold | met |
-| supply_current | at most 2.2 mA | 1.9947 mA | typ | met |
+| band_low | at most 902 MHz | 828.82 MHz | fast_hot | met |
+| band_high | at least 928 MHz | 937.79 MHz | typ | met |
+| amplitude | at least 150 mVpp | 519.3 mVpp | slow_cold | met |
+| spur_610 | at most -30 dBc | -46.2 dBc | typ sample 7 | met |
+| spur_1220 | at most -30 dBc | -41.6 dBc | typ sample 6 | met |
+| pushing | at most 20 MHz/V | 11.95 MHz/V | typ | met |
+| ripple | at most -30 dBc | -33.21 dBc | typ | met |
+| startup | at most 300 ns | 135.23 ns | slow_cold | met |
+| supply_current | at most 2.2 mA | 1.9948 mA | typ | met |
 | ldo_phase_margin | at least 45 deg | 64.93 deg | slow_cold | met |
 | ldo_gain_margin | at least 10 dB | 19.39 dB | slow_cold | met |
 | w0_startup | at most 300 ns | 126.96 ns | slow_cold | met |
 | model_agreement | at most 1 % | not measured |  | not measured, model not built (pending) |
-| duty | at least 45, at most 55 % | 52.5 % | slow_cold | met (stretch) |
+| duty | at least 45, at most 55 % | 52.51 % | slow_cold | met (stretch) |
 | phase_noise | at most -90 dBc/Hz | not measured |  | not measured (stretch) |
-| lock_point | at least 913, at most 917 MHz | 914.75 MHz | slow_cold | met |
-| tune_vctrl0 | at least 600 MHz | 780.22 MHz | typ | met |
-| tune_vctrl_vdd | at most 1800 MHz | 998.57 MHz | slow_cold | met |
-| tune_monotonic | at least -1 MHz | 0.063 MHz | slow_cold | met |
+| lock_point | at least 913, at most 917 MHz | 914.74 MHz | slow_cold | met |
+| tune_vctrl0 | at least 600 MHz | 780.11 MHz | typ | met |
+| tune_vctrl_vdd | at most 1800 MHz | 998.63 MHz | slow_cold | met |
+| tune_monotonic | at least -1 MHz | 0.011 MHz | slow_cold | met |
 | startup_release | at least 0.81 V | 0.8635 V | typ | met |
 | startup_release_vref_late | at least 0.81 V | 0.88441 V | fast_hot | met |
 | startup_release_en | at least 0.81 V | 0.86385 V | fast_hot | met |
 | startup_release_mismatch | at least 0.81 V | 0.86154 V | typ sample 9 | met |
 | standby_current | at most 10 uA | 8.5566 uA | fast_hot | met |
 | standby_w0 | at most 100 mV | 0.0046612 mV | fast_hot | met |
-| startup_ramp | at most 300 ns | 78.09 ns | slow_cold | met |
+| startup_ramp | at most 300 ns | 78.07 ns | slow_cold | met |
 
 startup_ramp is timed from the later supply's 90% point. At fast_hot x3
 has followed the ramp up and is at 90% of its final amplitude 1.08 ns after
@@ -139,42 +139,38 @@ drawn cells.
 These runs are outside CI, with the ring and band bank extracted.
 
 `make crossings` ran tune, lo, ldo_loop and release once at each crossing
-of the specification's ranges on commit 8a9b4d3. The settle detector's
-capacitor went from 1 to 0.5 pF during that run (commit 773b410), which
-moves only the release timing, and the release bench then ran again at
-every crossing on commit 773b410, with the command that `make crossings`
-uses. Every row was met at every crossing except supply_current at the
-three crossings below. At ss, 85 C with wcs passives, where the first
-cut's tuning curve dipped by 1.04 MHz, tune_monotonic reads +2.371 MHz, and
-at ss, 1.14 V, -40 C with bcs passives, which gave no value in the run of
-commit cdc7e64, the tune bench reads 851.6 to 1040.2 MHz at its band code
-with tune_monotonic +0.062 MHz.
+of the specification's ranges on commit cfaa8b9 (`make -j6 crossings`,
+2026-12-25). Every row was met at every crossing except supply_current at
+the three ff crossings below. The band search chose codes 1 to 5, so one
+code is left at either end everywhere.
 
-| Crossing | Bench | Row | Result |
-|---|---|---|---|
-| ff, 1.14 V, 85 C, bcs passives | lo | supply_current | 2.268 mA |
-| ff, 1.32 V, 85 C, wcs passives | lo | supply_current | 2.510 mA |
-| ff, 1.32 V, -40 C, bcs passives | lo | supply_current | 2.298 mA |
+| Crossing | Band code, lock VCTRL | Worst figures |
+|---|---|---|
+| ss, 1.32 V, -40 C, wcs passives | 1, 0.598 V | LDO phase margin 61.96 deg, gain margin 18.59 dB (lowest of all) |
+| ff, 1.14 V, 85 C, bcs passives | 5, 0.486 V | supply_current 2.2676 mA (missed), startup_release_vref_late 0.8828 V |
+| ss, 1.14 V, -40 C, bcs passives | 1, 0.481 V | tune_monotonic -0.009 MHz, amplitude 442 mVpp (lowest of all) |
+| ff, 1.32 V, 85 C, wcs passives | 4, 0.553 V | supply_current 2.5124 mA (missed), startup_release 0.8583 V |
+| ss, 1.14 V, 85 C, wcs passives | 1, 0.604 V | band_high 942.27 MHz, tune_monotonic +2.379 MHz |
+| ff, 1.32 V, -40 C, bcs passives | 5, 0.488 V | supply_current 2.2982 mA (missed), lock_point 914.33 MHz |
 
 supply_current's limit of 2.2 mA holds at typ alone in the specification,
 so these are not misses of the specification, but `make crossings` marks
 them missed and exits non-zero; they stand in `signoff/pending` under
-crossings. At every crossing startup_release_vref_late reads 0.883 to
-0.896 V, lock_point 913.69 to 915.34 MHz and the LDO's phase margin 61.95
-deg at worst (ss, -40 C, 1.32 V).
+crossings. Over the six crossings lock_point reads 914.33 to 915.12 MHz,
+band_low 807.20 to 851.57 MHz, band_high 942.27 to 1026.96 MHz,
+startup_release_vref_late 0.8828 to 0.8957 V and the x3 amplitude 442 to
+683 mVpp. At ss, 85 C with wcs passives, where the first cut's tuning curve
+dipped by 1.04 MHz, tune_monotonic reads +2.379 MHz. The run of commit
+52b063c gave no tune figures at two crossings (design failures, 8.7).
 
-The release bench's EN step ran with 50 fixed-seed samples at typ on commit
-773b410 (the release half of `make mismatch`, with its command and two
-threads): VCORE at release is 0.8615 V at worst (sample 9), with a mean of
-0.8679 V and a sigma of 2.5 mV. The nominal run of that bench read
-startup_release_vref_late 0.8915 V at typ.
-
-The lo bench's 20 mismatch samples of the CI run above are the
-record of the spurs and duty at typ: the 610 MHz spur reads -60.1 to
--44.3 dBc, the 1220 MHz spur -57.3 to -42.4 dBc and the w0 duty 48.5 to
-56.2%, so one sample misses the duty stretch row's 55%. The 30 minutes on
-8 cores that `make mismatch` would take for more lo samples were not
-spent.
+`make mismatch` ran on commit 52b063c (release and lo at typ, fixed seeds,
+6 threads, 2026-12-25): 50 release samples of the EN step and 100 lo
+samples, which took 13164 CPU s, within what 30 minutes on 8 cores allow.
+VCORE at release is 0.8615 V at worst (sample 9), mean 0.8679 V, sigma
+2.5 mV. The 610 MHz spur reads -43.79 dBc at worst and the 1220 MHz spur
+-39.79 dBc (both sample 59); the w0 duty spans 48.49 to 57.77%, outside
+the duty stretch row's 45 to 55% in 14 of the 100 samples. The datasheet
+(section 4.3) gives every spread.
 
 ## 6 Simulation cost
 
@@ -185,24 +181,25 @@ CPU time.
 
 | Bench | typ | slow_cold | fast_hot | Samples at typ |
 |---|---|---|---|---|
-| lo | 126 s | 135 s | 131 s | 20, 121 s on average |
-| tune | 273 s | 259 s | 293 s | |
-| push | 236 s | 264 s | 212 s | |
-| ripple | 264 s | 273 s | 256 s | |
-| startup (three runs) | 502 s | 479 s | 501 s | |
-| release (five orders) | 76 s | 84 s | 74 s | |
-| release, EN step alone | 9 s | 7 s | 14 s | 20, 9 s on average |
-| standby | 36 s | 38 s | 35 s | |
-| ldo_loop | 1 s | 2 s | 2 s | |
+| lo | 114 s | 123 s | 118 s | 20, 120 s on average |
+| tune | 263 s | 258 s | 261 s | |
+| push | 233 s | 273 s | 205 s | |
+| ripple | 261 s | 270 s | 252 s | |
+| startup (three runs) | 483 s | 474 s | 471 s | |
+| release (five orders) | 72 s | 86 s | 81 s | |
+| release, EN step alone | 10 s | 8 s | 15 s | 20, 9 s on average |
+| standby | 33 s | 35 s | 32 s | |
+| ldo_loop | 1 s | 2 s | 1 s | |
 
-The spec runs add up to about 120 CPU minutes, and the spec check took 1122
-s of wall time. The faults check took 9 s, since the patched copy reruns
-only startup_release_en, the EN step alone, at the three corners (it gave no
-release at typ and slow_cold, so the row failed), and the ring and band bank
-configurations took about 45 s between them. The whole run took 122.4 CPU
-minutes (7315 s user, 27 s system) and 20 min 7 s of wall time on 8 cores,
+The spec runs add up to about 117 CPU minutes, and the spec check took 1061
+s of wall time. The faults check took 8 s, since the patched copy reruns
+only startup_release_en, the EN step alone, at the three corners: VCORE at
+release read 0.005 V at fast_hot and gave no value at typ and slow_cold, so
+the row failed and the slip was caught. The ring and band bank
+configurations took about 45 s between them. The whole run took 119.7 CPU
+minutes (7153 s user, 26 s system) and 19 min 5 s of wall time on 8 cores,
 within the budget of 150 CPU minutes and 30 minutes on 8 cores. Its CPU time
-over 2 cores is 61 minutes, within a 2-core machine's 120-minute limit; no
+over 2 cores is 60 minutes, within a 2-core machine's 120-minute limit; no
 2-core run was made. The CI run of commit cdc7e64 had taken 406 CPU minutes;
 the changes that brought it down are in the design failures, 8.3 and 8.4.
 
@@ -245,6 +242,6 @@ the fault that moves a model figure. It also holds the crossings entry of
 section 5, whose lo bench marks supply_current missed at the ff crossings
 against a limit that the specification states at typ alone. Two margins
 stop short of the aims set for the extracted core at the worst corner:
-pushing reads 10.2 to 11.9 MHz/V against an aim of under 8 MHz/V, and
-ripple -33.17 dBc at typ against an aim of -34 dBc; both rows are met
+pushing reads 10.39 to 11.95 MHz/V against an aim of under 8 MHz/V, and
+ripple -33.21 dBc at typ against an aim of -34 dBc; both rows are met
 (design failures, 3.4).
