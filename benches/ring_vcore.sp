@@ -29,6 +29,7 @@ xtank2   sa2 sb2 0  lc_tank
 set wr_singlescale
 set wr_vecnames
 set x3_window  = $ROOT/benches/x3_window.ngs
+set x3_node    = xdut.a1
 set x3_settle  = $ROOT/benches/x3_settle.ngs
 set band_set   = $ROOT/benches/band_set.ngs
 set vctrl_step = $ROOT/benches/vctrl_step.ngs
@@ -47,40 +48,17 @@ source $ROOT/benches/lock_point.ngs
 * script's 50 kHz, since VTUNE follows VCORE through its capacitor and the
 * tuning path settles over a few windows. x3 is read over whole periods of
 * the copy's A1.
+set x3_node = a12
+let window_length    = 30e-9
+let window_periods   = 6
+let window_required  = 1
+let settle_tolerance = 40e3
+let settle_limit     = 12
 echo "vcore from middle to" > ring_points.txt
 foreach core_value 0.89 0.91
   alter vcore2 dc = $core_value
-  let core_previous = -1e12
-  let core_error    = 1e12
-  let core_count    = 0
-  while core_error > 40e3
-    if core_count >= 12
-      echo "ring_vcore: the copy's x3 still moves $&core_error Hz per window at $&lock_time s"
-      quit 1
-    end
-    let lock_time = lock_time + 30e-9
-    stop when time = $&lock_time
-    resume
-    let core_from   = lock_time - 30e-9
-    let rise_first  = -1
-    let rise_second = -1
-    let rise_last   = -1
-    meas tran rise_first when v(a12)=$&crossing_level rise=1 from=$&core_from
-    meas tran rise_second when v(a12)=$&crossing_level rise=2 from=$&core_from
-    meas tran rise_last when v(a12)=$&crossing_level rise=last from=$&core_from
-    if rise_first < 0 | rise_second <= rise_first | rise_last <= rise_second
-      echo "ring_vcore: the copy's A1 has no periods in the window at $&lock_time s"
-      quit 1
-    end
-    let core_cycles   = floor((rise_last - rise_first) / (rise_second - rise_first) + 0.5)
-    let core_f3       = 3 * core_cycles / (rise_last - rise_first)
-    let core_error    = abs(core_f3 - core_previous)
-    let core_previous = core_f3
-    let core_count    = core_count + 1
-  end
-  let core_from = lock_time - 60e-9
-  let core_mid  = lock_time - 30e-9
-  echo "$core_value $&core_from $&core_mid $&lock_time" >> ring_points.txt
+  source $x3_settle
+  echo "$core_value $&settle_from $&settle_mid $&lock_time" >> ring_points.txt
 end
 
 linearize v(a12) v(b12)

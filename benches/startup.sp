@@ -14,6 +14,7 @@ ven     en_src    0  pwl(0 0 5n 0 5.2n {vdd})
 set wr_singlescale
 set wr_vecnames
 set x3_window  = $ROOT/benches/x3_window.ngs
+set x3_node    = xdut.a1
 set x3_settle  = $ROOT/benches/x3_settle.ngs
 set band_set   = $ROOT/benches/band_set.ngs
 set vctrl_step = $ROOT/benches/vctrl_step.ngs

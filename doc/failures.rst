@@ -142,10 +142,10 @@ left comes through VCORE. The LDO with the bias at the lock point's VCTRL
 and the ldo_loop bench's heavy load moves VCORE by 6.4 mV per volt of VDD
 at typ (5.9 and 6.7 mV/V at slow_cold and fast_hot, ``make bias-supply``,
 schematic), while the tuning current moves by 0.56% over 1.14 to 1.32 V.
-The drawn core on a forced VCORE moves x3 by 1386 MHz/V at typ (``make
-ring_vcore``, extracted), so the LDO alone gives 8.8 MHz/V, near the
-figure with the rails together; VDDD adds about 1.5 MHz/V of the opposite sign
-through the squarers. The five-transistor OTA, with its L of 0.5 um load
+The drawn core on a forced VCORE moves x3 by 1387.6 MHz/V at typ (``make
+ring_vcore``, extracted, the bench of 8.6), so the LDO alone gives
+8.8 MHz/V, near the figure with the rails together; VDDD adds about
+1.5 MHz/V of the opposite sign through the squarers. The five-transistor OTA, with its L of 0.5 um load
 mirror, sets the loop's DC gain. Not fixed yet: a longer load mirror or a
 cascoded OTA would double the DC gain, and the LDO's phase margin and its
 20 MHz rejection (3.1) would have to be shown again with it.
@@ -365,9 +365,9 @@ with gear at 10 ps, in half the time of gear with its own steps. The lock
 search now starts from 350 MHz/V and still stops within 1 MHz of 915 MHz
 (stopping within 1.5 MHz left the lo bench 0.79 MHz inside the lock row at
 typ), the ripple windows hold 8192 points over 250 ns (4 MHz bins), and
-x3 is read over each whole window. At typ, one thread, the lo bench took 90 s, tune
-176 s, push 178 s, ripple 197 s and startup 373 s, against 345, 763, 739,
-924 and 1373 s in the cdc7e64 run.
+x3 is read over each whole window. At typ, one thread, the lo bench took
+90 s, tune 176 s, push 178 s, ripple 197 s and startup 373 s, against 345,
+763, 739, 924 and 1373 s in the cdc7e64 run.
 
 The release and standby benches keep gear at reltol 1e-4 for their supply
 ramps, which run with steps of up to 1 and 2 ns and read RUN and the supply
@@ -399,8 +399,9 @@ two-row table of points with the table reader's three-row default, and
 after each 10 mV step of the copy's VCORE, 120 ns of fixed wait left x3
 moving 68.6 kHz between its two 30 ns windows against the post script's
 50 kHz. The points table is now read with a two-row minimum, and each step
-runs on in 30 ns windows until two read the copy's x3 within 40 kHz. At
-typ (extracted core) it read 1386 MHz/V.
+runs on through x3_settle.ngs, which reads the ring node that x3_node
+names (here the copy's A1), in 30 ns windows until two read x3 within
+40 kHz. At typ (extracted core) it read 1387.6 MHz/V.
 
 8.7 Crossings of the tune bench on commit 52b063c
 -------------------------------------------------

@@ -26,6 +26,7 @@ rnode  node  0      1k
 
 .control
 set x3_window = benches/x3_window.ngs
+set x3_node   = xdut.a1
 set x3_settle = benches/x3_settle.ngs
 set band_set  = benches/band_set.ngs
 let vddv      = 1.2

@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 .control
 set x3_window = benches/x3_window.ngs
+set x3_node   = xdut.a1
 set x3_settle = benches/x3_settle.ngs
 let lock_time        = 20e-9
 let crossing_level   = 0.45

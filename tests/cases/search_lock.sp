@@ -21,6 +21,7 @@ rnode   node   0          1k
 
 .control
 set x3_window  = benches/x3_window.ngs
+set x3_node    = xdut.a1
 set x3_settle  = benches/x3_settle.ngs
 set vctrl_step = benches/vctrl_step.ngs
 set run_to     = benches/run_to.ngs
