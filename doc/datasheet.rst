@@ -116,8 +116,9 @@ in, 200 fF per side), and the tank sees only the buffer's AC-coupled gates.
 
 The figures of this section are from ngspice on the whole macro with the
 ring core and band bank extracted from their layouts, in the CI run of
-commit cfaa8b9 named in the README (section 4), which also lists every row
-of the specification with its worst corner. The plots were made from that
+commit cfaa8b9; the README (section 4) lists every row of the
+specification with its worst corner from the CI run of commit 8d7c7c9,
+which gave the same figures. The plots were made from the cfaa8b9
 run's bench folders by ``make plots``.
 
 The x3 frequency against VCTRL at the band code that each corner's search

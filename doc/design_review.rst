@@ -173,7 +173,7 @@ The first cut, the whole macro on its schematic, was reviewed by reading its
 netlists, benches and documents and by running short decks of its own. The
 revisions of the plan that followed were read again (G1 to G5). The table
 below keeps each finding with its fix and the run or test that covers it.
-Unless a row says otherwise, results are from the CI run of commit cfaa8b9
+Unless a row says otherwise, results are from the CI run of commit 8d7c7c9
 (README, section 4), with the ring core and band bank extracted from their
 layouts. G1 belongs to the Verilog-A model, which is not built yet.
 
@@ -296,8 +296,8 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
      - Shorter lock searches and windows, the forced-VCORE copy of the
        core out of push (``make ring_vcore``), the release threshold's
        mismatch on the EN step alone, and the fault on the release bench.
-     - Met: 119.7 CPU minutes and 19 min 5 s of wall time on 8 cores,
-       exit status 0, of which the spec runs took about 117 CPU minutes and
+     - Met: 124.0 CPU minutes and 19 min 37 s of wall time on 8 cores,
+       exit status 0, of which the spec runs took about 121 CPU minutes and
        the faults check 8 s (README, section 6). The CI run of commit
        cdc7e64 had taken 406 CPU minutes, and its fault check timed out
        (design failures, 8.3 and 8.4).

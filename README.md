@@ -72,10 +72,11 @@ CORNER=slow_cold` runs one bench at one corner.
 
 ## 4 Results
 
-The table below comes from the CI run of commit cfaa8b9 (`bash .ci/run` on a
-clean clone with an empty HOME, 2026-12-25, 19 min 5 s wall on 8 cores,
-119.7 CPU minutes, exit status 0). `signoff run signoff/liatrio.toml` ended
-SIGNOFF OPEN: its spec check passed 25 of 26 items in 1061 s, the one open
+The table below comes from the CI run of commit 8d7c7c9 (`bash .ci/run` on a
+clean clone with an empty HOME, 2026-12-25, 19 min 37 s wall on 8 cores,
+124.0 CPU minutes, exit status 0); the CI run of commit cfaa8b9 gave the
+same figure in every row. `signoff run signoff/liatrio.toml` ended
+SIGNOFF OPEN: its spec check passed 25 of 26 items in 1091 s, the one open
 item, model_agreement, stands in `signoff/pending`, and its faults check
 passed (the planted fault is caught). Every figure is from ngspice on the
 whole macro with the ring core and band bank extracted from their layouts
@@ -181,25 +182,25 @@ CPU time.
 
 | Bench | typ | slow_cold | fast_hot | Samples at typ |
 |---|---|---|---|---|
-| lo | 114 s | 123 s | 118 s | 20, 120 s on average |
-| tune | 263 s | 258 s | 261 s | |
-| push | 233 s | 273 s | 205 s | |
-| ripple | 261 s | 270 s | 252 s | |
-| startup (three runs) | 483 s | 474 s | 471 s | |
-| release (five orders) | 72 s | 86 s | 81 s | |
-| release, EN step alone | 10 s | 8 s | 15 s | 20, 9 s on average |
-| standby | 33 s | 35 s | 32 s | |
-| ldo_loop | 1 s | 2 s | 1 s | |
+| lo | 127 s | 133 s | 132 s | 20, 123 s on average |
+| tune | 277 s | 256 s | 271 s | |
+| push | 256 s | 287 s | 211 s | |
+| ripple | 283 s | 301 s | 270 s | |
+| startup (three runs) | 487 s | 476 s | 477 s | |
+| release (five orders) | 81 s | 92 s | 84 s | |
+| release, EN step alone | 11 s | 8 s | 16 s | 20, 10 s on average |
+| standby | 32 s | 34 s | 31 s | |
+| ldo_loop | 1 s | 2 s | 2 s | |
 
-The spec runs add up to about 117 CPU minutes, and the spec check took 1061
+The spec runs add up to about 121 CPU minutes, and the spec check took 1091
 s of wall time. The faults check took 8 s, since the patched copy reruns
 only startup_release_en, the EN step alone, at the three corners: VCORE at
 release read 0.005 V at fast_hot and gave no value at typ and slow_cold, so
 the row failed and the slip was caught. The ring and band bank
-configurations took about 45 s between them. The whole run took 119.7 CPU
-minutes (7153 s user, 26 s system) and 19 min 5 s of wall time on 8 cores,
+configurations took about 45 s between them. The whole run took 124.0 CPU
+minutes (7414 s user, 27 s system) and 19 min 37 s of wall time on 8 cores,
 within the budget of 150 CPU minutes and 30 minutes on 8 cores. Its CPU time
-over 2 cores is 60 minutes, within a 2-core machine's 120-minute limit; no
+over 2 cores is 62 minutes, within a 2-core machine's 120-minute limit; no
 2-core run was made. The CI run of commit cdc7e64 had taken 406 CPU minutes;
 the changes that brought it down are in the design failures, 8.3 and 8.4.
 
