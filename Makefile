@@ -33,6 +33,14 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym | kit
 
 build/netlist/band_bank.spice: xschem/band_bank.tcl
 
+# ---------------------------------------------------------------- model
+.PHONY: model
+model: build/model/liatrio.osdi
+
+build/model/liatrio.osdi: model/liatrio.va
+	@mkdir -p build/model
+	openvaf model/liatrio.va -o build/model/liatrio.osdi
+
 # ---------------------------------------------------------------- tests
 .PHONY: test check
 test:
@@ -88,11 +96,18 @@ inductor:
 	@mkdir -p build/sweeps
 	cd build/sweeps && ngspice -b ../../sweeps/inductor_q.sp | grep -A5 '^Index'
 
-# Datasheet plots from a whole sign-off run (needs gnuplot)
+# Records of the model, outside CI: x3 and amplitude of every band code
+# against VCTRL, and the spurs against imbalance, at every corner that the
+# model bench of a sign-off run fitted
 RUN ?= build/signoff/liatrio/spec
+.PHONY: records
+records: model
+	tclsh scripts/model_records.tcl $(RUN)/model build/model/liatrio.osdi build/records
+
+# Datasheet plots from a whole sign-off run (needs gnuplot)
 .PHONY: plots
-plots:
-	tclsh scripts/plots.tcl $(RUN) doc/img
+plots: records
+	tclsh scripts/plots.tcl $(RUN) build/records doc/img
 
 # ---------------------------------------------------------------- crossings
 # Each block's shortest bench at the crossings of the specification's ranges,

@@ -4,8 +4,7 @@ band_bank_cell: band bank node capacitance at each code
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- sources
-* Every node sits at mid swing through its own source and is driven alone
-* at f0. BAND comes from CMOS levels through 500 ohm, VCORE through 2 ohm.
+* one node driven at f0
 .param vcore_level = 0.9
 .param node_level  = 0.45
 .param f0          = 305meg
@@ -31,8 +30,7 @@ vb3      b3  0  dc {node_level} ac 0
 xdut     a1 a2 a3 b1 b2 b3 band0 band1 band2 vcore 0  band_bank
 
 * ---------------------------------------------------------------- run
-* The row is the worst difference between a stage's A and B node over all
-* eight codes, relative to the A node.
+* worst A-B difference, all codes
 .control
 set worst = 0
 foreach code 0 1 2 3 4 5 6 7

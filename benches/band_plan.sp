@@ -5,11 +5,13 @@ band_plan: x3 at every band code, VCTRL 0.5 V
 .include benches/fixture.inc
 .csparam vddv = {vdd}
 
+* supplies and enable
 vvdd    vdd_src   0  {vdd}
 vvddd   vddd_src  0  {vddd}
 ven     en_src    0  pwl(0 0 5n 0 5.2n {vdd})
 
 .control
+* scripts and saved nodes
 set x3_window = $ROOT/benches/x3_window.ngs
 set x3_node   = xdut.a1
 set x3_settle = $ROOT/benches/x3_settle.ngs

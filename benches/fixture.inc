@@ -1,13 +1,8 @@
 * ----------------------------------------------------------------------------
 * fixture.inc  liatrio pins, source impedances and loads
 * ----------------------------------------------------------------------------
-* Supplies come through 1 ohm and 1 nH, VREF through 10 kohm, IREF from a
-* source with 1 Mohm and 1 pF, EN and BAND from 200 ps CMOS edges through
-* 500 ohm. VCTRL is driven through 500 ohm into 20 pF. A bench sets the
-* sources vvdd, vvddd and ven with its own waveforms.
-
-* BAND changes only through band_set.ngs, which gives each source a new PWL
-* with a 200 ps edge, because alter on a DC source steps it ideally.
+* A bench sets vvdd, vvddd and ven. BAND changes only through band_set.ngs,
+* because alter on a DC source steps it ideally.
 
 .include spice/liatrio.spice
 
@@ -45,7 +40,7 @@ xdut    vdd_pin vddd_pin 0 vref_pin iref_pin vctrl_pin en_pin
 clop    lo_p  0  150f
 clon    lo_n  0  150f
 
-* divider load, a kit flip-flop as divide-by-2 on its own supply
+* divider load, kit divide-by-2
 vff     vff   0  {vddd}
 xff     ffq   w0  ffd  vff  vff  0  sg13g2_dfrbpq_1
 xffinv  ffd   ffq vff  0    sg13g2_inv_1

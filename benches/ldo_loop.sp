@@ -4,7 +4,7 @@ liatrio ldo_loop
 * ----------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- core load
-* average current, incremental resistance and supply capacitance of the core
+* core current, resistance, capacitance
 .param i_light = 0.25m   r_light = 3.6k   c_light = 2p
 .param i_heavy = 0.70m   r_heavy = 1.3k   c_heavy = 2p
 .param vcore_nom = 0.9
@@ -39,17 +39,15 @@ Xlight   sup refs ctrls ens  loop_case iload={i_light} rload={r_light} cload={c_
 Xheavy   sup refs ctrls ens  loop_case iload={i_heavy} rload={r_heavy} cload={c_heavy}
 
 * ---------------------------------------------------------------- loop break
-* FB lies inside ldo, so the loop is broken by calculation. AC currents into
-* VCORE and into FB give the two-port of the closed loop, the divider top
-* branch is subtracted from it through the replica below, and a Middlebrook
-* double injection between that branch and FB is solved on what remains.
-* DC and loading stay exactly those of the real cell.
+* FB lies inside ldo, so the loop is broken by calculation on the two-port
+* that AC currents into VCORE and FB give. DC and loading stay those of the
+* real cell.
 Ifb_l    0       xlight.xldo.fb  dc 0 ac 0
 Ifb_h    0       xheavy.xldo.fb  dc 0 ac 0
 Icore_l  0       xlight.vcore    dc 0 ac 0
 Icore_h  0       xheavy.vcore    dc 0 ac 0
 
-* Replica of R_TOP and C_FF in ldo. Keep its sizes equal to the cell's.
+* Replica of R_TOP and C_FF in ldo, which must keep the cell's sizes.
 Vtop_a   top_a   0       dc 0.9 ac 0
 Xtop_r   top_a   top_b   0       rppd w=0.5u l=97u b=0 m=1
 Xtop_c   top_a   top_b           cap_cmim w=20u l=20u m=1
@@ -107,7 +105,7 @@ set rej_h = "$&rej_h"
 alter @Vsup[acmag] = 0
 
 * ---------------------------------------------------------------- loop gain
-* current into FB, replica driven in the same run
+* current into FB and replica
 alter @Ifb_l[acmag] = 1
 alter @Ifb_h[acmag] = 1
 alter @Vtop_a[acmag] = 1
@@ -135,7 +133,7 @@ alter @Icore_l[acmag] = 0
 alter @Icore_h[acmag] = 0
 
 * ---------------------------------------------------------------- two-port
-* written as real columns; ldo_loop_post.tcl solves the loop and its margins
+* real columns for ldo_loop_post.tcl
 set core_plot = $curplot
 setplot new
 let frequency = real({$core_plot}.frequency)

@@ -13,6 +13,7 @@ proc complex_column {table name} {
     }
 }
 
+# margins per load case
 set g11 [complex_column $table g11]
 set g12 [complex_column $table g12]
 foreach case {l h} label {light heavy} {

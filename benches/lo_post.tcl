@@ -4,9 +4,8 @@
 source [file join [file dirname [file normalize [info script]]] .. tcl window.tcl]
 cd $env(SIGNOFF_DIR)
 
-# settling rule
-# The steady window's halves must agree within 0.25 MHz, an eighth of the
-# lock row's 2 MHz, so the lock frequency is read from a settled ring.
+# The halves must agree within 0.25 MHz, an eighth of the lock row's 2 MHz,
+# so the lock frequency comes from a settled ring.
 set settle_tolerance 0.25e6
 
 set wave [measure::read_table lo_wave.txt]
@@ -25,15 +24,16 @@ window::settled $wave $from [expr {($from + $to) / 2}] $to $settle_tolerance
 set f_lo [measure::frequency $t $lo -min_pp 0.05]
 set f_w0 [measure::frequency $t $w0 -min_pp 0.5]
 
-# spurs at 2 f0 and 4 f0
+# 2 f0, 4 f0 spurs
 set spectrum [measure::read_table lo_spectrum.txt]
 set spur610  [measure::spectrum_dbc $spectrum $f_lo [expr {2 * $f_w0}]]
 set spur1220 [measure::spectrum_dbc $spectrum $f_lo [expr {4 * $f_w0}]]
 
-# supply current, VDD and VDDD together
+# supply current, both rails
 set idd      [measure::column $wave idd]
 set idd_mean [expr {[tcl::mathop::+ {*}$idd] / [llength $idd]}]
 
+# figures
 puts [format "ratio = %.5f"          [measure::ratio $f_lo $f_w0]]
 puts [format "lock_mhz = %.3f"       [expr {$f_lo / 1e6}]]
 puts [format "amplitude_mvpp = %.1f" [expr {$lo_pp * 1e3}]]

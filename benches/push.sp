@@ -5,11 +5,13 @@ push: DC supply pushing of x3
 .include benches/fixture.inc
 .csparam vddv = {vdd}
 
+* supplies and enable
 vvdd    vdd_src   0  {vdd}
 vvddd   vddd_src  0  {vddd}
 ven     en_src    0  pwl(0 0 5n 0 5.2n {vdd})
 
 .control
+* scripts and saved nodes
 set wr_singlescale
 set wr_vecnames
 set x3_window  = $ROOT/benches/x3_window.ngs
@@ -29,20 +31,17 @@ source $ROOT/benches/lock_point.ngs
 echo "lock_code = $&band_code"
 echo "lock_vctrl_v = $&lock_vctrl"
 
-* supply pairs, each one supply step from the last
-* The pairs run low-low, low-high, high-high, high-low, so only two steps
-* move VDD and wait for the LDO. Each point is read once two 30 ns windows
-* of eight ring periods agree within 30 kHz, inside the post script's 50 kHz
-* rule over the whole windows (40 kHz let a 55 kHz drift through after a VDD
-* step at slow_cold). Eight periods span nearly the whole window that the post script
-* reads, so a drift late in the window is seen by both. The window right
-* after a supply step is skipped, since the step's own transient lies in it
-* (at slow_cold the post script saw 94 kHz across a VDDD step that the two
-* bench windows after it had passed).
+* Each point settles within 30 kHz on two 30 ns windows of eight ring
+* periods, inside the post script's 50 kHz, because 40 kHz let a 55 kHz drift
+* through after a VDD step at slow_cold. Eight periods span nearly the whole
+* window, so a late drift is seen by both.
 let window_length    = 30e-9
 let window_periods   = 8
 let settle_tolerance = 30e3
 let settle_limit     = 12
+
+* The pairs run low-low, low-high, high-high, high-low, so only two steps
+* move VDD and wait for the LDO.
 let supply_vdd  = vector(4) * 0
 let supply_vddd = vector(4) * 0
 let supply_vdd[0]  = 1.14
@@ -60,9 +59,14 @@ while supply_index < 4
   alter vvdd dc = $&supply_value
   let supply_value = supply_vddd[supply_index]
   alter vvddd dc = $&supply_value
+
+  * The window right after a step holds its transient and is skipped. At
+  * slow_cold the post script saw 94 kHz across a VDDD step that the two
+  * bench windows after it had passed.
   let lock_time = lock_time + window_length
   stop when time = $&lock_time
   resume
+
   source $x3_settle
   let supply_a = supply_vdd[supply_index]
   let supply_b = supply_vddd[supply_index]
@@ -71,6 +75,7 @@ while supply_index < 4
   let supply_index = supply_index + 1
 end
 
+* wave for the post script
 linearize v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 let lo   = v(lo_p) - v(lo_n)
 let a1b1 = v(xdut.a1) - v(xdut.b1)

@@ -4,9 +4,8 @@
 source [file join [file dirname [file normalize [info script]]] .. tcl figures.tcl]
 cd $env(SIGNOFF_DIR)
 
-# settling rule
-# Each point's two 30 ns windows must agree within 50 kHz. Over the 0.18 V
-# step that is 0.28 MHz/V of pushing, a tenth of the worst corner's margin.
+# Each point's two 30 ns windows must agree within 50 kHz, which over the
+# 0.18 V step is 0.28 MHz/V of pushing, a tenth of the worst corner's margin.
 set settle_tolerance 50e3
 
 window::lock lock.txt
@@ -22,14 +21,14 @@ foreach from   [measure::column $points from] \
         $settle_tolerance] / 1e6}]
 }
 
-# bench order low-low, low-high, high-high, high-low to the figure's order
-# of together low and high, then VDD high and VDDD high
+# bench order to figure order
 set order {0 2 3 1}
 set vdd  [lmap index $order {lindex [measure::column $points vdd] $index}]
 set vddd [lmap index $order {lindex [measure::column $points vddd] $index}]
 set f3   [lmap index $order {lindex $f3 $index}]
 set figures [figures::pushing $vdd $vddd $f3]
 
+# figures
 puts [format "together_mhz_per_v = %.2f" [dict get $figures together]]
 puts [format "opposite_mhz_per_v = %.2f" [dict get $figures opposite]]
 puts [format "pushing_mhz_per_v = %.2f"  [dict get $figures pushing]]

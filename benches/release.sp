@@ -6,11 +6,11 @@ release: VCORE at the start-state release for each power-up order
 .csparam vddv  = {vdd}
 .csparam vdddv = {vddd}
 
-* orders run, from the first: 5 for every order, 1 for the EN step alone
+* orders, 1 for EN only
 .param release_orders = 5
 .csparam rl_orders = {release_orders}
 
-* supplies, references and enable, each a PWL so a run can reshape it
+* PWL sources, reshaped per run
 vvdd    vdd_src    0          pwl(0 {vdd} 1n {vdd} 2n {vdd} 3n {vdd} 4n {vdd} 5n {vdd})
 vvddd   vddd_src   0          pwl(0 {vddd} 1n {vddd} 2n {vddd} 3n {vddd} 4n {vddd} 5n {vddd})
 vvref   vref_src   0          pwl(0 0.6 1n 0.6 2n 0.6 3n 0.6 4n 0.6 5n 0.6)
@@ -51,8 +51,6 @@ set wr_singlescale
 set wr_vecnames
 
 * ---------------------------------------------------------------- orders
-* Six PWL points a source. Every ramp starts at 0 V: vector(n) holds 0, 1,
-* 2, ..., so each shape is multiplied by 0 before it is filled.
 let rl_worst = 1e3
 let rl_order = 0
 let rl_step  = 20e-9
@@ -60,6 +58,8 @@ let rl_limit = 1.2e-6
 let rl_half  = 0.5 * vddv
 
 while rl_order < rl_orders
+  * vector(n) holds 0, 1, 2 and so on, so each shape is multiplied by 0
+  * before it is filled.
   let rl_time = vector(6) * 0
   let rl_vdd  = vector(6) * 0 + vddv
   let rl_vddd = vector(6) * 0 + vdddv
@@ -77,7 +77,7 @@ while rl_order < rl_orders
     let rl_en[1] = 0
   end
 
-  * VREF ramping over 400 ns after EN
+  * VREF ramp over 400 ns
   if rl_order = 1
     let rl_time[1] = 5e-9
     let rl_time[2] = 5.2e-9
@@ -91,7 +91,7 @@ while rl_order < rl_orders
     let rl_vref[3] = 0
   end
 
-  * supply ramps: 0 to 200 ns, then 300 to 500 ns
+  * ramps 0-200 and 300-500 ns
   if rl_order > 1
     let rl_time[1] = 200e-9
     let rl_time[2] = 300e-9
@@ -100,13 +100,13 @@ while rl_order < rl_orders
     let rl_ramp = 1
   end
 
-  * VREF following the VDD ramp, EN tied to VDD
+  * VREF with VDD
   if rl_order = 2
     let rl_vdd[0]  = 0
     let rl_vref[0] = 0
   end
 
-  * VDD first, then VDDD, EN tied to VDD
+  * VDD first, then VDDD
   if rl_order = 3
     let rl_vdd[0]  = 0
     let rl_vddd[0] = 0
@@ -114,18 +114,21 @@ while rl_order < rl_orders
     let rl_vddd[2] = 0
   end
 
-  * VDDD first, then VDD, EN tied to VDD
+  * VDDD first, then VDD
   if rl_order = 4
     let rl_vdd[0]  = 0
     let rl_vdd[1]  = 0
     let rl_vdd[2]  = 0
     let rl_vddd[0] = 0
   end
+
+  * EN tied to VDD
   if rl_order > 1
     let rl_en = rl_vdd
   end
   let rl_time[5] = 1.2e-6
 
+  * PWL vectors
   let rl_index = 0
   let rl_wave_vdd  = vector(12) * 0
   let rl_wave_vddd = vector(12) * 0
@@ -144,11 +147,10 @@ while rl_order < rl_orders
   end
 
   reset
-  * These runs keep gear at reltol 1e-4 with the usual truncation limit. With
-  * 1 ns steps the sign-off's trapezoidal setting stopped at 101 ns ("timestep
-  * too small" on the supply's 1 nH, ss, -40 C, 1.32 V, make crossings), and
-  * gear with trtol 20 stopped the same way at 254 ns (fast_hot). RUN is read
-  * here, not the ring's frequency.
+  * Gear at reltol 1e-4 and the usual trtol, because with 1 ns steps the
+  * sign-off's trapezoidal setting stopped at 101 ns ("timestep too small" on
+  * the supply's 1 nH at ss, -40 C, 1.32 V, make crossings) and gear with
+  * trtol 20 stopped the same way at 254 ns (fast_hot). Only RUN is read here.
   option method=gear reltol=1e-4 trtol=7
   alter @vvdd[pwl]  = rl_wave_vdd
   alter @vvddd[pwl] = rl_wave_vddd
@@ -156,12 +158,12 @@ while rl_order < rl_orders
   alter @ven[pwl]   = rl_wave_en
   save v(xdut.run) v(xdut.vcore) v(vdd_pin)
 
-  * run in 20 ns steps until RUN falls, at most 1.2 us
+  * run until RUN falls
   let rl_t = rl_step
   stop when time = $&rl_t
   if rl_ramp > 0
-    * With VDD at 0 V the operating point has no unique solution, so
-    * these runs start from every node at 0 V.
+    * With VDD at 0 V the operating point has no unique solution, so these
+    * runs start from every node at 0 V.
     tran 20p 1.2u 0 1n uic
   else
     tran 20p 1.2u 0 1n
@@ -186,6 +188,7 @@ while rl_order < rl_orders
     continue
   end
 
+  * VCORE at release
   let rl_vcore = -1
   meas tran rl_vcore find v(xdut.vcore) at=$&rl_release
   let rl_vdd0 = v(vdd_pin)[0]
@@ -195,6 +198,8 @@ while rl_order < rl_orders
       let rl_worst = -1e3
     end
   end
+
+  * figures of this order
   let rl_time_ns = rl_release * 1e9
   if rl_order = 0
     echo "en_step_vcore_v = $&rl_vcore"
@@ -216,14 +221,14 @@ while rl_order < rl_orders
     echo "vddd_first_vcore_v = $&rl_vcore"
     echo "vddd_first_time_ns = $&rl_time_ns"
   end
-  * VREF arriving after EN is reported on its own, see vref_late_vcore_v
+  * late VREF reported apart
   if rl_vcore < rl_worst & rl_order <> 1
     let rl_worst = rl_vcore
   end
   let rl_order = rl_order + 1
 end
 
-* worst order, withheld when an order failed so the row fails with no value
+* worst order unless one failed
 if rl_worst > 0
   if rl_worst < 1e3
     echo "vcore_release_v = $&rl_worst"

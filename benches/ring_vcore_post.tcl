@@ -5,7 +5,6 @@ source [file join [file dirname [file normalize [info script]]] .. tcl window.tc
 cd $env(SIGNOFF_DIR)
 
 # settling rule
-# The two 30 ns windows after each step must agree within 50 kHz of x3.
 set settle_tolerance 50e3
 
 set wave   [measure::read_table ring_wave.txt]
@@ -13,6 +12,7 @@ set points [measure::read_table ring_points.txt 2]
 set t      [measure::column $wave time]
 set ring   [measure::column $wave ring]
 
+# copy x3 per VCORE point
 set f3 {}
 foreach from   [measure::column $points from] \
         middle [measure::column $points middle] \
@@ -32,5 +32,6 @@ foreach from   [measure::column $points from] \
     }
     lappend f3 [expr {$last / 1e6}]
 }
+# slope
 puts [format "ring_df3_dvcore_mhz_per_v = %.1f" \
     [measure::slope [measure::column $points vcore] $f3]]

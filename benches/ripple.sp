@@ -5,8 +5,7 @@ ripple: x3 sidebands of a 20 mVpp, 20 MHz supply ripple
 .include benches/fixture.inc
 .csparam vddv = {vdd}
 
-* 20 mVpp square ripple with 1 ns edges, gated onto each rail by a sign
-* (0 off, 1 in phase, -1 in antiphase)
+* square ripple, gated by sign
 vvdd    vdd_dc    0        {vdd}
 vvddd   vddd_dc   0        {vddd}
 vsquare square    0        pulse(-10m 10m 0 1n 1n 24n 50n)
@@ -17,6 +16,7 @@ brvddd  vddd_src  vddd_dc  v = v(square) * v(gated)
 ven     en_src    0        pwl(0 0 5n 0 5.2n {vdd})
 
 .control
+* scripts and saved nodes
 set wr_singlescale
 set wr_vecnames
 set x3_window  = $ROOT/benches/x3_window.ngs
@@ -27,13 +27,12 @@ set vctrl_step = $ROOT/benches/vctrl_step.ngs
 set run_to     = $ROOT/benches/run_to.ngs
 save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 
-* window starts, kept in the constant plot so that later plots see them
+* Set in the constant plot, so that later plots see them.
 let window_start = vector(3) * 0
 let window_size  = vector(3) * 0
 
-* Windows of 8192 points over 250 ns, five ripple periods, so the 20 MHz
-* sidebands fall on bins 4 MHz apart and five bins from the carrier, clear
-* of the carrier's own skirt.
+* Windows are 8192 points over 250 ns, five ripple periods, so the 20 MHz
+* sidebands fall five 4 MHz bins from the carrier, clear of its skirt.
 let ripple_step = 250e-9 / 8192
 
 * start-up and lock search
@@ -45,13 +44,11 @@ source $ROOT/benches/lock_point.ngs
 echo "lock_code = $&band_code"
 echo "lock_vctrl_v = $&lock_vctrl"
 
-* drift before the ripple
-* The allowed FM moves a window by up to 0.25 MHz once the ripple runs, so
-* settling is judged here, on two 30 ns windows within 60 kHz, inside the
-* post script's 0.1 MHz rule on the same two windows. Two 15 ns windows
-* within 75 kHz read 103.3 kHz apart in the post script (typ, CI run of
-* commit 8422b80), since the bench reads whole ring periods of A1 and the
-* post script LO crossings, and four ring periods fill a 15 ns window.
+* Settling is judged before the ripple, whose FM moves a window by up to
+* 0.25 MHz, on two 30 ns windows within 60 kHz, inside the post script's
+* 0.1 MHz. Two 15 ns windows within 75 kHz read 103.3 kHz apart in the post
+* script (typ, CI run of commit 8422b80), because the bench reads ring
+* periods of A1, only four in 15 ns, and the post script LO crossings.
 let window_length    = 30e-9
 let window_periods   = 8
 let settle_tolerance = 60e3
@@ -60,7 +57,7 @@ source $x3_settle
 let window_start[0] = settle_from
 let window_size[0]  = floor(2 * window_length / ripple_step + 0.5)
 
-* in phase, then antiphase, each window after 30 ns of ripple
+* in phase, then antiphase
 alter vgate dc = 1
 alter vgated dc = 1
 let window_start[1] = lock_time + 30e-9
@@ -77,6 +74,8 @@ resume
 
 linearize v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 set run_plot = $curplot
+
+* one plot per window
 foreach window_case 0 1 2
   setplot $run_plot
   let sample_first = floor(window_start[$window_case] / ripple_step + 0.5)

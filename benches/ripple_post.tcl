@@ -4,11 +4,11 @@
 source [file join [file dirname [file normalize [info script]]] .. tcl window.tcl]
 cd $env(SIGNOFF_DIR)
 
-# settling rule
 # x3 must agree within 0.1 MHz over the two 30 ns windows before the ripple
 # starts, since the ripple's own FM moves any window once it runs.
 set settle_tolerance 0.1e6
 
+# lock and drift before ripple
 window::lock lock.txt
 set wave [measure::read_table ripple_wave_0]
 set t    [measure::column $wave time]
@@ -16,7 +16,7 @@ set from [lindex $t 0]
 set to   [lindex $t end]
 window::settled $wave $from [expr {($from + $to) / 2}] $to $settle_tolerance
 
-# in phase (1) and antiphase (2), each window checked first
+# in phase and antiphase
 set sidebands {}
 foreach case {1 2} name {inphase antiphase} {
     set wave [measure::read_table ripple_wave_$case]

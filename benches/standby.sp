@@ -6,7 +6,7 @@ standby: supply current and W0 with EN low, either supply first
 .csparam vddv  = {vdd}
 .csparam vdddv = {vddd}
 
-* supplies, each a PWL so a run can reshape it, EN held low
+* PWL supplies, EN held low
 vvdd    vdd_src    0          pwl(0 {vdd} 1n {vdd} 2n {vdd} 3n {vdd})
 vvddd   vddd_src   0          pwl(0 {vddd} 1n {vddd} 2n {vddd} 3n {vddd})
 rvdd    vdd_src    vdd_mid    1
@@ -16,7 +16,7 @@ lvddd   vddd_mid   vddd_pin   1n
 ven     en_src     0          0
 ren     en_src     en_pin     500
 
-* references, VCTRL and band code 3
+* references, VCTRL, band code 3
 vvref   vref_src   0          0.6
 rvref   vref_src   vref_pin   10k
 iiref   0          iref_pin   10u
@@ -47,17 +47,17 @@ set wr_singlescale
 set wr_vecnames
 
 * ---------------------------------------------------------------- orders
-* The first supply ramps from 0 V over 0 to 200 ns, the second over 300 to
-* 500 ns. The idle current is averaged over 700 to 900 ns, and the VDDD
-* current alone over 250 to 300 ns of the VDDD-first run. vector(n) holds
-* 0, 1, 2, ..., so each shape is multiplied by 0 before it is filled.
 let sb_worst = -1
 let sb_w0    = -1
 let sb_order = 0
 
 while sb_order < 2
+  * vector(n) holds 0, 1, 2 and so on, so each shape is multiplied by 0
+  * before it is filled.
   let sb_wave_vdd  = vector(8) * 0
   let sb_wave_vddd = vector(8) * 0
+
+  * ramps 0-200 and 300-500 ns
   let sb_wave_vdd[2]  = 200e-9
   let sb_wave_vdd[4]  = 300e-9
   let sb_wave_vdd[6]  = 500e-9
@@ -65,7 +65,7 @@ while sb_order < 2
   let sb_wave_vddd[4] = 300e-9
   let sb_wave_vddd[6] = 500e-9
 
-  * levels at 0, 200, 300 and 500 ns
+  * ramp levels
   let sb_wave_vdd[7]  = vddv
   let sb_wave_vddd[7] = vdddv
   if sb_order = 0
@@ -78,17 +78,18 @@ while sb_order < 2
   end
 
   reset
-  * gear at reltol 1e-4, as in the release bench: the supply ramps run with
-  * 2 ns steps
+  * Gear at reltol 1e-4 as in the release bench, since the supply ramps run
+  * with 2 ns steps.
   option method=gear reltol=1e-4 trtol=7
   alter @vvdd[pwl]  = sb_wave_vdd
   alter @vvddd[pwl] = sb_wave_vddd
   save i(vvdd) i(vvddd) v(w0) v(vdd_pin) v(vddd_pin)
 
-  * With VDD at 0 V the operating point has no unique solution, so each
-  * run starts from every node at 0 V.
+  * With VDD at 0 V the operating point has no unique solution, so each run
+  * starts from every node at 0 V.
   tran 100p 900n 0 2n uic
 
+  * ramps from 0 V
   let sb_vdd0  = v(vdd_pin)[0]
   let sb_vddd0 = v(vddd_pin)[0]
   if sb_vdd0 > 0.1
@@ -100,6 +101,7 @@ while sb_order < 2
     let sb_worst = -1e3
   end
 
+  * idle current 700-900 ns
   let sb_idd  = -1
   let sb_iddd = -1
   let sb_high = -1
@@ -113,6 +115,7 @@ while sb_order < 2
     echo "vdd_first_w0_mv = $&sb_high_mv"
   end
   if sb_order = 1
+    * VDDD alone, 250-300 ns
     let sb_alone = 1
     meas tran sb_alone avg i(vvddd) from=250n to=300n
     let sb_alone_ua = -1e6 * sb_alone
@@ -134,7 +137,7 @@ while sb_order < 2
   let sb_order = sb_order + 1
 end
 
-* worst case, withheld when a ramp did not start from 0 V
+* worst case, valid ramps only
 if sb_worst > -1e3
   echo "supply_current_ua = $&sb_worst"
   let sb_w0_mv = 1e3 * sb_w0

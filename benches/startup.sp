@@ -1,16 +1,18 @@
 startup: x3 and w0 start-up after enable, and on supply ramps
 * ----------------------------------------------------------------------------
-* startup.sp  x3 and w0 start-up after enable and on supply ramps
+* startup.sp  x3 and w0 start-up after EN and supply ramps
 * ----------------------------------------------------------------------------
 .include benches/fixture.inc
 .csparam vddv  = {vdd}
 .csparam vdddv = {vddd}
 
+* supplies and enable
 vvdd    vdd_src   0  pwl(0 {vdd} 1 {vdd})
 vvddd   vddd_src  0  pwl(0 {vddd} 1 {vddd})
 ven     en_src    0  pwl(0 0 5n 0 5.2n {vdd})
 
 .control
+* scripts and saved nodes
 set wr_singlescale
 set wr_vecnames
 set x3_window  = $ROOT/benches/x3_window.ngs
@@ -21,14 +23,14 @@ set vctrl_step = $ROOT/benches/vctrl_step.ngs
 set run_to     = $ROOT/benches/run_to.ngs
 save v(xdut.a1) v(vctrl_pin) v(vctrl_src)
 
-* lock point settings, kept in the constant plot for the later runs, since
-* reset drops the vectors of the search
+* Kept in the constant plot, because reset drops the vectors of the search.
+* vector(n) counts 0 to n-1, so the ramp vectors start from zeros.
 let lock_code     = 0
 let lock_setting  = 0
 let ramp_first    = vector(6) * 0
 let ramp_second   = vector(8) * 0
 
-* lock point first, in a run of its own
+* lock point, separate run
 let lock_time = 150e-9
 stop when time = 150n
 tran 20p 900n 0 30p
@@ -40,7 +42,7 @@ let lock_code    = band_code
 let lock_setting = lock_vctrl
 
 * ---------------------------------------------------------------- enable
-* from cold at the lock point
+* from cold at lock
 reset
 let band_code = lock_code
 let band_next = lock_code
@@ -50,6 +52,8 @@ alter vctrl dc = $&lock_setting
 save v(lo_p) v(lo_n) v(w0) v(xdut.a1) v(xdut.b1) v(en_pin) v(xdut.run)
 + v(xdut.vcore) v(xdut.ibuf)
 tran 20p 400n 0 30p
+
+* wave for the post script
 linearize v(lo_p) v(lo_n) v(w0) v(xdut.a1) v(xdut.b1) v(en_pin) v(xdut.run)
 + v(xdut.vcore) v(xdut.ibuf)
 let lo    = v(lo_p) - v(lo_n)
@@ -62,12 +66,7 @@ let ibuf  = v(xdut.ibuf)
 wrdata startup_wave.txt lo a1b1 w0 en run vcore ibuf
 
 * ---------------------------------------------------------------- supply ramps
-* Each supply ramps from 0 V over 200 ns, the second starting 50 ns after
-* the first, with EN tied to VDD. vector(n) counts 0 to n-1, so the PWL
-* vectors start from zeros before they are filled.
-* With VDD at 0 V the operating point has no unique solution and ngspice
-* stalls in its stepping, so these runs start from every node at 0 V.
-* case 1 has VDD first, case 2 VDDD first
+* cases VDD first, VDDD first
 foreach ramp_case 1 2
   reset
   let band_code = lock_code
@@ -75,11 +74,15 @@ foreach ramp_case 1 2
   let lock_time = 1e-12
   source $band_set
   alter vctrl dc = $&lock_setting
+
+  * ramps 50 ns apart
   let ramp_first[2]  = 200e-9
   let ramp_first[4]  = 1
   let ramp_second[2] = 50e-9
   let ramp_second[4] = 250e-9
   let ramp_second[6] = 1
+
+  * EN tied to VDD
   if $ramp_case = 1
     let ramp_first[3]  = vddv
     let ramp_first[5]  = vddv
@@ -97,8 +100,13 @@ foreach ramp_case 1 2
     alter @vvdd[pwl]  = ramp_second
     alter @ven[pwl]   = ramp_second
   end
+
+  * With VDD at 0 V the operating point has no unique solution and ngspice
+  * stalls in its stepping, so these runs start from every node at 0 V.
   save v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vdd_pin) v(vddd_pin) v(xdut.run) v(xdut.vcore)
   tran 20p 600n 0 30p uic
+
+  * wave for the post script
   linearize v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vdd_pin) v(vddd_pin) v(xdut.run) v(xdut.vcore)
   let lo    = v(lo_p) - v(lo_n)
   let a1b1  = v(xdut.a1) - v(xdut.b1)

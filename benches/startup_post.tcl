@@ -15,7 +15,7 @@ set enable  [dict get $release enable]
 set vcore90 [lindex [measure::crossings $t [measure::column $wave vcore] \
     0.81 rise] 0]
 
-# bias settled, the buffer's mirror node within 2% of its final value
+# bias settled within 2%
 set ibuf  [measure::column $wave ibuf]
 set final [lindex $ibuf end]
 set settle $enable
@@ -25,6 +25,7 @@ foreach time $t value $ibuf {
     }
 }
 
+# figures
 puts [format "lo_t90_ns = %.2f" \
     [expr {[figures::envelope_t90 $wave lo $enable 0.01] * 1e9}]]
 puts [format "w0_t90_ns = %.2f" \
@@ -37,8 +38,7 @@ puts [format "vcore_release_v = %.3f" [dict get $release vcore]]
 puts [format "bias_settle_ns = %.2f"  [expr {($settle - $enable) * 1e9}]]
 
 # ---------------------------------------------------------------- supply ramps
-# Each ramp must start from 0 V. t90 is timed from the later supply's 90%
-# point, with EN tied to VDD.
+# t90 from the later supply
 set ramp_t90 {}
 foreach case {1 2} order {vdd_first vddd_first} {
     set wave [measure::read_table ramp_$case]

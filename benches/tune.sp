@@ -5,11 +5,13 @@ tune: x3 frequency against VCTRL at the best band code
 .include benches/fixture.inc
 .csparam vddv = {vdd}
 
+* supplies and enable
 vvdd    vdd_src   0  {vdd}
 vvddd   vddd_src  0  {vddd}
 ven     en_src    0  pwl(0 0 5n 0 5.2n {vdd})
 
 .control
+* scripts and saved nodes
 set wr_singlescale
 set wr_vecnames
 set x3_window  = $ROOT/benches/x3_window.ngs
@@ -27,35 +29,39 @@ tran 10p 2u 0 30p
 source $ROOT/benches/band_code.ngs
 echo "band_code = $&band_code"
 
-* VCTRL points from 0 V to VDD
-* Each step first waits until the pin is within 50 uV of its source, because
-* below the converter's cut-in x3 does not follow the pin. Then the point is
-* read once two whole 20 ns windows agree within 0.15 MHz, inside the post
-* script's 0.25 MHz rule, which waits for VTUNE and the bias nodes. The bench
-* reads whole periods of A1 and the post script LO crossings, so a drifting
-* pair reads differently in each: at 0.2 MHz the 0.6 V point of the ss,
-* 85 C crossing with wcs passives passed here and read 280 kHz in the post
-* script (make crossings, commit 52b063c). Three
-* ring periods fit a 20 ns window down to 200 MHz of ring frequency (600
-* MHz of x3). Points 0.2 V apart hold the band ends at 0.2 and 0.8 V and the
-* slopes at 0.3, 0.5 and 0.7 V. Below the cut-in x3 crept on for 300 ns after
-* the step to 0 V (run after_tune_sch, typ, schematic), so a point may take
-* 20 windows.
-
-* The points below 0.5 V are read going down, the others going up. Stepped
-* up from 0 V, x3 at 0.2 V did not move for some 60 ns after the pin, and two
-* windows read in that time agreed 4.8 MHz below the value read from 0.1 V
-* (runs after_tune_sch and before_tune_sch, typ, schematic). Stepped down,
-* x3 follows at once.
+* Three ring periods fit a 20 ns window down to 200 MHz of ring frequency
+* (600 MHz of x3).
 let window_length    = 20e-9
+
+* A point is read once two windows agree within 0.15 MHz, which waits for
+* VTUNE and the bias nodes. That is tighter than the post script's 0.25 MHz,
+* because a drifting pair reads differently in periods of A1 and in LO
+* crossings. At 0.2 MHz the 0.6 V point of the ss, 85 C crossing with wcs
+* passives passed here and read 280 kHz in the post script (make crossings,
+* commit 52b063c).
 let settle_tolerance = 0.15e6
+
+* Below the cut-in x3 crept on for 300 ns after the step to 0 V (run
+* after_tune_sch, typ, schematic), so a point may take 20 windows.
 let settle_limit     = 20
+
+* The pin must come within 50 uV of its source, because below the
+* converter's cut-in x3 does not follow the pin.
 let vctrl_tolerance  = 50e-6
+
+* Points 0.2 V apart hold the band ends at 0.2 and 0.8 V and the slopes at
+* 0.3, 0.5 and 0.7 V. Points below 0.5 V are read going down, because
+* stepped up from 0 V, x3 at 0.2 V did not move for some 60 ns after the pin
+* and two windows read in that time agreed 4.8 MHz below the value read from
+* 0.1 V (runs after_tune_sch and before_tune_sch, typ, schematic). Stepped
+* down, x3 follows at once.
 let tune_points = vector(7) * 0.2
 let tune_points[0] = 0.4
 let tune_points[1] = 0.2
 let tune_points[2] = 0
 let tune_points[6] = vddv
+
+* VCTRL points up to VDD
 let tune_index = 0
 let tune_last  = 0.5
 echo "vctrl from middle to" > tune_points.txt
@@ -71,6 +77,7 @@ while tune_index < 7
   let tune_index = tune_index + 1
 end
 
+* wave for the post script
 linearize v(lo_p) v(lo_n) v(xdut.a1) v(xdut.b1) v(vctrl_pin) v(vctrl_src)
 let lo   = v(lo_p) - v(lo_n)
 let a1b1 = v(xdut.a1) - v(xdut.b1)

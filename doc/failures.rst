@@ -421,3 +421,59 @@ first cut of that script found the run 5 ps from its spare and stopped the
 same crossing; both times are now put on a 10 ps grid. A spare of 100 ps
 kept the VCTRL source at its doubled step 100 ps too long, and the pin
 then overshot by 3.9 mV (search.test).
+
+9 Model
+=======
+
+9.1 Ring frequency with no term for the tank
+--------------------------------------------
+
+A one-off sweep ran the core alone on a forced VTUNE at every band code and
+four tuning voltages (typ, extracted core, 32 points, fitted outside the
+bench with the same equations). A ring whose frequency goes as
+its tuning current over its node capacitance, (a0 + a1 I + a2 I^2) / (1 +
+c band), missed those points by up to 3.7% when fitted to all of them, and
+its curves were flatter than the transistors' near 915 MHz. The tank pulls
+the ring: a code whose x3 sits near the tank's resonance tunes by 48 MHz for
+a step that moves a code 350 MHz away by 104 MHz. The model now solves x3 =
+free - P (1 + k I) x / (1 + x^2), with x the tank's detuning 2 Q (x3 - fr) /
+fr, and the same points then fit within 0.29%.
+
+9.2 Fitted band codes
+---------------------
+
+On the sweep of 9.1, a fit to codes 0, 1, 2, 4 and 7 missed the unseen
+code 3 by 0.72%, because code 3 is not the sum of bits 0 and 1 to that
+accuracy near the tank. A fit to codes 0, 1, 3, 4 and 7 kept every unseen
+code within 0.37% (code 2, the one the comparison uses). At slow_cold
+code 7 read below 400 MHz of x3 in the bench, where a 10 ns half window
+holds three x3 periods and the frequency reader needs four. The bench now
+fits codes 0, 1, 3, 4 and 5 (unseen codes within 0.37% on the sweep) and
+reads 24 ns windows.
+
+9.3 Core windows
+----------------
+
+The first core window at 35 ns read x3 at code 0 still rising by 1.5 MHz
+between its halves, because the swing builds up for some 40 ns after the
+release. The first window now starts at 50 ns. At fast_hot x3 still moved
+by 0.07% within a window with every unit open, as the open units' plates
+follow the swing through their weak keepers, so the halves must agree
+within 0.2% of x3 rather than a fixed 1 MHz.
+
+9.4 Supply sweeps at the corner's edge
+--------------------------------------
+
+The bias sweep of VCORE against VDD ran from 1.08 to 1.38 V, and the
+derivative 60 mV either side of the corner's supply then read past the
+table's end at slow_cold (1.14 V) and fast_hot (1.32 V). The sweep now
+spans 100 mV either side of the corner's own supply.
+
+9.5 Linear solver in integers
+-----------------------------
+
+fit::solve divided two integer matrix entries in Tcl's integer arithmetic,
+so a system with integer coefficients came out wrong by 4 in the sum of its
+errors. The ring fit had not shown it, since its matrices hold reals. The
+known-answer test (fit.test, solve-1) found it, and every division is now in
+floating point.

@@ -1,11 +1,9 @@
 # ----------------------------------------------------------------------------
 # band_bank.tcl  band bank layout, common-centroid switched MIM units
 # ----------------------------------------------------------------------------
-# Run by make layout in build/layout, writes band_bank.gds.
 
 # ---------------------------------------------------------------- sizes
-# The unit and the switch width are read from the schematic's generator, so
-# that the drawn bank follows a re-sized one.
+# sizes from the schematic generator
 set generator [open ../../xschem/band_bank.tcl]
 set text      [read $generator]
 close $generator
@@ -21,9 +19,8 @@ set line_high   [expr {$pitch_y / 4 + 1.0}]
 set riser_half   0.82
 set strap_half   0.13
 
-# Supply and BAND straps run in the channel between two rows, offsets from
-# the channel centre. Every strap is an AC ground for the nodes, so only
-# the offsets need to be symmetric for the turned half to match.
+# Each channel strap is an AC ground for the nodes, so only the offsets
+# from the channel centre need to be symmetric for the turned half to match.
 #   net     offset
 set straps {
     VSS     -1.10
@@ -34,13 +31,11 @@ set straps {
 }
 
 # ---------------------------------------------------------------- placement
-# Units sit on a 7 by 7 grid, centre (0, 0), inside a ring of dummies.
-# Every B unit is the A unit of the same bit turned 180 degrees about the
-# centre, so A and B see the same gradients and the same wiring. Stage 1
-# holds rows 3 and -3, stage 2 rows 2 and -2, stage 3 rows 1 and -1, and
-# each node's bit 0 unit sits in row 0 beside its riser. The columns below
-# make each node's seven units, and its four bit 2 units alone, sum to the
-# centre, and keep each row line short.
+# Each B unit is its A unit turned 180 degrees about the centre of the 7 by 7
+# grid, so A and B see the same gradients and wiring. Stage 1 holds rows 3
+# and -3, stage 2 rows 2 and -2 and stage 3 rows 1 and -1, with the bit 0
+# units in row 0 beside the risers. The columns centre each node's seven
+# units, and its four bit 2 units alone, on the grid, and keep row lines short.
 #   node bit  column row
 set units {
     A1   2   -3    3
@@ -67,10 +62,8 @@ set units {
 }
 set stages {A1 1 A2 2 A3 3}
 
-# A riser ends at the top of its node's upper line, which for a B node lies
-# one line pitch below the A line. The stubs below lengthen it, so that each
-# stage's A and B node carry the same wiring. They were fitted to the
-# extracted bank and must be fitted again when the array changes.
+# Riser stubs give each stage's A and B node the same wiring. They were
+# fitted to the extracted bank and must be fitted again when the array changes.
 set riser_stub {A1 2 A2 5 A3 0 B1 0 B2 0 B3 4}
 
 set array_x     [expr {4 * $pitch_x + $plate_half}]
@@ -88,8 +81,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Shapes of a unit are given about its own centre (cx, cy) and then turned
-# with the half it belongs to.
+# shape about the unit centre
 proc urect {layer x1 y1 x2 y2} {
     global turn cx cy
     rect $layer [expr {$turn * ($cx + $x1)}] [expr {$turn * ($cy + $y1)}] \
@@ -115,8 +107,7 @@ proc utie {type x y} {
     urect metal1   [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
 }
 
-# A kit device centred on (x, y) of the unit; flip mirrors it left to right
-# before the half is turned.
+# kit device in a unit
 proc udevice {name cell_type params x y flip} {
     global turn cx cy
     set x [expr {$turn * ($cx + $x)}]
@@ -135,17 +126,13 @@ proc udevice {name cell_type params x y flip} {
     select clear
 }
 
-# local height of a strap in the channel below the unit
+# strap height below the unit
 proc strap_v {net} {
     global straps pitch_y turn
     expr {-$pitch_y / 2 + $turn * [dict get $straps $net]}
 }
 
 # ---------------------------------------------------------------- unit
-# The keeper lies under the lower half of the plate in an nwell of its own
-# with its tie, the switch above it. The plate drops through one stack at
-# the right edge to both drains. The gate, VSS and VCORE stubs run down on
-# Metal2 across every strap of the channel below and are tapped there.
 proc unit {name bit column row} {
     global pitch_x pitch_y unit_um switch_w cx cy
     set cx [expr {$column * $pitch_x}]
@@ -162,7 +149,7 @@ proc unit {name bit column row} {
     urect metal1 -2.37 -2.60 -2.07 -1.57
     utie nsubdiff -2.22 -2.42
 
-    # switch, drain on the right, substrate tie beside its source
+    # switch and substrate tie
     set y_switch 0.35
     udevice MS$name sg13_lv_nmos \
         [list w $switch_w l 0.13 nf 1 guard 0 full_metal 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0] \
@@ -191,9 +178,7 @@ proc unit {name bit column row} {
     }
 }
 
-# A dummy keeps both plates on VSS: its top plate drops through TopVia1 onto
-# a Metal5 tab of its own bottom plate, and the plate drops to the VSS strap
-# over a substrate tie. The tab leaves on a side where no other tab is near.
+# dummy, both plates on VSS
 proc dummy {name column row side {capacitor 1}} {
     global pitch_x pitch_y unit_um plate_half top_half cx cy
     set cx [expr {$column * $pitch_x}]
@@ -234,8 +219,8 @@ foreach turn {1 -1} half {A B} {
 }
 
 # ---------------------------------------------------------------- node wiring
-# Both halves' risers leave on the bottom edge, where the ring lies. They
-# go down before the lines and vias, since paint over a via erases it.
+# Risers are painted before the lines and vias, since paint over a via
+# erases it.
 set turn 1
 foreach {node stage} $stages {
     set x    [expr {($stage - 0.5) * $pitch_x}]
@@ -247,9 +232,7 @@ foreach {node stage} $stages {
         [expr {$row - $line_low + [dict get $riser_stub $twin]}]
 }
 
-# A unit's top plate rises on a TopMetal1 tab to its node's TopMetal2 line
-# above the row. A unit in a row without its node's line, such as a bit 0
-# unit, joins its riser straight across.
+# top plates to node lines
 foreach turn {1 -1} {
     foreach {node stage} $stages {
         set riser [expr {($stage - 0.5) * $pitch_x}]
@@ -274,7 +257,7 @@ foreach turn {1 -1} {
             }
         }
 
-        # units off the node's line rows, its bit 0 unit among them
+        # units beside the riser
         foreach {unit_node bit column row} $units {
             if {$unit_node ne $node || abs($row) == 4 - $stage} continue
             set cx [expr {$column * $pitch_x}]
@@ -291,11 +274,8 @@ foreach turn {1 -1} {
 }
 
 # ---------------------------------------------------------------- dummies
-# Dummies are drawn in turned pairs like the units, so that a unit and its
-# twin see the same dummy wiring. A tie tab takes the channel above or
-# below its dummy, or the gap beside it, and no slot holds two tabs or a
-# tab and a riser. The centre dummy is its own twin and gets both halves'
-# ties on one capacitor.
+# Dummies come in turned pairs like the units, so a unit and its twin see
+# the same dummy wiring. No slot holds two tie tabs, or a tab and a riser.
 set used   {}
 set claims {}
 foreach {node bit column row} $units {
@@ -329,6 +309,7 @@ for {set row 0} {$row <= 4} {incr row} {
     for {set column -4} {$column <= 4} {incr column} {
         if {[list $column $row] in $used || ($row == 0 && $column < 0)} continue
         set name D[expr {$column + 4}][expr {$row + 4}]
+        # centre dummy, both halves
         if {$row == 0 && $column == 0} {
             foreach turn {1 -1} capacitor {1 0} {
                 dummy $name 0 0 up $capacitor
@@ -354,8 +335,7 @@ for {set row 0} {$row <= 4} {incr row} {
 }
 
 # ---------------------------------------------------------------- straps
-# Each channel carries the five straps across the array; Metal4 buses on
-# the left join them and run down to the ports.
+# straps and Metal4 buses
 set turn 1
 set bus {}
 set index 0

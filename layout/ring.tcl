@@ -1,15 +1,11 @@
 # ----------------------------------------------------------------------------
 # ring.tcl  ring core layout, three coupled stages
 # ----------------------------------------------------------------------------
-# Run by make layout in build/layout, writes ring.gds.
 
 # ---------------------------------------------------------------- grid
-# Each stage is one row, its A half left of the centre line and the B half
-# its mirror image on the right. Local x grows outward from the centre line.
-# Every node has one vertical M4 trunk in the channel beside the centre line,
-# and every trunk spans all three rows, so the stage 3 to stage 1 return
-# costs no more than the other two links. Drains join on one M3 strap per
-# half row, which runs inward to its trunk.
+# Each stage is one row, and the B half mirrors the A half about the centre
+# line. Each node trunk spans all three rows, so the stage 3 to stage 1
+# return costs no more than the other two links.
 set row_pitch     6.8
 set row_bottom    6.2
 
@@ -25,20 +21,20 @@ set x_cross      10.75
 set x_hold_p     13.355
 set x_tune       17.14
 
-# spines and stacks beside the devices
+# spines beside the devices
 set x_source      3.85
 set x_tune_source 19.9
 set x_vtune      20.4
 set nwell_x      {9.2 19.95}
 
-# heights above a row centre
+# heights above row centre
 set strap         {0.12 0.32}
 set driver_stub   1.42
 set cross_stub    {A 1.92 B 2.5}
 set hold_p_riser  2.0
 set hold_n_riser  3.0
 
-# rails and buses below and above the rows
+# rails and buses
 set half_width   20.9
 set vss_rail     {2.3 2.6}
 set run_bus      {1.7 2.0}
@@ -55,6 +51,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# x outward from centre
 proc gx {x} {
     global side
     expr {$side * $x}
@@ -62,8 +59,7 @@ proc gx {x} {
 
 proc lrect {layer x1 y1 x2 y2} { rect $layer [gx $x1] $y1 [gx $x2] $y2 }
 
-# Metal pads are 0.3 um wide and 0.5 um long, so that a pad between two
-# cuts alone still meets the minimum area.
+# Pads are 0.5 um long, so a pad between two cuts alone meets minimum area.
 proc stack {x y contacts} {
     set joins {via1 {metal1 metal2} via2 {metal2 metal3} via3 {metal3 metal4} via4 {metal4 metal5}}
     foreach contact $contacts {
@@ -94,13 +90,8 @@ proc place {name type w l nf x y flip extra} {
     select clear
 }
 
-# One device centred at local x and row centre y. The generator puts the
-# Metal2 strips l + 0.38 um apart, drains on the even ones, and the top gate
-# bar 0.12 to 0.32 um above the channel. Drains get an M3 bar just above the
-# centre line, where the row strap runs, and sources one just below it. A
-# single finger is flipped on the A side so that its drain faces inward.
-# Returns the source strip nearest the outer edge, the gate bar height and
-# the guard ring's M1 half height, all relative to the device.
+# The kit generator puts the Metal2 strips l + 0.38 um apart, drains on the
+# even ones. A single finger on the A side is flipped so its drain faces in.
 proc device {name type w l nf x y {extra {}}} {
     global side
     place $name $type $w $l $nf [gx $x] $y [expr {$nf == 1 && $side < 0}] $extra
@@ -108,7 +99,7 @@ proc device {name type w l nf x y {extra {}}} {
 
     set strip_pitch [expr {$l + 0.38}]
     set strip_top   [expr {$w / 2 - 0.135}]
-    # At part via cover the strips end 20 nm short.
+    # Part via cover ends the strips 20 nm short.
     if {[dict exists $extra viasrc]} {
         set strip_top [expr {$strip_top - 0.02}]
     }
@@ -136,7 +127,7 @@ proc device {name type w l nf x y {extra {}}} {
     lrect metal3 [expr {$x + $first + $strip_pitch - 0.15}] $source_low \
                  [expr {$x + $source_last + 0.15}] $source_high
 
-    # Both gate bars of a single finger are too small for M2.d alone.
+    # Single-finger gate bars get M2 pads, since alone they fail M2.d.
     if {$nf == 1} {
         foreach sign {1 -1} {
             lrect metal2 [expr {$x - 0.5}] [expr {$y + $sign * ($w / 2 + 0.12)}] \
@@ -147,7 +138,7 @@ proc device {name type w l nf x y {extra {}}} {
     return [list $source_last [expr {$w / 2 + 0.22}] [expr {$w / 2 + 0.67}] [expr {$source_high - $y}]]
 }
 
-# Source taken down on M3 below the guard ring and joined to it on M1.
+# source to guard ring
 proc source_to_ring {x y source ring_half source_top} {
     set strip [expr {$x + $source}]
     set stack_y [expr {$y - $ring_half - 0.45}]
@@ -156,7 +147,7 @@ proc source_to_ring {x y source ring_half source_top} {
     lrect metal1 [expr {$strip - 0.15}] [expr {$stack_y - 0.15}] [expr {$strip + 0.15}] [expr {$y - $ring_half + 0.1}]
 }
 
-# Gate of a single-finger hold joined to its guard ring, for holds that stay off.
+# unused hold gate tie
 proc gate_to_ring {x gate_y} {
     lrect metal1 [expr {$x + 0.2}] [expr {$gate_y - 0.105}] [expr {$x + 0.75}] [expr {$gate_y + 0.105}]
 }
@@ -178,18 +169,18 @@ foreach stage {1 2 3} {
         set hold_n [device MHN$output     sg13_lv_nmos 4    0.13 1 $x_hold_n $y]
         set cross  [device MX$half$stage  sg13_lv_pmos 3.4  0.2  2 $x_cross  $y]
         set hold_p [device MHP$output     sg13_lv_pmos 1    0.13 1 $x_hold_p $y]
-        # At full via cover the tuning device's strips come 0.15 um from its
-        # gate bars (M2.b), so they are cut to 80%.
+        # Via cover is cut to 80%, since at full cover the tuning device's
+        # strips come 0.15 um from its gate bars (M2.b).
         set tune   [device MT$half$stage  sg13_lv_pmos 1.4  0.5  4 $x_tune   $y {viasrc 80 viadrn 80}]
 
-        # drain strap to the output trunk
+        # drain strap to output trunk
         set trunk [dict get $trunk_x $output]
         lrect metal3 [expr {$trunk - 0.15}] [expr {$y + [lindex $strap 0]}] \
                      [expr {$x_tune + 1.91}] [expr {$y + [lindex $strap 1]}]
         lrect via3 [expr {$trunk - 0.1}] [expr {$y + 0.12}] [expr {$trunk + 0.1}] [expr {$y + 0.32}]
 
-        # driver gate on M2 to the input trunk, always run to the inner
-        # trunk so that every node carries the same stub
+        # Driver gates run on to the inner trunk, so that all nodes carry
+        # the same stub.
         set gate_y [expr {$y + $driver_stub}]
         lrect metal2 [expr {[dict get $trunk_x A1] - 0.15}] [expr {$gate_y - 0.1}] $x_driver [expr {$gate_y + 0.1}]
         set input [dict get $trunk_x $half$stage]
@@ -197,7 +188,7 @@ foreach stage {1 2 3} {
         lrect via2   [expr {$input - 0.1}] [expr {$gate_y - 0.1}] [expr {$input + 0.1}] [expr {$gate_y + 0.1}]
         lrect via3   [expr {$input - 0.1}] [expr {$gate_y - 0.1}] [expr {$input + 0.1}] [expr {$gate_y + 0.1}]
 
-        # cross gate on M3 from the twin's trunk over the centre line
+        # cross gate from twin trunk
         set cross_y [expr {$y + [dict get $cross_stub $half]}]
         set twin    [dict get $trunk_x $other$next]
         set gate_y  [expr {$y + [lindex $cross 1]}]
@@ -206,7 +197,7 @@ foreach stage {1 2 3} {
         lrect via2   [expr {$x_cross - 0.1}] [expr {$gate_y - 0.1}] [expr {$x_cross + 0.1}] [expr {$gate_y + 0.1}]
         lrect via3   [expr {-$twin - 0.1}] [expr {$cross_y - 0.1}] [expr {-$twin + 0.1}] [expr {$cross_y + 0.1}]
 
-        # driver source to the SA or SB spine
+        # driver source to spine
         lrect via3 [expr {$x_source - 0.1}] [expr {$y - 0.62}] [expr {$x_source + 0.1}] [expr {$y - 0.42}]
 
         # sources to VCORE and VSS
@@ -218,13 +209,13 @@ foreach stage {1 2 3} {
         lstack $x_tune_source $source_y {via1 via2}
         lrect metal1 [expr {$x_tune + 2.2}] [expr {$source_y - 0.15}] $x_tune_source [expr {$source_y + 0.15}]
 
-        # tuning gate on M2 to the VTUNE spine
+        # tuning gate to VTUNE
         set gate_y [expr {$y + [lindex $tune 1]}]
         lrect metal2 [expr {$x_tune + 1.5}] [expr {$gate_y - 0.1}] [expr {$x_vtune + 0.15}] [expr {$gate_y + 0.1}]
         lstack $x_vtune $gate_y {via2 via3}
 
-        # Every hold gate rises on M2, so that the nodes see the same metal
-        # whether the gate is driven or tied off.
+        # Hold gates rise on M2, driven or tied off, so that all nodes see
+        # the same metal.
         set gate_y [expr {$y + [lindex $hold_n 1]}]
         lrect metal2 [expr {$x_hold_n - 0.1}] $gate_y [expr {$x_hold_n + 0.1}] [expr {$y + $hold_n_riser + 0.15}]
         if {$output eq "A1" || $output eq "B3"} {
@@ -248,15 +239,13 @@ set low_row [row_y 3]
 foreach node {A1 A2 A3 B1 B2 B3} {
     set side [expr {[string index $node 0] eq "A" ? -1 : 1}]
     set x [dict get $trunk_x $node]
-    # minimum M4 width, to cut the coupling between trunks
+    # minimum width against coupling
     lrect metal4 [expr {$x - 0.1}] [expr {$low_row + $trunk_low}] [expr {$x + 0.1}] [expr {$top_row + $trunk_high}]
     lstack $x [expr {$top_row + $trunk_high - 0.15}] via4
 }
 
 # ---------------------------------------------------------------- rails
-# Guard rings of one column join the rows above and below on M1. The pMOS
-# columns rise to VCORE at the top and the nMOS columns fall to VSS at the
-# bottom.
+# guard rings to the rails
 set vcore_y [expr {$top_row + $vcore_rail}]
 set vss_low [lindex $vss_rail 0]
 foreach side {-1 1} {
@@ -279,11 +268,9 @@ rect metal1 -$half_width [expr {$vcore_y - 0.15}] $half_width [expr {$vcore_y + 
 rect metal1 -$half_width $vss_low $half_width [lindex $vss_rail 1]
 
 # ---------------------------------------------------------------- buses
-# The control buses run along the bottom, away from the stage 1 cross
-# gates. RUNB is needed on the B side only, so the A side carries a spine of
-# its own on VCORE, to keep the A nodes' load equal to the B nodes'. The
-# source spines stand as far from the outer trunks as the trunks stand from
-# each other, and span as high.
+# The control buses run along the bottom, away from the stage 1 cross gates.
+# The A side carries a separate RUNB spine on VCORE, to keep the A nodes'
+# load equal to the B nodes'.
 proc middle {pair} { expr {([lindex $pair 0] + [lindex $pair 1]) / 2} }
 
 foreach side {-1 1} {

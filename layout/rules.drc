@@ -1,14 +1,14 @@
 # ----------------------------------------------------------------------------
 # rules.drc  latch-up tie distance and wide-metal spacing
 # ----------------------------------------------------------------------------
-# klayout -b -r layout/rules.drc -rd input=CELL.gds [-rd report=CELL.lyrdb]
-# Prints one line "rule count" for every rule, then "rules checked".
 
+# input and report from -rd
 source($input)
 report("liatrio layout rules", $report) if $report
 flat
 verbose(false)
 
+# one count line per rule
 def result(name, errors)
   errors.output(name) if $report
   puts "#{name} #{errors.count}"
@@ -26,17 +26,15 @@ metal5 = input(67, 0)
 top2   = input(134, 0)
 
 # ---------------------------------------------------------------- LU.b
-# N+ active outside NWell within 20 um of a pSD substrate tie. The tie is
-# grown by 20 um with bevelled corners, which reach 1.7 um past the true
-# circle on a diagonal, so a corner case can pass by that much.
+# The tie grows by 20 um with bevelled corners, which reach 1.7 um past the
+# true circle on a diagonal, so a corner case can pass by that much.
 nplus = activ.not(psd).not(nwell)
 tie   = activ.and(psd).not(nwell)
 result("LU.b", nplus.not(tie.sized(20.0, octagon_limit)))
 
 # ---------------------------------------------------------------- wide metal
-# Spacing from the edges of the parts wider than a width, over a projected
-# run longer than a length. The wide part is what survives shrinking by
-# half the width, so a line exactly at the width is not wide.
+# The wide part is what survives a shrink by half the width, so a line
+# exactly at the width is not wide.
 def wide_space(metal, width, run, space)
   wide  = metal.sized(-width / 2.0).sized(width / 2.0).and(metal)
   edges = wide.edges.and(metal.edges)
@@ -52,4 +50,5 @@ end
 end
 result("TM2.wide", wide_space(top2, 5.0, 50.0, 5.0))
 
+# closing line for rules.tcl
 puts "rules checked"

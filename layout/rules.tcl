@@ -9,9 +9,8 @@ namespace eval rules {
                     M1.wide10 M2.wide10 M3.wide10 M4.wide10 M5.wide10 TM2.wide}
 }
 
-# Runs the deck on one GDS and returns a dict of rule and violation count.
-# Every rule must print exactly one count and the deck its closing line,
-# so a crash, a missing rule or a stray line is an error, never a pass.
+# Any output other than one count per rule and the closing line is an
+# error, so a crashed deck cannot pass.
 proc rules::count {gds {report ""}} {
     variable deck
     variable names

@@ -2,13 +2,16 @@
 # ----------------------------------------------------------------------------
 # plots.tcl  datasheet plots from a sign-off run's bench folders
 # ----------------------------------------------------------------------------
-# Usage: tclsh scripts/plots.tcl SPEC_FOLDER OUT_FOLDER
+# Usage: tclsh scripts/plots.tcl SPEC_FOLDER RECORDS_FOLDER OUT_FOLDER
 # SPEC_FOLDER holds BENCH/CORNER run folders (build/signoff/liatrio/spec after
-# a whole run). Writes tune.png, startup.png and spectrum.png through gnuplot,
-# with their data in build/plots.
+# a whole run), RECORDS_FOLDER the model's records of that run
+# (scripts/model_records.tcl). Data go to build/plots.
 
 source [file join [file dirname [file normalize [info script]]] .. tcl figures.tcl]
-lassign $argv spec out
+lassign $argv spec records out
+if {$out eq ""} {
+    error "usage: plots.tcl SPEC_FOLDER RECORDS_FOLDER OUT_FOLDER"
+}
 file mkdir $out
 set data build/plots
 file mkdir $data
@@ -41,7 +44,30 @@ foreach corner {typ slow_cold fast_hot} {
         puts $channel [join $point " "]
     }
     close $channel
-    lappend curves "'$path' using 1:2 with linespoints title '$corner'"
+    lappend curves "'$path' using 1:2 with points pointtype 7 pointsize 0.8 title '$corner, transistors'"
+}
+
+# model curves of every band code at typ
+proc records_data {records corner data} {
+    set table [measure::read_table [file join $records ${corner}_tuning.txt]]
+    set path [file join $data model_$corner.dat]
+    set channel [open $path w]
+    set columns [dict get $table names]
+    foreach name $columns {
+        set values($name) [measure::column $table $name]
+    }
+    set index 0
+    foreach vctrl $values(vctrl) {
+        puts $channel [join [lmap name $columns {lindex $values($name) $index}]]
+        incr index
+    }
+    close $channel
+    return $path
+}
+set path [records_data $records typ $data]
+for {set code 0} {$code < 8} {incr code} {
+    set column [expr {2 * $code + 2}]
+    lappend curves "'$path' using 1:$column with lines linecolor rgb '#909090' notitle"
 }
 gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $out tune.png]'
@@ -49,7 +75,9 @@ set xlabel 'VCTRL (V)'
 set ylabel 'x3 frequency (MHz)'
 set grid
 set key left top
-set object 1 rect from 0.2,902 to 0.8,928 fillcolor rgb '#d0d0d0' fillstyle solid 0.5 noborder behind
+set xrange \[0:1.2\]
+set label 10 'model at typ, codes 0 (top) to 7' at 0.62, 640
+set object 1 rect from 0.2,902 to 0.8,928 fillcolor rgb '#f0c0c0' fillstyle solid 0.6 noborder behind
 plot [join $curves ,]"
 
 # ---------------------------------------------------------------- start-up
@@ -114,3 +142,53 @@ set label 2 '2 f0' at $spur2, graph 0.05 offset 0.5,0
 set arrow 3 from $spur4, graph 0 to $spur4, graph 1 nohead dashtype 2 linecolor rgb '#404040'
 set label 3 '4 f0' at $spur4, graph 0.05 offset 0.5,0
 plot '$path' using 1:2 with lines title 'LO at the mixer load, typ, nominal devices'"
+
+# ---------------------------------------------------------------- ripple
+# sidebands 20 MHz off the carrier, supplies in phase, typ
+set spectrum [measure::read_table [file join $spec ripple typ ripple_spectrum_1]]
+set magnitude [lindex [dict get $spectrum names] 1]
+set values [measure::column $spectrum $magnitude]
+set peak [measure::worst $values -max]
+set path [file join $data ripple_typ.dat]
+set channel [open $path w]
+foreach frequency [measure::column $spectrum frequency] value $values {
+    if {$frequency > 700e6 && $frequency < 1130e6} {
+        puts $channel "[expr {$frequency / 1e6}] [expr {20 * log10(max($value, 1e-12) / $peak)}]"
+    }
+}
+close $channel
+gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
+set output '[file join $out ripple.png]'
+set xlabel 'frequency (MHz)'
+set ylabel 'dBc'
+set yrange \[-90:5\]
+set grid
+set arrow 1 from 700,-30 to 1130,-30 nohead dashtype 3 linecolor rgb '#c00000'
+set label 1 '-30 dBc limit' at 1120,-27 right textcolor rgb '#c00000'
+plot '$path' using 1:2 with lines title 'LO with 20 mVpp, 20 MHz on VDD and VDDD in phase, typ'"
+
+# ---------------------------------------------------------------- model
+# model against the whole macro at the held-out points of each corner
+set curves {}
+foreach corner {typ slow_cold fast_hot} color {#000000 #0060c0 #c03000} {
+    set path [records_data $records $corner $data]
+    set heldout [measure::read_table [file join $spec model $corner heldout.txt] 1]
+    set code [lindex [measure::column $heldout code] 0]
+    set column [expr {2 * $code + 2}]
+    set points [file join $data heldout_$corner.dat]
+    set channel [open $points w]
+    foreach vctrl [measure::column $heldout vctrl] macro [measure::column $heldout macro_mhz] {
+        puts $channel "$vctrl $macro"
+    }
+    close $channel
+    lappend curves "'$path' using 1:$column with lines linecolor rgb '$color' title '$corner, model, code $code'"
+    lappend curves "'$points' using 1:2 with points pointtype 7 linecolor rgb '$color' title '$corner, transistors'"
+}
+gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
+set output '[file join $out model.png]'
+set xlabel 'VCTRL (V)'
+set ylabel 'x3 frequency (MHz)'
+set grid
+set key left top
+set xrange \[0:1.2\]
+plot [join $curves ,]"

@@ -1,8 +1,6 @@
 * ----------------------------------------------------------------------------
 * liatrio.spice  915 MHz x3 LO macro
 * ----------------------------------------------------------------------------
-* Hand-written top level. The tank inductor sits outside the drawn core and
-* joins SA and SB, so the x3 LO is taken differentially from the tank.
 
 .include liatrio_core.spice
 .include liatrio_routes.spice
@@ -16,9 +14,11 @@ xldo   VDD VCORE VSS VREF EN IOTA                                 ldo
 * oscillator
 xcore  A1 A2 A3 B1 B2 B3 SA SB VTUNE RUN RUNB BAND0 BAND1 BAND2 W0 VCORE VDDD VSS
 +      liatrio_core
+
+* tank, outside the drawn core
 xtank  SA SB VSS  lc_tank
 
-* x3 output
+* x3 buffer from the tank
 xbuf   VDD VSS SA SB LO_P LO_N IBUF  x3_buffer
 
 * route estimates

@@ -4,11 +4,12 @@ inductor_q: tank inductor Q at 2 f0, 3 f0 and 4 f0
 * ----------------------------------------------------------------------------
 .include ../../spice/tank_inductor.spice
 
-* 1 A differential drive into SA and out of SB, centre tap grounded
+* 1 A differential drive
 xind   sa  sb  0  tank_inductor
 iin    0   sa  dc 0 ac 1
 iout   sb  0   dc 0 ac 1
 
+* Q, inductance and loss
 .control
 ac lin 3 610meg 1220meg
 let impedance = v(sa) - v(sb)

@@ -1,12 +1,14 @@
 ldo_line: VCORE and tuning current against VDD, bias and LDO together
 * ----------------------------------------------------------------------------
-* ldo_line.sp  DC line regulation of the LDO with the bias block
+* ldo_line.sp  DC line regulation of the LDO and bias
 * ----------------------------------------------------------------------------
-* Run with `make bias-supply`, which writes corner.inc for each corner.
+
+* corner.inc from make bias-supply
 .include corner.inc
 .include ../../netlist/bias.spice
 .include ../../netlist/ldo.spice
 
+* supplies, bias and LDO
 vdd     vdd    0  1.2
 vref    vref   0  0.6
 iiref   0      iref  10u
@@ -14,11 +16,11 @@ vctrl   vctrl  0  0.64
 xbias   vdd vcore 0 iref vref vctrl vdd iota ibuf vtune run runb  bias
 xldo    vdd vcore 0 vref vdd iota                                 ldo
 
-* core load, the ldo_loop bench's heavy case
+* core load, heavy case
 rcore   vcore  0      1.3k
 icore   vcore  0      {0.7m - 0.9/1.3k}
 
-* next stages: buffer tail diode, one ring tuning device on VCORE
+* loads of the next stages
 xibuf   ibuf   ibuf   0     0     sg13_lv_nmos  w=3u  l=1u   ng=2
 vnode   node   0      0.45
 vring   ring   vcore  0

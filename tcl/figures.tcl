@@ -4,7 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] window.tcl]
 
 namespace eval figures {
-    # tuning window of the band rows
+    # band row tuning window
     variable band_vctrl_low  0.2
     variable band_vctrl_high 0.8
 }
@@ -13,12 +13,9 @@ proc figures::Fail {who message} {
     return -code error -errorcode [list FIGURES $who] "figures::$who: $message"
 }
 
-# ----------------------------------------------------------------------------
-# Start-up
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- start-up
 
-# t90 of the per-cycle envelope of a wave column after t_start. The final
-# amplitude is the mean over the last 50 ns, which must itself be valid.
+# final amplitude, last 50 ns
 proc figures::envelope_t90 {wave signal t_start min_pp} {
     set t [measure::column $wave time]
     set v [measure::column $wave $signal]
@@ -32,9 +29,7 @@ proc figures::envelope_t90 {wave signal t_start min_pp} {
         $t_start $final
 }
 
-# Enable edge, RUN's falling edge (the release) and the sample just before
-# it, from a wave with columns en, run, vcore and a1b1. Both edges are taken
-# at half of the highest EN sample.
+# edges at half EN high
 proc figures::release {wave} {
     set t     [measure::column $wave time]
     set en    [measure::column $wave en]
@@ -54,13 +49,9 @@ proc figures::release {wave} {
         a1b1 [lindex [measure::column $wave a1b1] $index]
 }
 
-# ----------------------------------------------------------------------------
-# Tuning curve
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- tuning curve
 
-# Figures of a curve given as {vctrl frequency ...} in rising VCTRL order:
-# band ends over 0.2 to 0.8 V, the largest fall between neighbouring points,
-# and the frequencies at the ends of the pin range, all in MHz.
+# {vctrl frequency} pairs, rising VCTRL
 proc figures::tune {curve} {
     variable band_vctrl_low
     variable band_vctrl_high
@@ -97,7 +88,7 @@ proc figures::tune {curve} {
         f_last_mhz   [expr {[lindex $curve end] / 1e6}]
 }
 
-# Slope in MHz/V at centre from the points 0.1 V either side
+# slope over +- 0.1 V
 proc figures::tune_slope {curve centre} {
     set table [dict create {*}$curve]
     set low   [expr {$centre - 0.1}]
@@ -107,13 +98,9 @@ proc figures::tune_slope {curve centre} {
         [expr {[window::at $table $high] / 1e6}]]
 }
 
-# ----------------------------------------------------------------------------
-# Pushing
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- pushing
 
-# Four supply points in the push bench's order: VDD and VDDD together low
-# and high, then VDD high with VDDD low and the reverse. Slopes are against
-# VDD in MHz/V; pushing is the larger magnitude.
+# together pair, then apart pair
 proc figures::pushing {vdd vddd f3_mhz} {
     if {[llength $vdd] != 4 || [llength $vddd] != 4 || [llength $f3_mhz] != 4} {
         Fail pushing "needs 4 points of VDD, VDDD and x3, got [llength $vdd],\
@@ -137,9 +124,7 @@ proc figures::pushing {vdd vddd f3_mhz} {
             [expr {abs($opposite)}]] -max]
 }
 
-# ----------------------------------------------------------------------------
-# LDO loop gain
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- LDO loop gain
 
 # complex numbers as {real imaginary}
 proc figures::Add {a b} {
@@ -164,11 +149,9 @@ proc figures::Div {a b} {
         [expr {($ai * $br - $ar * $bi) / $norm}]
 }
 
-# Loop gain at one frequency from the closed loop's two-port. z11 and z21
-# come from a current into VCORE, z12 and z22 from a current into FB, and
-# g11 and g12 from the replica of the divider's top branch. The branch is
-# taken out of the two-port, and a Middlebrook double injection between it
-# and FB is solved on the rest: T = (Tv Ti - 1) / (Tv + Ti + 2).
+# The divider's top branch, known from its replica (g11, g12), is taken out
+# of the closed loop's two-port, and a Middlebrook double injection between
+# it and FB is solved on the rest. T = (Tv Ti - 1) / (Tv + Ti + 2).
 proc figures::loop_gain {z11 z12 z21 z22 g11 g12} {
     foreach value [list $z11 $z12 $z21 $z22 $g11 $g12] {
         if {[llength $value] != 2} {
@@ -201,10 +184,7 @@ proc figures::loop_gain {z11 z12 z21 z22 g11 g12} {
     Div [Sub [Mul $tv $ti] {1 0}] [Add [Add $tv $ti] {2 0}]
 }
 
-# Phase margin (deg) at the first fall of |T| through 0 dB and gain margin
-# (dB) at the first fall of the unwrapped phase through -180 deg, both
-# interpolated between neighbouring points. A loop that starts near -180 deg
-# has the wrong sign and gives no margin.
+# margins at the first falls
 proc figures::margins {frequencies loop} {
     if {[llength $frequencies] != [llength $loop] || [llength $loop] < 3} {
         Fail margins "needs at least 3 frequencies with a loop gain each"
@@ -249,7 +229,7 @@ proc figures::margins {frequencies loop} {
         gain_margin_db [expr {-$phase180}]
 }
 
-# value of other where values first falls through level
+# other at the first fall
 proc figures::FallThrough {frequencies values level other} {
     set index 0
     foreach value0 [lrange $values 0 end-1] value1 [lrange $values 1 end] {

@@ -10,7 +10,7 @@ namespace eval measure {
     variable lo_min_pp    0.100
     variable ring_min_pp  1.2
 
-    # dead signal floor and crossing hysteresis
+    # dead floor and hysteresis
     variable min_pp       1e-3
     variable hysteresis   0.1
 
@@ -18,9 +18,7 @@ namespace eval measure {
         {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
-# ----------------------------------------------------------------------------
-# Argument checks
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- argument checks
 
 proc measure::Fail {who message} {
     return -code error -errorcode [list MEASURE $who] "measure::$who: $message"
@@ -87,7 +85,7 @@ proc measure::Trace {who t v} {
     Increasing $who time $t
 }
 
-# Returns the samples with from <= t <= to, both ends optional.
+# samples from..to, ends optional
 proc measure::Window {who t v from to} {
     if {$from eq ""} {
         set from [lindex $t 0]
@@ -114,11 +112,9 @@ proc measure::Window {who t v from to} {
     list [lrange $t $first $last] [lrange $v $first $last]
 }
 
-# ----------------------------------------------------------------------------
-# Tables
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- tables
 
-# A waveform needs 3 rows, a table of points may ask for fewer.
+# fewer rows for point tables
 proc measure::read_table {path {rows_min 3}} {
     variable number_pattern
     if {![file isfile $path]} {
@@ -209,14 +205,11 @@ proc measure::column {table name} {
     dict get $table $name
 }
 
-# ----------------------------------------------------------------------------
-# Crossings
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- crossings
 
-# Schmitt trigger on level +- hysteresis. Each edge is reported at the last
-# interpolated crossing of level itself before the band was left, as
-# {rise|fall time index}, where index is the first sample past the crossing.
-# Edges alternate, and none is reported until the state is known.
+# Schmitt trigger on level +- hysteresis. An edge {rise|fall time index} is
+# timed at the last crossing of level before the band was left, and index is
+# the first sample past it.
 proc measure::Edges {t v level hysteresis} {
     set upper [expr {$level + $hysteresis}]
     set lower [expr {$level - $hysteresis}]
@@ -261,8 +254,8 @@ proc measure::Edges {t v level hysteresis} {
     return $edges
 }
 
-# Cycle edges use a band of a tenth of the distance from the level to the
-# nearer extreme, to avoid counting ripple near the level as extra cycles.
+# The band is a tenth of the way to the nearer extreme, to avoid counting
+# ripple near the level as extra cycles.
 proc measure::CycleEdges {who t v level floor} {
     set lowest [tcl::mathfunc::min {*}$v]
     set highest [tcl::mathfunc::max {*}$v]
@@ -309,12 +302,9 @@ proc measure::crossings {t v level edge {from ""} {to ""}} {
     return $times
 }
 
-# ----------------------------------------------------------------------------
-# Frequency, amplitude and duty
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- frequency, amplitude and duty
 
-# Options -from, -to and -min_pp, then the rising mid-level crossings of the
-# window. Returns the crossings and the window's samples.
+# mid-level rises and samples
 proc measure::WindowRises {who t v arguments} {
     variable min_pp
     set options [Options $who $arguments \
@@ -341,7 +331,7 @@ proc measure::frequency {t v args} {
     expr {$cycles / $span}
 }
 
-# The time of a cycle is the midpoint between its two rising crossings.
+# cycle time at its midpoint
 proc measure::cycle_pp {t v args} {
     lassign [WindowRises cycle_pp $t $v $args] rises v
     if {[llength $rises] < 2} {
@@ -428,12 +418,10 @@ proc measure::duty {t v args} {
     expr {100.0 * $high / $period}
 }
 
-# ----------------------------------------------------------------------------
-# Start-up
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- start-up
 
-# When the first cycle after t_enable is already above 90 %, its time is
-# returned as an upper bound because the envelope starts there.
+# A first cycle already above 90 % gives its time, as an upper bound,
+# because the envelope starts there.
 proc measure::t90 {times amplitudes t_enable final} {
     Scalar t90 t_enable $t_enable
     Scalar t90 final $final
@@ -483,9 +471,7 @@ proc measure::t90 {times amplitudes t_enable final} {
           / ($amplitude1 - $amplitude0) - $t_enable}
 }
 
-# ----------------------------------------------------------------------------
-# Spectra
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- spectra
 
 proc measure::Spectrum {who spectrum name} {
     if {![dict exists $spectrum names]} {
@@ -587,9 +573,7 @@ proc measure::sideband_dbc {spectrum f_carrier f_mod args} {
     expr {max($lower, $upper)}
 }
 
-# ----------------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- figures
 
 proc measure::ratio {f1 f2} {
     Scalar ratio f1 $f1

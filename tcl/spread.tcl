@@ -1,9 +1,6 @@
 # ----------------------------------------------------------------------------
 # spread.tcl  worst sample and spread of a mismatch run
 # ----------------------------------------------------------------------------
-# Usage: tclsh tcl/spread.tcl BENCH_FOLDER FIGURE:WORST ...
-# WORST is min, max or a centre value, for a figure whose worst sample lies
-# farthest from that centre (a duty cycle against 50).
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval spread {}
@@ -13,9 +10,7 @@ proc spread::Fail {message} {
 }
 
 # ---------------------------------------------------------------- samples
-# Figures that a sample's deck and post script printed as "name = number",
-# from run.log and post.log where these exist. A name printed twice keeps
-# its last value, as signoff reads it.
+# last value wins, like signoff
 proc spread::figures {folder} {
     set figures {}
     set found 0
@@ -40,7 +35,7 @@ proc spread::figures {folder} {
     return $figures
 }
 
-# Sample folders of a bench (CORNER_sample_N), in order of N
+# CORNER_sample_N folders by N
 proc spread::samples {bench_folder} {
     set folders {}
     foreach folder [glob -nocomplain -types d \
@@ -56,8 +51,8 @@ proc spread::samples {bench_folder} {
 }
 
 # ---------------------------------------------------------------- statistics
-# values is a list of sample and value pairs. Returns count, worst and the
-# sample that gave it, mean, sigma (n - 1), least and greatest.
+# A numeric worst is a centre, and the worst sample lies farthest from it
+# (a duty cycle against 50).
 proc spread::summary {values worst} {
     if {[llength $values] < 2} {
         Fail "a spread needs at least 2 samples, got [llength $values]"
@@ -71,6 +66,7 @@ proc spread::summary {values worst} {
         }
     }
 
+    # mean and sample sigma
     set numbers [lmap pair $values {lindex $pair 1}]
     set count [llength $numbers]
     set mean [expr {[tcl::mathop::+ {*}$numbers] / double($count)}]
@@ -80,6 +76,7 @@ proc spread::summary {values worst} {
     }
     set sigma [expr {sqrt($squares / ($count - 1))}]
 
+    # worst sample
     set worst_pair [lindex $values 0]
     foreach pair $values {
         set value [lindex $pair 1]
@@ -100,8 +97,8 @@ proc spread::summary {values worst} {
         greatest [tcl::mathfunc::max {*}$numbers]
 }
 
-# Every sample must have printed the figure, so that a failed sample is
-# never left out of the spread.
+# A sample without the figure fails the spread, to avoid leaving a failed
+# sample out.
 proc spread::collect {samples name} {
     set values {}
     foreach entry $samples {

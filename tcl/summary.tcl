@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # summary.tcl  labelled lo bench figures with the corner's conditions
 # ----------------------------------------------------------------------------
-# Usage: tclsh tcl/summary.tcl RUN_FOLDER BENCH CORNER
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 lassign $argv run bench corner
@@ -32,7 +31,7 @@ proc corner_conditions {path name} {
 }
 
 # ---------------------------------------------------------------- figures
-# deck figures in run.log, post script figures in post.log
+# figures from run.log and post.log
 proc run_figures {folder} {
     set figures {}
     foreach name {run.log post.log} {
@@ -63,6 +62,7 @@ foreach name {lock_code lock_vctrl_v lock_mhz ratio amplitude_mvpp
     }
 }
 
+# ---------------------------------------------------------------- table
 set rows [list \
     "Corner"            [format "%s: %s, VDD %.2f V, VDDD %.2f V, %s C" $corner \
         [dict get $conditions process] [dict get $conditions vdd] \

@@ -4,7 +4,7 @@
 source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval window {
-    # VCTRL pin against its source at a valid window
+    # VCTRL pin off its source
     variable pin_offset_max 1e-4
 
     # lock point
@@ -12,9 +12,7 @@ namespace eval window {
     variable lock_offset_max 2e6
 }
 
-# Applies the validity rule of the benches to the window from..to of a wave
-# table with columns lo and a1b1, and vpin and vsrc where VCTRL was stepped.
-# Returns the worst per-cycle LO amplitude in Vpp, or raises an error.
+# validity rule, worst LO Vpp
 proc window::valid {wave from to} {
     variable pin_offset_max
     set t [measure::column $wave time]
@@ -41,15 +39,14 @@ proc window::valid {wave from to} {
     return $lo_pp
 }
 
-# x3 frequency of a valid window, in Hz
+# x3 of a valid window
 proc window::x3_frequency {wave from to} {
     valid $wave $from $to
     measure::frequency [measure::column $wave time] \
         [measure::column $wave lo] -from $from -to $to -min_pp 0.05
 }
 
-# x3 frequency of the window middle..to, once it agrees with the window
-# from..middle within tolerance (Hz); a window still drifting fails
+# second half, once both agree
 proc window::settled {wave from middle to tolerance} {
     measure::Scalar settled tolerance $tolerance
     if {$tolerance <= 0} {
@@ -66,8 +63,8 @@ proc window::settled {wave from middle to tolerance} {
     return $last
 }
 
-# Lock frequency that lock_point.ngs wrote, in Hz. A lock more than 2 MHz
-# from 915 MHz fails, so no figure is judged away from the lock point.
+# A lock more than 2 MHz from 915 MHz fails, so no figure is judged away
+# from the lock point.
 proc window::lock {path} {
     variable lock_target
     variable lock_offset_max
@@ -82,7 +79,7 @@ proc window::lock {path} {
     return $frequency
 }
 
-# value of a dict keyed by voltages, found within 1 uV
+# dict value keyed by voltage
 proc window::at {table key} {
     dict for {name value} $table {
         if {abs($name - $key) < 1e-6} {

@@ -7,5 +7,5 @@ namespace import ::tcltest::*
 
 configure -testdir [file dirname [file normalize [info script]]] {*}$argv
 
-# runAllTests returns 1 when a test fails or a test file raises an error
+# 1 on any failure
 exit [runAllTests]

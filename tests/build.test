@@ -7,7 +7,7 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
-# Copy of the Makefile and the xschem sources in a scratch folder
+# scratch copy of the sources
 proc scratch {} {
     global root
     set dir [makeDirectory build_scratch]
@@ -22,9 +22,7 @@ proc make_in {dir args} {
     list $code $output
 }
 
-# ----------------------------------------------------------------------------
-# Kit
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- kit
 
 test kit-1.1 {an empty PDK_ROOT stops the build and names it} -body {
     set dir [scratch]
@@ -39,9 +37,7 @@ test kit-1.2 {a wrong kit path is printed} -body {
     list $code [string match "*PDK_ROOT=/nokit*" $output]
 } -result {1 1}
 
-# ----------------------------------------------------------------------------
-# Netlist
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- netlist
 
 test netlist-1.1 {a missing symbol leaves no netlist} -body {
     set dir [scratch]

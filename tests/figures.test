@@ -8,9 +8,7 @@ namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. tcl figures.tcl]
 
-# ----------------------------------------------------------------------------
-# Helpers
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- helpers
 
 proc within {expected actual} {
     lassign $expected value tolerance
@@ -26,8 +24,7 @@ proc table {columns} {
     return $table
 }
 
-# 915 MHz LO of 0.4 Vpp over 150 ns at 10 ps, its envelope rising linearly
-# from zero at start to full at start + rise
+# 915 MHz LO, linear envelope
 proc start_wave {start rise} {
     set pi [expr {acos(-1)}]
     set time {}
@@ -41,8 +38,7 @@ proc start_wave {start rise} {
     table [dict create time $time lo $lo]
 }
 
-# EN rising at 5 ns, VCORE rising 0 to 0.9 V over 5 to 45 ns, RUN high
-# from 10 ns until it falls at fall_at, the rings apart after release
+# release wave
 proc release_wave {fall_at {run_rises 0}} {
     set time {}
     foreach name {en run vcore a1b1} {
@@ -63,9 +59,7 @@ proc release_wave {fall_at {run_rises 0}} {
     table [dict create time $time en $en run $run vcore $vcore a1b1 $a1b1]
 }
 
-# ----------------------------------------------------------------------------
-# Start-up
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- start-up
 
 test envelope-1.1 {linear envelope over 50 ns reaches 90% at 45 ns} -body {
     figures::envelope_t90 [start_wave 10e-9 50e-9] lo 10e-9 0.01
@@ -107,9 +101,7 @@ test release-2.2 {a wave without RUN fails} -body {
     figures::release [table [dict create time {0 1 2} en {0 1 1}]]
 } -returnCodes error -match glob -result {*no column "run"*}
 
-# ----------------------------------------------------------------------------
-# Tuning curve
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- tuning curve
 
 set rising {0.0 800e6 0.1 800.2e6 0.2 850e6 0.3 880e6 0.4 900e6
             0.5 915e6 0.6 930e6 0.7 945e6 0.8 960e6 1.2 1100e6}
@@ -145,9 +137,7 @@ test tune-2.3 {an odd list fails} -body {
     figures::tune {0.0 800e6 0.5 915e6 0.8}
 } -returnCodes error -match glob -result {*pairs*}
 
-# ----------------------------------------------------------------------------
-# Pushing
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- pushing
 
 set supply_vdd  {1.14 1.32 1.32 1.14}
 set supply_vddd {1.14 1.32 1.14 1.32}
@@ -186,13 +176,11 @@ test pushing-2.3 {a garbled frequency fails} -body {
     figures::pushing $supply_vdd $supply_vddd {915 916 failed 918}
 } -returnCodes error -match glob -result {*non-number "failed"*}
 
-# ----------------------------------------------------------------------------
-# LDO loop gain
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- LDO loop gain
 
-# Two-port of a known loop: VCORE with G1 and C1 to ground, driven by a
-# transconductance gm from FB, FB with G2 to ground, and the top branch g
-# from VCORE to FB. Its loop gain is gm g / ((G1 + jwC1)(g + G2) + g G2).
+# In the known loop, gm from FB drives VCORE with G1 and C1 to ground, FB has
+# G2 to ground and the top branch g joins them. Its loop gain is
+# gm g / ((G1 + jwC1)(g + G2) + g G2).
 proc known_loop {frequency gm} {
     set G1 1e-3
     set C1 1e-12
@@ -243,9 +231,10 @@ test loop_gain-2.2 {a real number in place of a complex one fails} -body {
     figures::loop_gain 1 {0 0} {0 0} {1 0} {1 0} {0 0}
 } -returnCodes error -match glob -result {*not a complex*}
 
-# Gain of 1000 with a pole at 1 kHz and a delay: unity gain at 1 MHz with
-# the pole's phase near -90 deg. With tau = 100 ns: phase margin 54 deg, and
-# -180 deg near 2.5 MHz where the gain is 0.4, so the gain margin is 7.96 dB.
+# A gain of 1000 with a pole at 1 kHz crosses unity at 1 MHz, where the pole
+# gives near -90 deg. A delay of tau = 100 ns leaves a phase margin of 54 deg
+# and reaches -180 deg near 2.5 MHz at a gain of 0.4, so the gain margin is
+# 7.96 dB.
 proc delay_loop {tau {sign 1}} {
     set frequencies {}
     set loop {}

@@ -9,9 +9,7 @@ set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 source [file join $here .. tcl measure.tcl]
 
-# ----------------------------------------------------------------------------
-# Helpers
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- helpers
 
 # expected result is {value tolerance}
 proc within {expected actual} {
@@ -36,7 +34,7 @@ proc sine {frequency amplitude {offset 0.0} {cycles 10} {phase 0.3}} {
     list $t $v
 }
 
-# spectrum of 1 MHz bins up to 2 GHz, tones given as {MHz magnitude ...}
+# spectrum, 1 MHz bins
 proc spectrum {tones} {
     set frequencies {}
     set magnitudes {}
@@ -54,9 +52,7 @@ set fft  [measure::read_table [file join $cases rc_fft.txt]]
 set pulse_t [measure::column $tran time]
 set pulse_v [measure::column $tran v(in)]
 
-# ----------------------------------------------------------------------------
-# Tables
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- tables
 
 test read_table-1.1 {ngspice transient} -body {
     list [dict get $tran names] [llength [measure::column $tran v(out)]]
@@ -94,9 +90,7 @@ test column-2.1 {absent column} -body {
     measure::column $tran v(lo_p)
 } -returnCodes error -match glob -result {*no column "v(lo_p)"*}
 
-# ----------------------------------------------------------------------------
-# Crossings, frequency and duty
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- crossings, frequency and duty
 
 test crossings-1.1 {rising and falling edges in a window} -body {
     set t {0 1 2 3 4}
@@ -151,12 +145,10 @@ test duty-1.2 {inverted pulse train at a stated level} -body {
     measure::duty $pulse_t [lmap x $pulse_v {expr {1 - $x}}] 0.5 -from 1e-7
 } -match within -result {70 0.01}
 
-# ----------------------------------------------------------------------------
-# Amplitude and start-up
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- amplitude and start-up
 
 test amplitude-1.1 {worst and mean cycle of a stepped envelope} -body {
-    # amplitude doubles at the fifth rising crossing
+    # doubled from the fifth rise
     lassign [sine 915e6 0.2 0.0 10 0.0] t v
     set v [lmap time $t value $v {
         expr {$time < 5 / 915e6 ? $value : 2 * $value}
@@ -189,9 +181,7 @@ test t90-2.2 {final never reached} -body {
     measure::t90 {1e-9 2e-9 3e-9} {0.3 0.6 0.8} 0 1.0
 } -returnCodes error -match glob -result {*never settling*}
 
-# ----------------------------------------------------------------------------
-# Spectra
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- spectra
 
 test spectrum-1.1 {ngspice two-tone at -20 dBc} -body {
     measure::spectrum_dbc $fft 12.5e6 25e6
@@ -222,9 +212,7 @@ test sideband-1.2 {upper sideband larger} -body {
     measure::sideband_dbc [spectrum {905 0.003 915 1.0 925 0.02}] 915e6 10e6
 } -match within -result {-33.979 1e-3}
 
-# ----------------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- figures
 
 test ratio-1.1 {LO over ring} -body {
     measure::ratio 915e6 305e6

@@ -11,7 +11,7 @@ source [file join $root layout rules.tcl]
 set scratch [makeDirectory rules_layouts]
 set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 
-# Draws boxes {layer llx lly urx ury} in um with Magic and returns the GDS.
+# boxes in um to GDS
 proc draw {name boxes} {
     global scratch magicrc
     set script [file join $scratch $name.tcl]
@@ -29,7 +29,7 @@ proc draw {name boxes} {
     return [file join $scratch $name.gds]
 }
 
-# Violations of one rule, with every other rule required at zero.
+# one rule, others at zero
 proc only {gds rule} {
     set counts [rules::count $gds]
     dict for {name number} $counts {
@@ -40,7 +40,7 @@ proc only {gds rule} {
     dict get $counts $rule
 }
 
-# Two parallel lines, the first of a given width, a given space apart.
+# two parallel lines
 proc pair {layer width narrow space run} {
     set top [expr {$width + $space}]
     list [list $layer 0 0 $run $width] \

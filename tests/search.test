@@ -14,8 +14,7 @@ proc within {expected actual} {
 }
 customMatch within within
 
-# Runs a case deck from the project root and returns its exit code and the
-# figures it echoed as a dict. ngspice missing is an error, never a pass.
+# missing ngspice is an error
 proc search {name} {
     global root here
     set deck [file join $here cases search_$name.sp]
@@ -111,7 +110,7 @@ test search-5.2 {run_to ends at its spare whether its stop holds or is passed} -
 
 test search-6.1 {a curve flattening towards cut-in locks within 1 MHz in three steps} -body {
     set figures [search lock]
-    # lock_point.ngs writes lock.txt where ngspice runs, the project's root
+    # lock.txt lands in the root
     file delete [file join $root lock.txt]
     list [dict get $figures status] \
         [expr {abs([dict get $figures frequency] - 915e6) < 1e6}] \

@@ -14,8 +14,7 @@ proc within {expected actual} {
 }
 customMatch within within
 
-# A bench folder under the temporary directory with one sample folder per
-# entry of logs, each holding a run.log with that text.
+# bench folder of sample logs
 proc bench {name logs} {
     set bench [makeDirectory $name]
     set number 0
@@ -30,9 +29,7 @@ proc bench {name logs} {
     return $bench
 }
 
-# ----------------------------------------------------------------------------
-# Known answers
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- known answers
 
 # 2, 4, 4, 4, 5, 5, 7, 9 has mean 5 and sample sigma sqrt(32 / 7)
 set eight {{1 2} {2 4} {3 4} {4 4} {5 5} {6 5} {7 7} {8 9}}
@@ -50,9 +47,7 @@ test spread-1.3 {least and greatest} -body {
     list [dict get $result least] [dict get $result greatest]
 } -result {2 9}
 
-# ----------------------------------------------------------------------------
-# Worst sample, unequal values in both orders
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- worst sample
 
 test spread-2.1 {max worst, rising order} -body {
     dict get [spread::summary {{1 -45} {2 -38} {3 -41}} max] sample
@@ -75,9 +70,7 @@ test spread-2.5 {centre worst, above the centre} -body {
     dict get [spread::summary {{1 47.5} {2 53} {3 49.5}} 50] sample
 } -result 2
 
-# ----------------------------------------------------------------------------
-# Sample folders
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- sample folders
 
 test spread-3.1 {figures read from every sample, in sample order} -body {
     set samples [spread::samples [bench ordered \
@@ -95,9 +88,7 @@ test spread-3.2 {samples 2 and 10 sort as numbers} -body {
     }
 } -result {1 2 3 4 5 6 7 8 9 10}
 
-# ----------------------------------------------------------------------------
-# Missing or garbled input
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- missing or garbled input
 
 test spread-4.1 {a sample without the figure fails} -body {
     spread::collect [spread::samples [bench missing \

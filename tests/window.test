@@ -9,9 +9,7 @@ set here [file dirname [file normalize [info script]]]
 set cases [file join $here cases]
 source [file join $here .. tcl window.tcl]
 
-# ----------------------------------------------------------------------------
-# Helpers
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- helpers
 
 proc within {expected actual} {
     lassign $expected value tolerance
@@ -19,9 +17,7 @@ proc within {expected actual} {
 }
 customMatch within within
 
-# Wave table of 60 ns at 10 ps: an x3 sine of lo_pp into lo, rising by
-# chirp Hz/s, an f0 square of ring_pp into a1b1, and VCTRL pin and source
-# apart by offset.
+# wave table at 10 ps
 proc wave {lo_pp ring_pp {offset 0.0} {f3 915e6} {chirp 0.0}} {
     set pi [expr {acos(-1)}]
     set columns {time lo a1b1 vpin vsrc}
@@ -45,9 +41,7 @@ proc wave {lo_pp ring_pp {offset 0.0} {f3 915e6} {chirp 0.0}} {
     return $table
 }
 
-# ----------------------------------------------------------------------------
-# Known answers
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- known answers
 
 test window-1.1 {x3 frequency of a valid window} -body {
     window::x3_frequency [wave 0.4 1.8] 5e-9 55e-9
@@ -65,9 +59,7 @@ test window-1.4 {a voltage key is found within 1 uV} -body {
     window::at [dict create 0.3 1.0 0.30000000000000004 2.0 0.5 3.0] 0.5
 } -result 3.0
 
-# ----------------------------------------------------------------------------
-# Windows that must be rejected
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- rejected windows
 
 test window-2.1 {a dead LO residue fails} -body {
     window::x3_frequency [wave 1e-6 1.8] 5e-9 55e-9
@@ -89,9 +81,7 @@ test window-2.5 {a missing point fails} -body {
     window::at [dict create 0.3 1.0] 0.4
 } -returnCodes error -match glob -result {*no point*}
 
-# ----------------------------------------------------------------------------
-# In-phase guard and LO floor, either side of each limit
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- in-phase guard and LO floor
 
 test window-3.1 {A1 minus B1 at 0.9 Vpp fails} -body {
     window::valid [wave 0.4 0.9] 5e-9 55e-9
@@ -109,9 +99,7 @@ test window-3.4 {an LO of 150 mVpp passes} -body {
     window::valid [wave 0.15 1.8] 5e-9 55e-9
 } -match within -result {0.15 0.002}
 
-# ----------------------------------------------------------------------------
-# Settling rule
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- settling rule
 
 test window-4.1 {a steady window is settled} -body {
     window::settled [wave 0.4 1.8] 5e-9 30e-9 55e-9 0.1e6
@@ -137,9 +125,7 @@ test window-4.6 {a garbled tolerance fails} -body {
     window::settled [wave 0.4 1.8] 5e-9 30e-9 55e-9 fast
 } -returnCodes error -match glob -result {*not a number}
 
-# ----------------------------------------------------------------------------
-# Lock point
-# ----------------------------------------------------------------------------
+# ---------------------------------------------------------------- lock point
 
 test window-5.1 {a lock 0.8 MHz low passes} -body {
     window::lock [file join $cases lock_914.txt]

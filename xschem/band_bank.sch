@@ -6,9 +6,9 @@ S {}
 E {}
 T {------------------------------------------------------------
 band_bank.sch  binary cap_cmim bank on the six ring nodes
-------------------------------------------------------------
-Typed out by band_bank.tcl, do not edit by hand.} -40 -300 0 0 0.4 0.4 {}
-T {unit cap_cmim 4.8u x 4.8u, 30.6 fF a step on the drawn bank at typ, with
+------------------------------------------------------------} -40 -300 0 0 0.4 0.4 {}
+T {Edit band_bank.tcl instead, since it types out this sheet.} 520 -300 0 0 0.25 0.25 {}
+T {Unit cap_cmim 4.8u x 4.8u, 30.6 fF a step on the drawn bank at typ and
 66.7 fF at code 0. At VCTRL 0.5 V the drawn core lands 915 MHz on code 1 (slow_cold),
 3 (typ) and 6 (fast_hot), one code from either end (band_plan, extracted).
 Every unit has a switch and a keeper of its own, drawn beside its plate, so

@@ -2,19 +2,24 @@
 # ----------------------------------------------------------------------------
 # band_bank.tcl  types out band_bank.sch
 # ----------------------------------------------------------------------------
-# Run from this folder: tclsh band_bank.tcl > band_bank.sch
+# Run by hand in this folder (tclsh band_bank.tcl > band_bank.sch), since
+# make only netlists the sheet.
 
 set nodes {A1 A2 A3 B1 B2 B3}
+
+# sizes, also read by layout
 set unit_um  4.8
 set switch_w 1.4
 set label    0
 
+# numbered pin label
 proc pin_label {x y net {flip 1}} {
     global label
     incr label
     return "C {lab_pin.sym} $x $y 0 $flip {name=l$label lab=$net}"
 }
 
+# ---------------------------------------------------------------- header and notes
 puts {v {xschem version=3.4.7 file_version=1.2}}
 puts {G {}}
 puts {K {}}
@@ -23,9 +28,9 @@ puts {S {}}
 puts {E {}}
 puts {T {------------------------------------------------------------
 band_bank.sch  binary cap_cmim bank on the six ring nodes
-------------------------------------------------------------
-Typed out by band_bank.tcl, do not edit by hand.} -40 -300 0 0 0.4 0.4 {}}
-puts "T {unit cap_cmim ${unit_um}u x ${unit_um}u, 30.6 fF a step on the drawn bank at typ, with
+------------------------------------------------------------} -40 -300 0 0 0.4 0.4 {}}
+puts {T {Edit band_bank.tcl instead, since it types out this sheet.} 520 -300 0 0 0.25 0.25 {}}
+puts "T {Unit cap_cmim ${unit_um}u x ${unit_um}u, 30.6 fF a step on the drawn bank at typ and
 66.7 fF at code 0. At VCTRL 0.5 V the drawn core lands 915 MHz on code 1 (slow_cold),
 3 (typ) and 6 (fast_hot), one code from either end (band_plan, extracted).
 Every unit has a switch and a keeper of its own, drawn beside its plate, so

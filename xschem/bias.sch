@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {==============================================================
- bias.sch    bias mirrors, VCTRL converter and start release
-==============================================================} -560 -700 0 0 0.4 0.4 {}
+T {------------------------------------------------------------
+bias.sch  bias mirrors, VCTRL converter and start release
+------------------------------------------------------------} -560 -700 0 0 0.4 0.4 {}
 T {ports} -540 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -520 -520 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -520 -490 0 0 {name=p2 lab=VCORE}
@@ -497,11 +497,11 @@ N 3540 340 3540 370 {lab=VLAG}
 C {devices/lab_pin.sym} 3540 340 0 0 {name=li2 sig_type=std_logic lab=VLAG}
 C {sg13g2_pr/cap_cmim.sym} 3540 400 0 0 {name=C_LAG model=cap_cmim w=18.4e-6 l=18.4e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 3540 430 0 0 {name=li3 sig_type=std_logic lab=VSS}
-T {90 kohm and 0.5 pF: VLAG trails
+T {90 kohm and 0.5 pF. VLAG trails
 VREF by 45 ns, 70 mV behind a
 400 ns ramp, and comes within
 25 mV of a VREF step in 150 ns,
-before VCORE is up from 0 V} 3420 460 0 0 0.2 0.2 {}
+before VCORE is up from 0 V.} 3420 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3700 260 0 0 {name=MP_RM l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3720 230 0 1 {name=li4 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 3720 260 0 1 {name=li5 sig_type=std_logic lab=VDD}

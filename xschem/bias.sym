@@ -11,6 +11,9 @@ template="name=x1"
 V {}
 S {}
 E {}
+T {------------------------------------------------------------
+bias.sym  symbol of the bias and start release block
+------------------------------------------------------------} -122 -120 0 0 0.2 0.2 {hide=instance}
 L 4 -100 -20 100 -20 {}
 L 4 -100 140 100 140 {}
 L 4 -100 -20 -100 140 {}

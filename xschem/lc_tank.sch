@@ -9,9 +9,9 @@ lc_tank.sch  centre-tapped x3 tank between SA and SB
 ------------------------------------------------------------} -40 -300 0 0 0.4 0.4 {}
 T {The inductor has no kit model. tank_inductor is a
 hand-written subcircuit loaded by the simulator setup.} 100 -150 0 0 0.25 0.25 {}
-T {28u x 28u (1.18 pF): with the inductor's shunt C, the
+T {28u x 28u (1.18 pF). With the inductor's shunt C, the
 ring's source junctions and the buffer input the tank
-holds 1.51 pF differential and resonates near 915 MHz} 100 40 0 0 0.25 0.25 {}
+holds 1.51 pF differential and resonates near 915 MHz.} 100 40 0 0 0.25 0.25 {}
 C {tank_inductor.sym} 0 0 0 0 {name=L1 spiceprefix=X}
 C {lab_pin.sym} 0 -80 0 0 {name=l1 lab=SA}
 C {lab_pin.sym} 0 80 0 0 {name=l2 lab=SB}

@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {==============================================================
- ldo.sch    capless core regulator, VCORE 0.9 V
-==============================================================} -560 -700 0 0 0.4 0.4 {}
+T {------------------------------------------------------------
+ldo.sch  capless core regulator, VCORE 0.9 V
+------------------------------------------------------------} -560 -700 0 0 0.4 0.4 {}
 T {ports} -540 -560 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -520 -520 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -520 -490 0 0 {name=p2 lab=VCORE}

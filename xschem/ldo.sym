@@ -11,6 +11,9 @@ template="name=x1"
 V {}
 S {}
 E {}
+T {------------------------------------------------------------
+ldo.sym  symbol of the core regulator
+------------------------------------------------------------} -122 -120 0 0 0.2 0.2 {hide=instance}
 L 4 -100 -20 100 -20 {}
 L 4 -100 80 100 80 {}
 L 4 -100 -20 -100 80 {}

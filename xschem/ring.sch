@@ -10,13 +10,13 @@ ring.sch  coupled three-stage rings A and B
 T {stage 1} 0 -300 0 0 0.4 0.4 {}
 T {stage 2} 400 -300 0 0 0.4 0.4 {}
 T {stage 3} 800 -300 0 0 0.4 0.4 {}
-T {tuning 5.6u/0.5u ng=4: 2.8:1 mirror of the
-VTUNE diode (2u/0.5u ng=2) in bias} 1000 -180 0 0 0.25 0.25 {}
-T {cross pair 6.8u/0.2u: holds A and B at 180 deg
-and wins over the in-phase mode} 1000 -20 0 0 0.25 0.25 {}
-T {drivers 9.6u/0.2u: sources on SA or SB, sized to hold
-305 MHz with the drawn wiring, bank and routes on every node} 1000 180 0 0 0.25 0.25 {}
-T {hold devices on every node so all six see the same load.
+T {Tuning devices 5.6u/0.5u ng=4, a 2.8:1 mirror of
+the VTUNE diode (2u/0.5u ng=2) in bias.} 1000 -180 0 0 0.25 0.25 {}
+T {Cross pair 6.8u/0.2u. It holds A and B at 180 deg
+and wins over the in-phase mode.} 1000 -20 0 0 0.25 0.25 {}
+T {Drivers 9.6u/0.2u with sources on SA or SB, sized to hold
+305 MHz with the drawn wiring, bank and routes on every node.} 1000 180 0 0 0.25 0.25 {}
+T {Hold devices on every node, so all six see the same load.
 RUN drives the nMOS on A1 and B3 and RUNB the pMOS on B1. Both
 nMOS holds pull low against a cross-pair pMOS at most, so 4u/0.13u
 wins at every corner. Holding B3 low turns off B1's driver, so B1

@@ -7,6 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
+T {------------------------------------------------------------
+ring.sym  symbol of the coupled three-stage rings
+------------------------------------------------------------} -142 -250 0 0 0.2 0.2 {hide=instance}
 L 4 -120 -140 120 -140 {}
 L 4 120 -140 120 140 {}
 L 4 120 140 -120 140 {}

@@ -7,6 +7,9 @@ template="name=L1 spiceprefix=X"
 V {}
 S {}
 E {}
+T {------------------------------------------------------------
+tank_inductor.sym  primitive of the centre-tapped tank inductor
+------------------------------------------------------------} -2 -162 0 0 0.2 0.2 {hide=instance}
 L 4 0 -80 0 -60 {}
 L 4 0 60 0 80 {}
 L 4 0 0 30 0 {}

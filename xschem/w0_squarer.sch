@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {==============================================================
- w0_squarer.sch    w0 squarer, A against B, parked by RUNB
-==============================================================} -580 -460 0 0 0.4 0.4 {}
+T {------------------------------------------------------------
+w0_squarer.sch  w0 squarer, A against B, parked by RUNB
+------------------------------------------------------------} -580 -460 0 0 0.4 0.4 {}
 T {ports} -560 -320 0 0 0.3 0.3 {}
 T {A path} -420 -180 0 0 0.3 0.3 {}
 T {B path} -420 130 0 0 0.3 0.3 {}

@@ -7,6 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
+T {------------------------------------------------------------
+w0_squarer.sym  symbol of the w0 squarer
+------------------------------------------------------------} -102 -162 0 0 0.2 0.2 {hide=instance}
 L 4 -80 -60 80 -60 {}
 L 4 80 -60 80 60 {}
 L 4 80 60 -80 60 {}

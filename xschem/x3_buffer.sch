@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {==============================================================
- x3_buffer.sch    x3 LO buffer, AC-coupled resistor-loaded pair
-==============================================================} -700 -560 0 0 0.4 0.4 {}
+T {------------------------------------------------------------
+x3_buffer.sch  x3 LO buffer, AC-coupled resistor-loaded pair
+------------------------------------------------------------} -700 -560 0 0 0.4 0.4 {}
 T {ports} -680 -440 0 0 0.3 0.3 {}
 T {input coupling} -240 -230 0 0 0.3 0.3 {}
 T {pair and loads} -20 -340 0 0 0.3 0.3 {}

@@ -7,6 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
+T {------------------------------------------------------------
+x3_buffer.sym  symbol of the x3 LO buffer
+------------------------------------------------------------} -122 -182 0 0 0.2 0.2 {hide=instance}
 L 4 -100 -80 100 -80 {}
 L 4 100 -80 100 80 {}
 L 4 100 80 -100 80 {}

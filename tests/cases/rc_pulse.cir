@@ -2,15 +2,14 @@ RC low-pass with a 30 percent pulse train and a two-tone source
 * ----------------------------------------------------------------------------
 * rc_pulse.cir  generator of the real wrdata test inputs
 * ----------------------------------------------------------------------------
-* This deck made rc_tran.txt and rc_fft.txt with ngspice 45. Run it from this
-* folder with "ngspice -b rc_pulse.cir" to make them again.
+* Made rc_tran.txt and rc_fft.txt with ngspice 45, run from this folder.
 
-* pulse train, 12.5 MHz, 24 ns high at mid level
+* 12.5 MHz pulse train
 V1 in 0 PULSE(0 1 0 1n 1n 23n 80n)
 R1 in out 1k
 C1 out 0 10p
 
-* 1 V at 12.5 MHz plus 0.1 V at 25 MHz, so the second tone is at -20 dBc
+* second tone at -20 dBc
 V2 tone mid SIN(0 1 12.5meg)
 V3 mid 0 SIN(0 0.1 25meg)
 R2 tone 0 1k

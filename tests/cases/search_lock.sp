@@ -2,13 +2,15 @@ search test: lock point on a curve that flattens towards cut-in
 * ----------------------------------------------------------------------------
 * search_lock.sp  lock point on a stand-in tuning curve
 * ----------------------------------------------------------------------------
-* x3 = 907 MHz + 600 MHz/V2 (VCTRL - 0.25 V)^2 above 0.25 V, the shape read
-* at slow_cold on the drawn core: 944.5 MHz at 0.5 V, 915 MHz at 0.365 V.
-* The phase is the integral of the ring frequency on a 1 F capacitor.
+
+* fixture VCTRL source
 vctrl   vctrl_src  0          0.5
 rvctrl  vctrl_src  vctrl_pin  500
 cvctrl  vctrl_pin  0          20p
 
+* x3 = 907 MHz + 600 MHz/V2 (VCTRL - 0.25 V)^2 above 0.25 V, the shape read
+* at slow_cold on the drawn core, gives 944.5 MHz at 0.5 V and 915 MHz at
+* 0.365 V. The phase is the integral of the ring frequency on a 1 F capacitor.
 .subckt lock_ring out vctrl
 bfreq   0      phase  i = (907e6 + 600e6 * pow(max(v(vctrl) - 0.25, 0), 2)) / 3
 cphase  phase  0      1

@@ -2,7 +2,7 @@ search test: VCTRL step
 * ----------------------------------------------------------------------------
 * search_vctrl.sp  VCTRL step through vctrl_step.ngs
 * ----------------------------------------------------------------------------
-* The fixture's 500 ohm and 20 pF, with 60 fF of gate on the pin
+* fixture RC, 60 fF gate
 vctrl   vctrl_src  0          0.5
 rvctrl  vctrl_src  vctrl_pin  500
 cvctrl  vctrl_pin  0          20p
