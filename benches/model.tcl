@@ -24,12 +24,12 @@ cd $env(SIGNOFF_DIR)
 
 # ---------------------------------------------------------------- settings
 # fit points as VCTRL of the tuning curve, held-out points and code
-set fit_vctrl      {0.2 0.4 0.6 0.8}
+set fit_vctrl      {0.2 0.5 0.8}
 set fit_codes      {0 1 3 4 5}
 set core_code      3
 set core_step      0.01
 set compare_code   2
-set compare_vctrl  {0.5 0.3 0.7}
+set compare_vctrl  {0.45 0.3 0.7}
 set imbalance      2e-15
 set load_estimate  0.6e-3
 
@@ -111,7 +111,7 @@ foreach index {0 1 2} {
     set table [measure::read_table [file join bias bias_$index.txt]]
     set sweep [measure::column $table v-sweep]
     set last [lsearch -real -bisect $sweep [expr {$vdd + 1e-9}]]
-    foreach column {v-sweep vsg tuning buffer} {
+    foreach column {v-sweep vsg tuning buffer supply} {
         set bias($index,$column) [lrange [measure::column $table $column] 0 $last]
     }
 }
@@ -127,6 +127,7 @@ set current_mid  [fit::interpolate $vctrl_sweep $bias(0,tuning) 0.5]
 dict set parameters current_line [expr {($current_high - $current_low) / 0.12 / $current_mid}]
 dict set parameters supply_reference $vdd
 set buffer_current [fit::interpolate $vctrl_sweep $bias(0,buffer) 0.5]
+set supply_estimate [fit::interpolate $vctrl_sweep $bias(0,supply) 0.5]
 
 # VCORE against load and VDD
 set load  [measure::read_table [file join bias core_load.txt]]
@@ -147,7 +148,7 @@ foreach vctrl $fit_vctrl {
 }
 
 # ---------------------------------------------------------------- core runs
-proc core_run {code tunes core core_fourth} {
+proc core_run {code tunes core {core_fourth ""}} {
     global buffer_current
     set values [band_bits $code]
     dict set values buffer_current $buffer_current
@@ -155,8 +156,15 @@ proc core_run {code tunes core core_fourth} {
     dict set values tune_voltage [lindex $tunes 0]
     dict set values tune_second  [lindex $tunes 1]
     dict set values tune_third   [lindex $tunes 2]
-    dict set values tune_fourth  [lindex $tunes 3]
-    dict set values core_fourth  $core_fourth
+    if {$core_fourth eq ""} {
+        dict set values fourth_point 0
+        dict set values tune_fourth  [lindex $tunes 2]
+        dict set values core_fourth  $core
+    } else {
+        dict set values fourth_point 1
+        dict set values tune_fourth  [lindex $tunes 3]
+        dict set values core_fourth  $core_fourth
+    }
     run_deck core_$code model_core.sp [parameter_lines $values]
 }
 
@@ -167,7 +175,7 @@ proc core_points {code tunes} {
     set wave [measure::read_table [file join core_$code core_wave.txt]]
     set t [measure::column $wave time]
     set points {}
-    foreach window $core_windows tune $tunes {
+    foreach window [lrange $core_windows 0 [llength $tunes]-1] tune $tunes {
         lassign $window from to
         set middle [expr {($from + $to) / 2}]
         set rough [window::x3_frequency $wave $from $middle]
@@ -175,14 +183,15 @@ proc core_points {code tunes} {
             [expr {$core_tolerance * $rough}]]
         set amplitude [expr {[measure::amplitude_pp $t [measure::column $wave lo] \
             -from $from -to $to -mean -min_pp 0.01] / 2}]
-        set sums {vsg 0.0 core 0.0 icore 0.0}
+        set sums {vsg 0.0 core 0.0 icore 0.0 idigital 0.0}
         set count 0
         foreach time $t vsg [measure::column $wave vsg] core [measure::column $wave core] \
-                icore [measure::column $wave icore] {
+                icore [measure::column $wave icore] \
+                idigital [measure::column $wave idigital] {
             if {$time >= $from && $time <= $to} {
-                dict set sums vsg   [expr {[dict get $sums vsg] + $vsg}]
-                dict set sums core  [expr {[dict get $sums core] + $core}]
-                dict set sums icore [expr {[dict get $sums icore] + $icore}]
+                foreach name {vsg core icore idigital} {
+                    dict set sums $name [expr {[dict get $sums $name] + [set $name]}]
+                }
                 incr count
             }
         }
@@ -192,7 +201,7 @@ proc core_points {code tunes} {
                 $from..$to s, not $tune V"
         }
         lappend points [list $frequency $amplitude [expr {[dict get $sums core] / $count}] \
-            [expr {[dict get $sums icore] / $count}]]
+            [expr {[dict get $sums icore] / $count}] [expr {[dict get $sums idigital] / $count}]]
     }
     return $points
 }
@@ -201,26 +210,28 @@ set ring_points {}
 set amplitude_points {}
 set core_currents {}
 set core_voltages {}
+set digital_currents {}
 foreach code $fit_codes {
     if {$code == $core_code} {
-        set tunes [lreplace $fit_vsg end end [lindex $fit_vsg 2]]
-        set currents [lreplace $fit_current end end [lindex $fit_current 2]]
+        set tunes [concat $fit_vsg [lindex $fit_vsg 1]]
+        set currents [concat $fit_current [lindex $fit_current 1]]
         core_run $code $tunes $core_estimate [expr {$core_estimate + $core_step}]
     } else {
         set tunes $fit_vsg
         set currents $fit_current
-        core_run $code $tunes $core_estimate $core_estimate
+        core_run $code $tunes $core_estimate
     }
     set index 0
     foreach point [core_points $code $tunes] current $currents {
-        lassign $point frequency amplitude core icore
-        if {$code == $core_code && $index == 3} {
+        lassign $point frequency amplitude core icore idigital
+        if {$index == 3} {
             set core_point [list $current $code $core $frequency]
         } else {
             lappend ring_points [list $current $code $frequency]
             lappend amplitude_points [list $frequency $current $amplitude]
             lappend core_currents $icore
             lappend core_voltages $core
+            lappend digital_currents $idigital
         }
         incr index
     }
@@ -241,6 +252,11 @@ dict set parameters core_gain [model::fit_core_gain $parameters $current $code $
 dict set parameters core_reference_voltage [fit::interpolate $loads $cores $core_current]
 set parameters [dict merge $parameters [model::fit_amplitude $amplitude_points]]
 
+# supply currents, the LDO's load taken at the core's own current
+dict set parameters supply_current [expr {$supply_estimate - $load_estimate + $core_current}]
+dict set parameters digital_current [expr {[tcl::mathop::+ {*}$digital_currents] \
+    / [llength $digital_currents]}]
+
 set band_step [model::band_step_min $parameters 0.5 $vdd]
 
 puts [format "converter_worst_ua = %.3f" $converter_worst]
@@ -257,6 +273,8 @@ puts [format "pull_mhz = %.2f" [expr {[dict get $parameters pull] / 1e6}]]
 puts [format "core_gain_per_v = %.3f" [dict get $parameters core_gain]]
 puts [format "core_v = %.4f" [dict get $parameters core_reference_voltage]]
 puts [format "core_current_ma = %.4f" [expr {$core_current * 1e3}]]
+puts [format "supply_current_ma = %.4f" [expr {[dict get $parameters supply_current] * 1e3}]]
+puts [format "digital_current_ma = %.4f" [expr {[dict get $parameters digital_current] * 1e3}]]
 puts [format "amplitude_peak_mv = %.1f" [expr {[dict get $parameters amplitude_peak] * 1e3}]]
 puts [format "amplitude_mhz = %.2f" [expr {[dict get $parameters amplitude_frequency] / 1e6}]]
 

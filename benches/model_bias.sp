@@ -27,7 +27,7 @@ iload   vcore      0          {load_current}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vcore) v(vtune) @n.xbias.xmp_tune.nsg13_lv_pmos[ids] i(vibuf)
+save v(vcore) v(vtune) @n.xbias.xmp_tune.nsg13_lv_pmos[ids] i(vibuf) i(vvdd)
 
 * tuning current against VCTRL at the corner's VDD and 60 mV either side
 compose supply_offsets values 0 (-0.06) 0.06
@@ -39,7 +39,8 @@ foreach supply_index 0 1 2
   let tuning = @n.xbias.xmp_tune.nsg13_lv_pmos[ids]
   let core   = v(vcore)
   let buffer = i(vibuf)
-  wrdata bias_{$supply_index}.txt vsg tuning core buffer
+  let supply = -i(vvdd)
+  wrdata bias_{$supply_index}.txt vsg tuning core buffer supply
 end
 
 * VCORE against VDD, 100 mV either side

@@ -490,22 +490,27 @@ try {
 
     # Lock point. Unless the code is given, the first transient predicts the
     # code and tuning voltage that put x3 at 915 MHz, with x3 going as
-    # 1 / (1 + 0.18 code) across the codes, and the core runs again there.
-    if {!$given} {
-        lassign [noise::lock_guess $f3 $k_tune $code $tune_voltage \
-            $lock_target $band_ratio $tune_range] next_code next_tune
-        if {$next_code != $code
-                || abs($f3 - $lock_target) > $lock_tolerance * $lock_target} {
-            set code $next_code
-            set tune_voltage $next_tune
-            set transient [Transient $root $header $netlist $tune_voltage \
-                [Bits $code]]
-            set points [dict get $transient points]
-            set nominal [dict get $points nominal]
-            set f3 [dict get $nominal all]
-            set k_tune [noise::sensitivity $f3 [dict get $points tune all] \
-                [expr {[dict get $points tune tune] - [dict get $nominal tune]}]]
+    # 1 / (1 + 0.18 code) across the codes, and a third corrects the tuning
+    # voltage alone, three transients at most.
+    set runs 1
+    while {!$given && $runs < 3
+            && abs($f3 - $lock_target) > $lock_tolerance * $lock_target} {
+        if {$runs == 1} {
+            lassign [noise::lock_guess $f3 $k_tune $code $tune_voltage \
+                $lock_target $band_ratio $tune_range] code tune_voltage
+        } else {
+            lassign $tune_range low high
+            set tune_voltage [expr {min(max($tune_voltage
+                + ($lock_target - $f3) / $k_tune, $low), $high)}]
         }
+        set transient [Transient $root $header $netlist $tune_voltage \
+            [Bits $code]]
+        set points [dict get $transient points]
+        set nominal [dict get $points nominal]
+        set f3 [dict get $nominal all]
+        set k_tune [noise::sensitivity $f3 [dict get $points tune all] \
+            [expr {[dict get $points tune tune] - [dict get $nominal tune]}]]
+        incr runs
     }
     set bits [Bits $code]
     set vcore_step [expr {[dict get $points core vcore]
