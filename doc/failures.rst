@@ -477,3 +477,17 @@ so a system with integer coefficients came out wrong by 4 in the sum of its
 errors. The ring fit had not shown it, since its matrices hold reals. The
 known-answer test (fit.test, solve-1) found it, and every division is now in
 floating point.
+
+9.6 Band fit lost on the planted fault
+--------------------------------------
+
+In the CI run of commit b7b17c7 the planted fault (BAND0 and BAND1 swapped
+at the bank) read -12.60 and -14.48% at typ and fast_hot, but at slow_cold
+the ring fit ran out of its 400 iterations, so the row gave no value there
+and the faults check failed. The fit started from binary band weights of 2
+and 4, far from the swapped bank's 0.5 and 2, and on a swapped test case
+it stopped in a wrong basin 6.5% off. The fit now also starts from weights
+read off the points against code 0 at each current, keeps the start with
+the lower cost and allows 1000 iterations. The swapped test case comes back
+exactly (fit.test, ring-4), and the fault at slow_cold reads -12.53%
+(signoff sim of the patched copy).

@@ -206,16 +206,21 @@ proc model::fit_ring {points} {
         fit::Numbers fit_ring "point" $point
     }
 
-    # start: the free ring by linear least squares with nominal weights
-    set unit 0.18
+    # Band start from the points of each current against code 0 there:
+    # f(0) / f(code) - 1 = c band, with the tank's pull left out.
     set normal [lrepeat 3 [lrepeat 3 0.0]]
     set right  [lrepeat 3 0.0]
+    set pairs 0
     foreach point $points {
         lassign $point current code frequency
-        set i [expr {$current * 1e6}]
-        set band [expr {($code & 1) + 2 * (($code >> 1) & 1) + 4 * (($code >> 2) & 1)}]
-        set y [expr {$frequency * 1e-6 * (1.0 + $unit * $band)}]
-        set basis [list 1.0 $i [expr {$i * $i}]]
+        set base [lsearch -inline -index 1 [lsearch -all -inline -real -index 0 \
+            $points $current] 0]
+        if {$code == 0 || $base eq ""} {
+            continue
+        }
+        set y [expr {[lindex $base 2] / $frequency - 1.0}]
+        set basis [list [expr {$code & 1}] [expr {($code >> 1) & 1}] \
+            [expr {($code >> 2) & 1}]]
         for {set row 0} {$row < 3} {incr row} {
             for {set column 0} {$column < 3} {incr column} {
                 lset normal $row $column [expr {[lindex $normal $row $column] \
@@ -223,10 +228,56 @@ proc model::fit_ring {points} {
             }
             lset right $row [expr {[lindex $right $row] + [lindex $basis $row] * $y}]
         }
+        incr pairs
     }
-    lassign [fit::solve $normal $right] f0 slope curvature
-    set start [list $f0 $slope $curvature $unit 2.0 4.0 100.0 -0.01 915.0 3.0]
-    set result [fit::levenberg [list model::RingResiduals $points] $start 400]
+    set starts {{0.18 2.0 4.0}}
+    if {$pairs >= 3 && ![catch {fit::solve $normal $right} bits]} {
+        lassign $bits unit weight1 weight2
+        if {$unit > 0} {
+            set starts [linsert $starts 0 [list $unit [expr {$weight1 / $unit}] \
+                [expr {$weight2 / $unit}]]]
+        }
+    }
+
+    # Each band start gets the free ring by linear least squares, and the
+    # fit with the lower cost is kept, so a start in the wrong basin does not
+    # decide the weights.
+    set best ""
+    set failures {}
+    foreach band_start $starts {
+        lassign $band_start unit weight1 weight2
+        set normal [lrepeat 3 [lrepeat 3 0.0]]
+        set right  [lrepeat 3 0.0]
+        foreach point $points {
+            lassign $point current code frequency
+            set i [expr {$current * 1e6}]
+            set band [expr {($code & 1) + $weight1 * (($code >> 1) & 1) \
+                + $weight2 * (($code >> 2) & 1)}]
+            set y [expr {$frequency * 1e-6 * (1.0 + $unit * $band)}]
+            set basis [list 1.0 $i [expr {$i * $i}]]
+            for {set row 0} {$row < 3} {incr row} {
+                for {set column 0} {$column < 3} {incr column} {
+                    lset normal $row $column [expr {[lindex $normal $row $column] \
+                        + [lindex $basis $row] * [lindex $basis $column]}]
+                }
+                lset right $row [expr {[lindex $right $row] + [lindex $basis $row] * $y}]
+            }
+        }
+        lassign [fit::solve $normal $right] f0 slope curvature
+        set start [list $f0 $slope $curvature $unit $weight1 $weight2 100.0 -0.01 915.0 3.0]
+        if {[catch {fit::levenberg [list model::RingResiduals $points] $start 1000} \
+                result]} {
+            lappend failures $result
+            continue
+        }
+        if {$best eq "" || [dict get $result cost] < [dict get $best cost]} {
+            set best $result
+        }
+    }
+    if {$best eq ""} {
+        Fail fit_ring "no start converged: [join $failures {; }]"
+    }
+    set result $best
     set ring [RingTrial [dict get $result parameters]]
     dict unset ring core_gain
     dict unset ring core_fit_voltage

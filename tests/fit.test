@@ -197,6 +197,23 @@ test ring-2 {the unseen code 2 is predicted from the others} -body {
     expr {100 * abs([model::x3_frequency $fitted 27e-6 2 0] - $truth) / $truth}
 } -match within -result {0 0.01}
 
+test ring-4 {bits 0 and 1 swapped at a slow corner come back} -body {
+    set swapped [dict create ring_frequency0 700e6 ring_slope 17e12 \
+        ring_curvature -0.04e18 band_unit 0.44 band_weight1 0.5 band_weight2 2.0 \
+        pull 125e6 pull_slope -0.012e6 tank_frequency 877e6 tank_q 2.5 \
+        core_gain 0 core_fit_voltage 0]
+    set points {}
+    foreach code {0 1 3 4 5} {
+        foreach current {15e-6 21e-6 35e-6} {
+            lappend points [list $current $code \
+                [model::x3_frequency $swapped $current $code 0]]
+        }
+    }
+    set fitted [model::fit_ring $points]
+    list [format %.3f [dict get $fitted band_weight1]] \
+         [format %.3f [dict get $fitted band_weight2]]
+} -result {0.500 2.000}
+
 test ring-3 {a point with a missing field fails} -body {
     model::fit_ring [linsert [ring_points $typical {0 1 3}] 0 {19e-6 0}]
 } -returnCodes error -match glob -result {*is not {current code frequency}*}
