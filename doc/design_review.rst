@@ -97,7 +97,7 @@ figures.
        on the startup bench.
      - About 4.5 CPU minutes per simulated microsecond of the whole
        macro. The CI run took 25 min 44 s on 8 cores and 152 CPU minutes
-       (README, section 4).
+       (the CI run of commit 921567c).
    * - R9
      - VDD and VDDD can push with opposite signs and cancel.
      - moderate
@@ -173,9 +173,10 @@ The first cut, the whole macro on its schematic, was reviewed by reading its
 netlists, benches and documents and by running short decks of its own. The
 revisions of the plan that followed were read again (G1 to G5). The table
 below keeps each finding with its fix and the run or test that covers it.
-Unless a row says otherwise, results are from the CI run of commit 8d7c7c9
-(README, section 4), with the ring core and band bank extracted from their
-layouts. G1 belongs to the Verilog-A model, which is not built yet.
+Unless a row says otherwise, results are from the CI run of commit 8d7c7c9,
+whose transistor figures the CI run of commit 60d9ce7 gave again
+(datasheet, section 4), with the ring core and band bank extracted from their
+layouts; G1 and the model's figures are from the CI run of commit 60d9ce7.
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +231,7 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
      - startup_release_vref_late: 0.8844 V (fast_hot) to 0.8972 V
        (slow_cold); VREF following VDD: 0.8855 V at worst (fast_hot).
        startup_release_mismatch, EN step, 20 samples at typ: 0.8615 V
-       (sample 9); 50 samples (``make mismatch``, README, section 5):
+       (sample 9); 50 samples (``make mismatch``, datasheet, section 10):
        0.8615 V at worst, sigma 2.5 mV. startup_ramp: 78.07 ns at
        slow_cold (design failures, 7.2).
    * - F5
@@ -268,14 +269,14 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
        range.
      - Band codes chosen: code 1 (slow_cold), 3 (typ) and 5 (fast_hot),
        and codes 1 to 5 at the six crossings (``make crossings`` on commit
-       cfaa8b9, README, section 5), so one code is left at either end
+       cfaa8b9, datasheet, section 10), so one code is left at either end
        everywhere.
    * - F10
      - The duty came from the ring waveform, not from the squarer.
      - The squarer resolves A1 against B1, AC-coupled and self-biased.
      - duty (stretch): 51.91 to 52.51% at the three corners, nominal
        devices; 48.49 to 57.77% over 100 mismatch samples at typ, outside
-       45 to 55% in 14 (``make mismatch``, README, section 5).
+       45 to 55% in 14 (``make mismatch``, datasheet, section 10).
    * - F11
      - LO_P and LO_N carried no route, the inductor's loss was a series
        resistance only, and BAND had ideal steps.
@@ -298,9 +299,10 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
        mismatch on the EN step alone, and the fault on the release bench.
      - Met: 124.0 CPU minutes and 19 min 37 s of wall time on 8 cores,
        exit status 0, of which the spec runs took about 121 CPU minutes and
-       the faults check 8 s (README, section 6). The CI run of commit
-       cdc7e64 had taken 406 CPU minutes, and its fault check timed out
-       (design failures, 8.3 and 8.4).
+       the faults check 8 s. The CI run of commit cdc7e64 had taken 406
+       CPU minutes, and its fault check timed out (design failures, 8.3
+       and 8.4). With the model and noise benches and the model's fault,
+       the CI run of commit 60d9ce7 took 155.2 CPU minutes and 23 min 17 s on 8 cores (datasheet, section 11).
    * - F14
      - bias.sch and ldo.sch were typed out by a script and had no wires.
      - Both drawn as xschem schematics with wires, the script removed.
@@ -308,10 +310,22 @@ layouts. G1 belongs to the Verilog-A model, which is not built yet.
    * - F15
      - The README started with internal nets, and ``make lo`` printed bare
        names.
-     - README opens with pins, corners and a quick start. ``make lo``
+     - README opens with the design and its two commands and points to
+       the datasheet for pins, corners and results. ``make lo``
        prints a labelled summary with units and the corner's conditions,
        and says which figures are nominal.
      - ``make lo`` at typ.
+   * - G1
+     - Fitting the model from whole-macro transients would cost about 36
+       CPU minutes over three corners with an extracted core, and its
+       planted fault would rerun all of it, which takes CI past its budget.
+     - The model is fitted from block runs: the bias block and LDO by .dc,
+       the core alone on a forced VCORE and VTUNE at five band codes and
+       three tuning points, and one run with a fixed imbalance. It is
+       compared with the whole macro at an unseen code and three unused
+       VCTRL values within 1 us per corner. The fault's row reads the fit
+       alone (model_compare = 0).
+     - model_agreement 0.098 to 0.493% (datasheet, section 7.2). The model bench took 329 to 337 s a corner and its fit alone 132 to 150 s; the planted fault on band_monotonic read -12.55 to -14.48%, and the whole CI took 155.2 CPU minutes.
    * - G2
      - Routes between the drawn cells would have been in no netlist.
      - ``layout/routes.tcl`` computes per-node route estimates from the

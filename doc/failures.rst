@@ -301,7 +301,7 @@ the release bench on commit 78cb9f6 with the solver settings of commit
 142e8dd), but see 7.2. With the 45 ns lag, ``signoff sim`` of the release
 bench on commit 773b410 gave startup_release_vref_late 0.884 V (fast_hot)
 and 0.897 V (slow_cold), and 0.883 to 0.896 V at the six crossings; the
-README, section 4, gives the CI run. A VREF that rises slower than about
+datasheet, section 4, gives the CI run. A VREF that rises slower than about
 0.5 V/us is not seen as rising, and the release then follows it as before;
 the bench's ramp is 400 ns, long against the LDO's settling.
 

@@ -22,6 +22,21 @@ proc gnuplot {script} {
     close $channel
 }
 
+# a spectrum in dBc of its own peak, between low and high Hz
+proc spectrum_data {file path low high} {
+    set spectrum [measure::read_table $file]
+    set magnitude [lindex [dict get $spectrum names] 1]
+    set values [measure::column $spectrum $magnitude]
+    set peak [measure::worst $values -max]
+    set channel [open $path w]
+    foreach frequency [measure::column $spectrum frequency] value $values {
+        if {$frequency >= $low && $frequency <= $high} {
+            puts $channel "[expr {$frequency / 1e6}] [expr {20 * log10(max($value, 1e-12) / $peak)}]"
+        }
+    }
+    close $channel
+}
+
 # ---------------------------------------------------------------- tuning curves
 set curves {}
 foreach corner {typ slow_cold fast_hot} {
@@ -116,17 +131,8 @@ plot '$path' using 1:2 with lines title 'LO_P - LO_N', '$path' using 1:3 with li
 set lo_wave [measure::read_table [file join $spec lo typ lo_wave.txt]]
 set f0_mhz [expr {[measure::frequency [measure::column $lo_wave time] \
     [measure::column $lo_wave w0] -min_pp 0.5] / 1e6}]
-set spectrum [measure::read_table [file join $spec lo typ lo_spectrum.txt]]
-set magnitude [lindex [dict get $spectrum names] 1]
-set values [measure::column $spectrum $magnitude]
-set peak [measure::worst $values -max]
 set path [file join $data spectrum_typ.dat]
-set channel [open $path w]
-foreach frequency [measure::column $spectrum frequency] value $values {
-    if {$frequency > 2.5e9} break
-    puts $channel "[expr {$frequency / 1e6}] [expr {20 * log10(max($value, 1e-12) / $peak)}]"
-}
-close $channel
+spectrum_data [file join $spec lo typ lo_spectrum.txt] $path 0 2.5e9
 set spur2 [expr {2 * $f0_mhz}]
 set spur4 [expr {4 * $f0_mhz}]
 gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
@@ -145,18 +151,8 @@ plot '$path' using 1:2 with lines title 'LO at the mixer load, typ, nominal devi
 
 # ---------------------------------------------------------------- ripple
 # sidebands 20 MHz off the carrier, supplies in phase, typ
-set spectrum [measure::read_table [file join $spec ripple typ ripple_spectrum_1]]
-set magnitude [lindex [dict get $spectrum names] 1]
-set values [measure::column $spectrum $magnitude]
-set peak [measure::worst $values -max]
 set path [file join $data ripple_typ.dat]
-set channel [open $path w]
-foreach frequency [measure::column $spectrum frequency] value $values {
-    if {$frequency > 700e6 && $frequency < 1130e6} {
-        puts $channel "[expr {$frequency / 1e6}] [expr {20 * log10(max($value, 1e-12) / $peak)}]"
-    }
-}
-close $channel
+spectrum_data [file join $spec ripple typ ripple_spectrum_1] $path 700e6 1130e6
 gnuplot "set terminal pngcairo size 640,400 font ',10' noenhanced
 set output '[file join $out ripple.png]'
 set xlabel 'frequency (MHz)'

@@ -6,7 +6,7 @@
 
 .subckt liatrio_routes LO_P LO_N VCORE VTUNE RUN RUNB IOTA IBUF VSS
 
-* x3 outputs, 250 um to the mixer as budgeted in the plan
+* x3 outputs, 250 um to the mixer
 CLOP   LO_P   VSS  50f
 CLON   LO_N   VSS  50f
 
