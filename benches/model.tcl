@@ -8,6 +8,7 @@
 set root [pwd]
 source [file join $root tcl model.tcl]
 source [file join $root tcl window.tcl]
+source [file join $root tcl ngspice.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDDD
               SIGNOFF_CORNER PDK_ROOT} {
@@ -16,7 +17,6 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDD
     }
 }
 set vdd     $env(SIGNOFF_VDD)
-set vddd    $env(SIGNOFF_VDDD)
 set compare [expr {[info exists env(SIGNOFF_MODEL_COMPARE)] ? $env(SIGNOFF_MODEL_COMPARE) : 1}]
 set kit     [file join $env(PDK_ROOT) ihp-sg13g2]
 set stdcell [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
@@ -42,20 +42,10 @@ set core_windows {{50e-9 74e-9} {82e-9 106e-9} {114e-9 138e-9} {146e-9 170e-9}}
 set core_tolerance 2e-3
 
 # ---------------------------------------------------------------- runs
-# Each run has a folder of its own with the kit's .spiceinit, one thread
-# and the project's root on the source path for the benches' includes.
-proc run_deck {folder deck parameters {extra ""}} {
+# each run in a folder of its own
+proc run_deck {folder deck parameters {init {}}} {
     global root stdcell env
-    file mkdir $folder
-    set init [open [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] r]
-    set text [read $init]
-    close $init
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel $text
-    puts $channel "set num_threads=1"
-    puts $channel "setcs sourcepath = ( \$sourcepath $root )"
-    puts $channel $extra
-    close $channel
+    ngspice::spiceinit $folder $root $init
 
     set channel [open [file join $folder run.inc] w]
     puts $channel ".include $env(SIGNOFF_HEADER)"
@@ -278,11 +268,7 @@ puts [format "digital_current_ma = %.4f" [expr {[dict get $parameters digital_cu
 puts [format "amplitude_peak_mv = %.1f" [expr {[dict get $parameters amplitude_peak] * 1e3}]]
 puts [format "amplitude_mhz = %.2f" [expr {[dict get $parameters amplitude_frequency] / 1e6}]]
 
-set channel [open model_parameters.txt w]
-dict for {name value} $parameters {
-    puts $channel [format "%-24s %.8g" $name $value]
-}
-close $channel
+model::write_parameters model_parameters.txt $parameters
 
 if {!$compare} {
     exit 0
@@ -311,23 +297,15 @@ puts [format "spur4_dbc = %.2f" [dict get $parameters spur4_dbc]]
 puts [format "spur_lock_mhz = %.3f" [expr {$f_lo / 1e6}]]
 
 # ---------------------------------------------------------------- model
+# OpenVAF reports its progress on stderr, so only its exit status counts.
 set osdi [file join [pwd] liatrio.osdi]
-if {[catch {exec openvaf [file join $root model liatrio.va] -o $osdi} message]} {
-    if {![file isfile $osdi]} {
-        error "model: OpenVAF failed: $message"
-    }
+if {[catch {exec -ignorestderr openvaf [file join $root model liatrio.va] -o $osdi} message]} {
+    error "model: OpenVAF failed: $message"
 }
-
-set channel [open model_parameters.txt w]
-dict for {name value} $parameters {
-    puts $channel [format "%-24s %.10g" $name $value]
+if {![file isfile $osdi]} {
+    error "model: OpenVAF wrote no $osdi"
 }
-close $channel
-
-set card ".model liatrio_fitted liatrio"
-dict for {name value} $parameters {
-    append card "\n+ $name=[format %.10g $value]"
-}
+model::write_parameters model_parameters.txt $parameters
 
 # ---------------------------------------------------------------- comparison
 # whole macro at the held-out code and VCTRL points
@@ -348,7 +326,8 @@ foreach vctrl  [measure::column $points vctrl] \
 
 # the model at the same points, one copy each
 set values [dict merge $values [band_bits $compare_code]]
-run_deck va model_va.sp [concat [parameter_lines $values] [list $card]] "osdi $osdi"
+run_deck va model_va.sp [concat [parameter_lines $values] \
+    [list [model::card liatrio_fitted $parameters]]] [list "osdi $osdi"]
 set wave [measure::read_table [file join va va_wave.txt]]
 set t [measure::column $wave time]
 set model_f3 {}

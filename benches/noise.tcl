@@ -2,6 +2,7 @@
 # noise.tcl  x3 phase-noise estimate at 1 MHz offset
 # ----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] .. tcl noise.tcl]
+source [file join [file dirname [file normalize [info script]]] .. tcl ngspice.tcl]
 
 # ---------------------------------------------------------------- settings
 set offset          1e6
@@ -443,7 +444,7 @@ try {
     set netlist [Setting SIGNOFF_NETLIST]
     set vdd     [Setting SIGNOFF_VDD]
     Setting SIGNOFF_TEMP
-    set kit     [file join [Setting PDK_ROOT] ihp-sg13g2]
+    Setting PDK_ROOT
     set env(PDK) ihp-sg13g2
 
     # band code and tuning voltage of the first transient
@@ -467,17 +468,7 @@ try {
         Stop "the corner header selects KLU, under which .noise is wrong"
     }
 
-    # The kit's PSP models load through its .spiceinit, and the fixture's
-    # includes resolve through the project's root on the source path.
-    file mkdir $dir
-    set channel [open [file join $kit libs.tech ngspice .spiceinit] r]
-    set init [read $channel]
-    close $channel
-    set channel [open [file join $dir .spiceinit] w]
-    puts $channel $init
-    puts $channel "set num_threads=1"
-    puts $channel "setcs sourcepath = ( \$sourcepath $root )"
-    close $channel
+    ngspice::spiceinit $dir $root
     cd $dir
 
     # core transient and sensitivities of x3

@@ -9,7 +9,6 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl model.tcl]
-source [file join $root tcl measure.tcl]
 lassign $argv folder osdi out
 if {$out eq ""} {
     error "usage: model_records.tcl MODEL_FOLDER OSDI OUT_FOLDER"
@@ -22,20 +21,10 @@ file mkdir $out
 
 set imbalances {0.5 1 2 4 8}
 
+# the model's records need the fitted spurs, which the whole bench alone
+# writes
 proc read_parameters {path} {
-    set parameters {}
-    set channel [open $path r]
-    foreach line [split [read $channel] \n] {
-        if {[llength $line] == 0} {
-            continue
-        }
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]]} {
-            close $channel
-            error "model_records: \"$line\" in $path is not NAME VALUE"
-        }
-        dict set parameters {*}$line
-    }
-    close $channel
+    set parameters [model::read_parameters $path]
     foreach name {spur2_dbc supply_reference band_weight1} {
         if {![dict exists $parameters $name]} {
             error "model_records: $path has no $name"
@@ -84,10 +73,7 @@ foreach corner $corners {
         puts $deck "nspur$index vdd vddd 0 vref iref lock en $bits lops$index lons$index w0s$index model imbalance=$imbalance"
         incr index
     }
-    puts $deck ".model model liatrio"
-    dict for {name value} $parameters {
-        puts $deck "+ $name=[format %.10g $value]"
-    }
+    puts $deck [model::card model $parameters]
     puts $deck ".control"
     puts $deck "pre_osdi $osdi"
     puts $deck "set wr_singlescale"

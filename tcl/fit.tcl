@@ -4,24 +4,20 @@
 
 package require Tcl 8.6
 package provide fit 1.0
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-namespace eval fit {
-    variable number_pattern \
-        {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-}
+namespace eval fit {}
 
 proc fit::Fail {who message} {
     return -code error -errorcode [list FIT $who] "fit::$who: $message"
 }
 
-# Tcl accepts NaN, Inf and hex as doubles, so numbers are matched by pattern.
 proc fit::Numbers {who what values} {
-    variable number_pattern
     if {![llength $values]} {
         Fail $who "$what is empty"
     }
     foreach value $values {
-        if {![regexp "^$number_pattern\$" $value] || !(abs(double($value)) < Inf)} {
+        if {![measure::IsNumber $value]} {
             Fail $who "$what holds the non-number \"$value\""
         }
     }

@@ -8,9 +8,7 @@ package require Tcl 8.6
 package provide model 1.0
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
 
-namespace eval model {
-    variable pi [expr {acos(-1.0)}]
-}
+namespace eval model {}
 
 proc model::Fail {who message} {
     return -code error -errorcode [list MODEL $who] "model::$who: $message"
@@ -392,4 +390,50 @@ proc model::lock_point {parameters target vdd} {
             within VCTRL 0.2 to 0.8 V"
     }
     return $best
+}
+
+# ----------------------------------------------------------------------------
+# Parameter files and model cards
+# ----------------------------------------------------------------------------
+
+# one NAME VALUE line a parameter
+proc model::write_parameters {path parameters} {
+    set channel [open $path w]
+    dict for {name value} $parameters {
+        puts $channel [format "%-24s %.10g" $name $value]
+    }
+    close $channel
+}
+
+proc model::read_parameters {path} {
+    if {![file isfile $path]} {
+        Fail read_parameters "no such file \"$path\""
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set parameters {}
+    foreach line [split $text \n] {
+        if {![llength $line]} {
+            continue
+        }
+        if {[llength $line] != 2} {
+            Fail read_parameters "\"$line\" in $path is not NAME VALUE"
+        }
+        fit::Numbers read_parameters "the value of [lindex $line 0]" [lindex $line 1]
+        dict set parameters {*}$line
+    }
+    if {![dict size $parameters]} {
+        Fail read_parameters "$path holds no parameter"
+    }
+    return $parameters
+}
+
+# ngspice .model card of the compiled model
+proc model::card {name parameters} {
+    set card ".model $name liatrio"
+    dict for {parameter value} $parameters {
+        append card "\n+ $parameter=[format %.10g $value]"
+    }
+    return $card
 }

@@ -246,4 +246,29 @@ test parameters-1 {a missing parameter fails} -body {
     model::tuning_current [dict remove $typical limit_order] 0.5 1.2
 } -returnCodes error -match glob -result {*no parameter limit_order*}
 
+# ---------------------------------------------------------------- parameter files
+test parameters-2 {a parameter file reads back what was written} -body {
+    set path [makeFile {} parameters.txt]
+    model::write_parameters $path [dict create band_unit 0.1835 pull 127.28e6]
+    model::read_parameters $path
+} -result {band_unit 0.1835 pull 127280000}
+
+test parameters-3 {a garbled value fails} -body {
+    set path [makeFile "band_unit 0.18\npull 1O7e6" garbled_parameters.txt]
+    model::read_parameters $path
+} -returnCodes error -match glob -result {*value of pull*non-number*}
+
+test parameters-4 {a line with a third field fails} -body {
+    set path [makeFile "band_unit 0.18 0.2" ragged_parameters.txt]
+    model::read_parameters $path
+} -returnCodes error -match glob -result {*is not NAME VALUE*}
+
+test parameters-5 {a missing file fails} -body {
+    model::read_parameters [file join [temporaryDirectory] no_parameters.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test card-1 {the model card names the module and every parameter} -body {
+    model::card fitted [dict create band_unit 0.1835 tank_q 2.9]
+} -result ".model fitted liatrio\n+ band_unit=0.1835\n+ tank_q=2.9"
+
 cleanupTests
