@@ -70,7 +70,8 @@ fast_hot   ff      1.32 V        85 C         bcs
 ============================
 
 The table below gives each figure at the three corners, from the CI run of
-commit 60d9ce7 (``.ci/run`` on a clean clone). The source column says what
+commit cca7811 (``.ci/run`` on a clean clone), which gave the same figures
+as the CI run of commit 60d9ce7. The source column says what
 was simulated: "extracted" is ngspice on the whole macro with the ring core
 and band bank extracted from their layouts and the other cells as
 schematics; "model" is the Verilog-A model of section 7; "estimate" is the
@@ -522,13 +523,20 @@ known-answer tests and then ``signoff run`` on each configuration in
 * ring and band_bank: DRC, LVS, extraction and each cell's own row
   (ring_f0_leak -57.2 dB, bank_ab_match 0.544%), and the planted layout
   fault (a bank unit on the wrong node) caught by LVS.
-* Cost: 155.2 CPU minutes (9276.5 s user, 33.7 s system) and 23 min 17 s
-  of wall time on 8 cores, exit status 0, within 175 CPU minutes and
-  30 minutes on 8 cores. The liatrio spec check took 1173 s of wall time
-  and its faults check 152 s. Over 2 cores the CPU time is 78 minutes,
-  within a 2-core machine's 120-minute limit; no 2-core run was made.
+* Cost: 162.4 CPU minutes (9707.1 s user, 34.6 s system) and 24 min 36 s
+  of wall time on 8 cores, exit status 0. This is within the 175 CPU
+  minutes allowed with the model bench and its fault and within 30
+  minutes on 8 cores, but over the 150 CPU minutes of CI before the model.
+  The model bench, the noise bench and the fault on band_monotonic took
+  about 38 CPU minutes of it (below), against the 25 that the budget
+  leaves them, and the rest about 124 CPU minutes, as in the CI run of
+  commit 8d7c7c9 before the model. The liatrio spec check took 1239 s of
+  wall time and its faults check 162 s. Over 2 cores the CPU time is 81
+  minutes, within a 2-core machine's 120-minute limit; no 2-core run was
+  made. The CI run of commit 60d9ce7 took 155.2 CPU minutes and 23 min
+  17 s for the same work.
 
-In that run the model bench took 329 to 337 s a corner, its fit alone
-(the band_monotonic row, which the planted fault reruns) 132 to 150 s, and
-the noise bench 87 to 120 s, read from each run folder's first and last
+In the CI run of commit cca7811 the model bench took 346 to 351 s a
+corner, its fit alone (the band_monotonic row, which the planted fault
+reruns) 146 to 169 s, and the noise bench 86 to 128 s, read from each run folder's first and last
 file; the runs went eight at a time on eight cores, one thread each.

@@ -174,9 +174,9 @@ netlists, benches and documents and by running short decks of its own. The
 revisions of the plan that followed were read again (G1 to G5). The table
 below keeps each finding with its fix and the run or test that covers it.
 Unless a row says otherwise, results are from the CI run of commit 8d7c7c9,
-whose transistor figures the CI run of commit 60d9ce7 gave again
+whose transistor figures the CI run of commit cca7811 gave again
 (datasheet, section 4), with the ring core and band bank extracted from their
-layouts; G1 and the model's figures are from the CI run of commit 60d9ce7.
+layouts; G1 and the model's figures are from the CI run of commit cca7811.
 
 .. list-table::
    :header-rows: 1
@@ -302,7 +302,9 @@ layouts; G1 and the model's figures are from the CI run of commit 60d9ce7.
        the faults check 8 s. The CI run of commit cdc7e64 had taken 406
        CPU minutes, and its fault check timed out (design failures, 8.3
        and 8.4). With the model and noise benches and the model's fault,
-       the CI run of commit 60d9ce7 took 155.2 CPU minutes and 23 min 17 s on 8 cores (datasheet, section 11).
+       the CI run of commit cca7811 took 162.4 CPU minutes and 24 min
+       36 s on 8 cores, within 175 but over the 150 CPU minutes of CI
+       before the model (datasheet, section 11).
    * - F14
      - bias.sch and ldo.sch were typed out by a script and had no wires.
      - Both drawn as xschem schematics with wires, the script removed.
@@ -325,7 +327,10 @@ layouts; G1 and the model's figures are from the CI run of commit 60d9ce7.
        compared with the whole macro at an unseen code and three unused
        VCTRL values within 1 us per corner. The fault's row reads the fit
        alone (model_compare = 0).
-     - model_agreement 0.098 to 0.493% (datasheet, section 7.2). The model bench took 329 to 337 s a corner and its fit alone 132 to 150 s; the planted fault on band_monotonic read -12.55 to -14.48%, and the whole CI took 155.2 CPU minutes.
+     - model_agreement 0.098 to 0.493% (datasheet, section 7.2). The model bench took 346 to 351 s a corner and its fit alone 146 to
+       169 s. The planted fault on band_monotonic read -12.55 to -14.48%.
+       The whole CI took 162.4 CPU minutes, over the 150 before the model
+       and within the 175 with it.
    * - G2
      - Routes between the drawn cells would have been in no netlist.
      - ``layout/routes.tcl`` computes per-node route estimates from the

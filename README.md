@@ -37,9 +37,14 @@ last line is SIGNOFF PASS is signed off. `make plots` needs gnuplot.
 
 ## Results
 
-The table below comes from the CI run of commit 60d9ce7 (`bash .ci/run`
-on a clean clone with an empty HOME, 2026-12-26, exit status 0, 155.2 CPU
-minutes and 23 min 17 s on 8 cores). `signoff run` ended SIGNOFF PASS on
+The table below comes from the CI run of commit cca7811 (`bash .ci/run`
+on a clean clone with an empty HOME, 2026-12-26, exit status 0, 162.4 CPU
+minutes and 24 min 36 s on 8 cores). The CPU time is over the 150 minutes
+that CI had before the model and within the 175 minutes allowed with the
+model bench and its fault: those runs took about 38 CPU minutes, and the
+rest about 124, the same as before the model (datasheet, section 11). The
+CI run of commit 60d9ce7 gave the same figure in every row. `signoff run`
+ended SIGNOFF PASS on
 liatrio, ring and band_bank, and every planted fault was caught. Each
 figure is ngspice on the whole macro with the ring and band bank extracted
 and the other cells as schematics, except model_agreement (the Verilog-A
