@@ -66,12 +66,18 @@ slow_cold  ss      1.14 V        -40 C        wcs
 fast_hot   ff      1.32 V        85 C         bcs
 ========== ======= ============= ============ ==========================
 
+VREF must have settled before EN rises. A VREF that is still rising holds
+the release (RUN) through the bias block's settle detector until it has
+settled, so the start-up counts from the later of EN and VREF's settling.
+The start-up figures of section 4 were taken with VREF at 0.6 V before EN
+rises, and for the VDD ramp before the supplies ramp.
+
 4 Electrical characteristics
 ============================
 
 The table below gives each figure at the three corners, from the CI run of
-commit cca7811 (``.ci/run`` on a clean clone), which gave the same figures
-as the CI run of commit 60d9ce7. The source column says what
+commit fff584b (``.ci/run`` on a clean clone), which gave the same figures
+as the CI runs of commits cca7811 and 60d9ce7. The source column says what
 was simulated: "extracted" is ngspice on the whole macro with the ring core
 and band bank extracted from their layouts and the other cells as
 schematics; "model" is the Verilog-A model of section 7; "estimate" is the
@@ -79,52 +85,60 @@ phase-noise estimate of section 8, which is not a transient result. Min and
 max are over the corners; a figure that its row judges at typ alone has one
 value. The spurs take the worst of 20 fixed-seed mismatch samples at typ.
 
-=============================== ======== ======== ======== ========== ============ =========================
-Parameter                       Min      Typ      Max      Unit       Source       Limit
-=============================== ======== ======== ======== ========== ============ =========================
-x3 lock frequency (lo)          914.74   914.95   915.07   MHz        extracted    913 to 917
-lock band code (lo)             1        3        5                   extracted
-lock VCTRL (lo)                 0.484    0.642    0.642    V          extracted    0.2 to 0.8
-x3 at VCTRL 0.2 V, lock code    782.68   782.68   828.82   MHz        extracted    at most 902
-x3 at VCTRL 0.8 V, lock code    937.79   937.79   982.16   MHz        extracted    at least 928
-x3 at VCTRL 0 V                 780.11   780.11   816.01   MHz        extracted    at least 600
-x3 at VCTRL = VDD               948.15   948.15   998.63   MHz        extracted    at most 1800
-tuning slope at VCTRL 0.5 V     330.6    370.4    423.9    MHz/V      extracted
-x3 over w0                      3.000    3.000    3.000               extracted    2.99 to 3.01
-x3 amplitude, differential      519.3    553.0    553.0    mVpp       extracted    at least 150
-spur at 2 f0, nominal           -56.33   -55.36   -53.51   dBc        extracted
-spur at 2 f0, 20 samples                          -46.2    dBc        extracted    at most -30
-spur at 4 f0, nominal           -59.54   -59.36   -58.08   dBc        extracted
-spur at 4 f0, 20 samples                          -41.6    dBc        extracted    at most -30
-DC supply pushing               10.39    11.95    11.95    MHz/V      extracted    at most 20
-20 MHz ripple sidebands         -35.83   -33.21   -33.21   dBc        extracted    at most -30
-start-up after EN               84.7     107.9    135.2    ns         extracted    at most 300
-start-up after a VDD ramp       1.08     38.21    78.07    ns         extracted    at most 300
-W0 toggling after EN            68.8     95.9     127.0    ns         extracted    at most 300
-W0 duty                         51.91    52.41    52.51    %          extracted    45 to 55 (stretch)
-supply current, VDD and VDDD             1.9948            mA         extracted    at most 2.2
-standby current, EN low         0.40     1.87     8.56     uA         extracted    at most 10
-W0 while parked                          0.0001   0.0047   mV         extracted    at most 100
-LDO phase margin                64.93    68.30    72.60    deg        extracted    at least 45
-LDO gain margin                 19.39    20.99    24.90    dB         extracted    at least 10
-VCORE at release, worst order   0.8635   0.8635   0.8694   V          extracted    at least 0.81
-VCORE at release, late VREF     0.8844   0.8915   0.8972   V          extracted    at least 0.81
-VCORE at release, 20 samples    0.8615                     V          extracted    at least 0.81
-model x3 error, held out        0.098    0.493    0.493    %          model        at most 1
-band step, smallest             6.83     8.05     8.45     %          model        at least 0
-phase noise at 1 MHz, x3        -84.90   -84.90   -83.09   dBc/Hz     estimate     at most -90 (stretch)
-=============================== ======== ======== ======== ========== ============ =========================
+======================================== ======== ======== ======== ========== ============ =========================
+Parameter                                Min      Typ      Max      Unit       Source       Limit
+======================================== ======== ======== ======== ========== ============ =========================
+x3 lock frequency (lo)                   914.74   914.95   915.07   MHz        extracted    913 to 917
+lock band code (lo)                      1        3        5                   extracted
+lock VCTRL (lo)                          0.484    0.642    0.642    V          extracted    0.2 to 0.8
+x3 at VCTRL 0.2 V, lock code             782.68   782.68   828.82   MHz        extracted    at most 902
+x3 at VCTRL 0.8 V, lock code             937.79   937.79   982.16   MHz        extracted    at least 928
+x3 at VCTRL 0 V                          780.11   780.11   816.01   MHz        extracted    at least 600
+x3 at VCTRL = VDD                        948.15   948.15   998.63   MHz        extracted    at most 1800
+tuning slope at VCTRL 0.5 V              330.6    370.4    423.9    MHz/V      extracted
+x3 over w0                               3.000    3.000    3.000               extracted    2.99 to 3.01
+x3 amplitude, differential               519.3    553.0    553.0    mVpp       extracted    at least 150
+spur at 2 f0, nominal                    -56.33   -55.36   -53.51   dBc        extracted
+spur at 2 f0, 20 samples                                   -46.2    dBc        extracted    at most -30
+spur at 4 f0, nominal                    -59.54   -59.36   -58.08   dBc        extracted
+spur at 4 f0, 20 samples                                   -41.6    dBc        extracted    at most -30
+DC supply pushing                        10.39    11.95    11.95    MHz/V      extracted    at most 20
+20 MHz ripple sidebands                  -35.83   -33.21   -33.21   dBc        extracted    at most -30
+start-up after EN                        84.7     107.9    135.2    ns         extracted    at most 300
+start-up after a VDD ramp, VREF present  1.08     38.21    78.07    ns         extracted    at most 300
+W0 toggling after EN                     68.8     95.9     127.0    ns         extracted    at most 300
+W0 duty                                  51.91    52.41    52.51    %          extracted    45 to 55 (stretch)
+supply current, VDD and VDDD                      1.9948            mA         extracted    at most 2.2
+standby current, EN low                  0.40     1.87     8.56     uA         extracted    at most 10
+W0 while parked                                   0.0001   0.0047   mV         extracted    at most 100
+LDO phase margin                         64.93    68.30    72.60    deg        extracted    at least 45
+LDO gain margin                          19.39    20.99    24.90    dB         extracted    at least 10
+VCORE at release, worst order            0.8635   0.8635   0.8694   V          extracted    at least 0.81
+VCORE at release, late VREF              0.8844   0.8915   0.8972   V          extracted    at least 0.81
+VCORE at release, 20 samples             0.8615                     V          extracted    at least 0.81
+model x3 error, held out                 0.098    0.493    0.493    %          model        at most 1
+band step, smallest                      6.83     8.05     8.45     %          model        at least 0
+phase noise at 1 MHz, x3                 -84.90   -84.90   -83.09   dBc/Hz     estimate     at most -90 (stretch)
+======================================== ======== ======== ======== ========== ============ =========================
 
 The supply current row holds at typ alone; at fast_hot the lo bench reads
 2.4992 mA, and ``make crossings`` on commit cfaa8b9 read up to 2.5124 mA at
 ff, 85 C, 1.32 V. The lock VCTRL and band code are those of each corner's
-own search, which takes the code closest to 915 MHz at 0.5 V.
+own search. It starts at code 3, predicts the x3 of the other codes from
+the last code read with a fixed step ratio, and keeps the code nearest
+915 MHz at VCTRL 0.5 V among the codes that it reads. At typ it reads
+code 3 alone (866.81 MHz at 0.5 V), because its fixed ratio, x3 as
+1 / (1 + 0.18 code), puts code 2 13% higher, near 981 MHz. Code 2 runs
+at about 948.2 MHz there (interpolated between the held-out points of
+section 7.2 at 0.45 and 0.7 V), so it is the nearer code, and it covers
+902 to 928 MHz as well.
 
 5 Curves
 ========
 
 The plots below were made by ``make plots`` from the bench folders of the
-CI run of section 4 and the model's records of that run.
+CI run of commit cca7811, which gave the same figures as that of section 4,
+and the model's records of that run.
 
 The x3 frequency against VCTRL at each corner's lock code is shown below as
 points from the tune bench (extracted), and the model's curves of all eight
@@ -174,7 +188,8 @@ relative change (0.94 to 2.1 GHz/V of x3). Run from VDD directly, the
 1387.6 MHz/V). The capless LDO holds
 VCORE at 0.9 V from VREF with a DC line regulation of 6.4 mV/V at typ
 (``make bias-supply``), which brings pushing to 10.4 to 12.0 MHz/V and the
-ripple sidebands to -33.2 dBc at worst (section 4). It takes no
+ripple sidebands to -33.2 dBc at worst over the three corners of
+section 3. It takes no
 compensation capacitor from the pass gate to VCORE, so the pass gate
 follows VDD at high frequency and the 20 MHz ripple is rejected by the
 gate as well as by the loop.
@@ -325,35 +340,57 @@ fast_hot   0.70    1303.12      1302.96      -0.01%
 7.3 Parameters
 --------------
 
-The fitted parameters of the same run are below, in the units that the
-model takes. Parameters not listed keep their defaults.
+The model bench fits and writes the 32 parameters below at every corner.
+The values are those of the CI run of section 4, to five significant
+digits, in the unit of each row. The model takes SI units (A, V and Hz),
+so offset_current is 17.59e-6 at typ. The spur levels hold at
+imbalance_reference, 2 fF more on A2. The nine parameters that the fit does
+not set (logic_width, supply_minimum, startup_time, imbalance, lo_common,
+output_resistance, w0_sharpness, iref_resistance and standby_current) keep
+their defaults.
 
-====================== ============ ============ ============ =======
+====================== ============ ============ ============ ========
 Parameter              typ          slow_cold    fast_hot     Unit
-====================== ============ ============ ============ =======
-offset_current         17.59        15.05        20.13        uA
-limit_current          22.35        20.93        26.32        uA
-band_weight1           2.038        2.059        2.039
-band_weight2           4.043        4.061        4.024
-band_unit              0.1835       0.2300       0.1573
+====================== ============ ============ ============ ========
+converter_gain         59.251       62.288       61.123       uA/V
+converter_threshold    0.31437      0.39294      0.25041      V
+converter_knee         60.728       51.234       77.933       mV
+limit_current          22.347       20.929       26.321       uA
+limit_order            4.2921       4.746        4.0573
+offset_current         17.59        15.047       20.128       uA
+current_line           0.015933     0.025291     0.0063803    1/V
+supply_reference       1.2          1.14         1.32         V
+core_reference_voltage 0.89761      0.89833      0.89634      V
+core_line              5.1174       7.1933       2.4549       mV/V
+band_weight1           2.0381       2.0588       2.0391
+band_weight2           4.0433       4.0609       4.0242
+band_unit              0.18345      0.23001      0.15729
+ring_frequency0        827.21       650.07       1031.2       MHz
+ring_slope             18.331       19.022       18.561       MHz/uA
+ring_curvature         -0.042242    -0.047759    -0.04486     MHz/uA^2
+core_gain              1.5466       2.3038       1.0221       1/V
+core_fit_voltage       0.89746      0.89667      0.89851      V
+pull                   127.28       157.51       112.5        MHz
+pull_slope             -0.014429    -0.011036    -0.015888    1/uA
 tank_frequency         924.65       892.39       972.46       MHz
-tank_q                 2.904        2.221        3.096
-pull                   127.28       157.51       112.50       MHz
-core_gain              1.547        2.304        1.022        1/V
-core_reference_voltage 0.8976       0.8983       0.8963       V
-amplitude_peak         289.6        260.5        297.2        mV
+tank_q                 2.9044       2.2205       3.0957
+amplitude_peak         289.59       260.54       297.19       mV
+amplitude_slope        0.00094096   0.0045321    -0.0029263   1/uA
+amplitude_current      28.328       23.883       33.901       uA
+amplitude_q            2.93         3.0743       2.592
 amplitude_frequency    953.38       910.72       993.14       MHz
-spur2_dbc at 2 fF      -52.93       -51.92       -54.58       dBc
-spur4_dbc at 2 fF      -54.06       -53.15       -54.17       dBc
-supply_current         1.788        1.510        2.128        mA
-digital_current        0.157        0.081        0.427        mA
-ring fit, worst point  0.312        0.168        0.390        %
-converter fit, worst   0.103        0.130        0.129        uA
-====================== ============ ============ ============ =======
+imbalance_reference    2            2            2            fF
+spur2_dbc              -52.935      -51.921      -54.585      dBc
+spur4_dbc              -54.056      -53.145      -54.171      dBc
+supply_current         1.7882       1.5102       2.1281       mA
+digital_current        0.15677      0.081307     0.42713      mA
+====================== ============ ============ ============ ========
 
-Every parameter of each corner is in that run's
+The worst point of the ring fit lies 0.312, 0.168 and 0.390% off (typ,
+slow_cold and fast_hot), and that of the converter fit 0.103, 0.130 and
+0.129 uA. A sign-off run writes each corner's parameters to
 ``build/signoff/liatrio/spec/model/CORNER/model_parameters.txt``, which
-``make records`` reads.
+``make records`` reads. The build folder is not part of the release.
 
 7.4 Records
 -----------
@@ -361,9 +398,10 @@ Every parameter of each corner is in that run's
 ``make records`` runs the compiled model on the parameters of every corner
 of a sign-off run: x3 and the amplitude of all eight band codes against
 VCTRL from 0 V to VDD, and the spurs at imbalances of 0.5 to 8 fF at the
-model's lock point. It ran on the CI run of section 4 and gave the figures
-below. The fit saw VCTRL from 0.2 to 0.8 V and codes 0, 1, 3, 4 and 5, so
-the ends of the VCTRL range and codes 6 and 7 are extrapolated.
+model's lock point. It ran on the CI run of commit cca7811, whose fit gave
+the same figures as that of section 4, and gave the figures below. The fit
+saw VCTRL from 0.2 to 0.8 V and codes 0, 1, 3, 4 and 5, so the ends of the
+VCTRL range and codes 6 and 7 are extrapolated.
 
 =========== ================= ===================== ================== =====================
 Corner      Lock (model)      x3, codes 0 to 7      Amplitude at       Spurs at 8 fF
@@ -378,8 +416,9 @@ fast_hot    code 5, 0.479 V   689.2 to 1784.7 MHz   524.4 to 572.8     -42.54, -
 =========== ================= ===================== ================== =====================
 
 The model takes the code whose VCTRL lies nearest the middle of the lock
-range, so at typ it locks on code 2 where the lo bench, which takes the
-code closest to 915 MHz at 0.5 V, locks on code 3. The spurs grow as
+range, so at typ it locks on code 2, where the lo bench's search, which
+starts at code 3 and reads code 3 alone at typ (section 4), locks on
+code 3. The spurs grow as
 20 log10 of the imbalance, so a 2 f0 spur of -30 dBc needs 24.9 to 33.9 fF
 more on one ring node (28.0 fF at typ), over a tenth of the node's
 capacitance.
@@ -492,10 +531,11 @@ meets its limit in every sample.
 
 ``make crossings`` ran tune, lo, ldo_loop and release once at each crossing
 of the specification's ranges on commit cfaa8b9, with the ring and band
-bank extracted. Every row was met at every crossing except supply_current
-at the three ff crossings, whose limit the specification states at typ
-alone. The band search chose codes 1 to 5, so one code is left at either
-end everywhere.
+bank extracted. Every row of those benches was met at every crossing
+except supply_current at the three ff crossings, whose limit the
+specification states at typ alone. The ripple and push benches were not
+run at the crossings. The band search chose codes 1 to 5, so one code is
+left at either end everywhere.
 
 =============================== ====================== ==========================================================
 Crossing                        Band code, lock VCTRL  Worst figures
@@ -523,20 +563,26 @@ known-answer tests and then ``signoff run`` on each configuration in
 * ring and band_bank: DRC, LVS, extraction and each cell's own row
   (ring_f0_leak -57.2 dB, bank_ab_match 0.544%), and the planted layout
   fault (a bank unit on the wrong node) caught by LVS.
-* Cost: 162.4 CPU minutes (9707.1 s user, 34.6 s system) and 24 min 36 s
-  of wall time on 8 cores, exit status 0. This is within the 175 CPU
-  minutes allowed with the model bench and its fault and within 30
-  minutes on 8 cores, but over the 150 CPU minutes of CI before the model.
-  The model bench, the noise bench and the fault on band_monotonic took
-  about 38 CPU minutes of it (below), against the 25 that the budget
-  leaves them, and the rest about 124 CPU minutes, as in the CI run of
-  commit 8d7c7c9 before the model. The liatrio spec check took 1239 s of
-  wall time and its faults check 162 s. Over 2 cores the CPU time is 81
-  minutes, within a 2-core machine's 120-minute limit; no 2-core run was
-  made. The CI run of commit 60d9ce7 took 155.2 CPU minutes and 23 min
-  17 s for the same work.
+* Cost: 356.2 CPU minutes (21306.7 s user, 66.9 s system) and 51 min 40 s
+  of wall time on 8 cores, exit status 0. This is over the 175 CPU minutes
+  allowed with the model bench and its fault and over 30 minutes on
+  8 cores. The model bench, the noise bench and the fault on
+  band_monotonic took about 78 CPU minutes of it (below), and the rest
+  about 278. The liatrio spec check took 2691 s of wall time and its
+  faults check 289 s. Over 2 cores the CPU time is 178 minutes, past a
+  2-core machine's 120-minute limit. No 2-core run was made.
 
-In the CI run of commit cca7811 the model bench took 346 to 351 s a
-corner, its fit alone (the band_monotonic row, which the planted fault
-reruns) 146 to 169 s, and the noise bench 86 to 128 s, read from each run folder's first and last
-file; the runs went eight at a time on eight cores, one thread each.
+The CI run of commit cca7811 did the same work in 162.4 CPU minutes and
+24 min 36 s on 8 cores, so each run took about twice as long on the
+machine of the run of section 4. The table below gives the times read from
+each run folder's first and last file. The runs went eight at a time on
+eight cores, one thread each. The lo bench alone at typ (``make lo``) took
+203 s on the same machine with nothing else running.
+
+================================== ================ ================
+Run, a corner                      commit cca7811   commit fff584b
+================================== ================ ================
+model bench                        346 to 351 s     761 to 801 s
+model fit alone (band_monotonic)   146 to 169 s     271 to 291 s
+noise bench                        86 to 128 s      186 to 278 s
+================================== ================ ================

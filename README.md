@@ -37,24 +37,23 @@ last line is SIGNOFF PASS is signed off. `make plots` needs gnuplot.
 
 ## Results
 
-The table below comes from the CI run of commit cca7811 (`bash .ci/run`
-on a clean clone with an empty HOME, 2026-12-26, exit status 0, 162.4 CPU
-minutes and 24 min 36 s on 8 cores). The CPU time is over the 150 minutes
-that CI had before the model and within the 175 minutes allowed with the
-model bench and its fault: those runs took about 38 CPU minutes, and the
-rest about 124, the same as before the model (datasheet, section 11). The
-CI run of commit 60d9ce7 gave the same figure in every row. `signoff run`
-ended SIGNOFF PASS on
-liatrio, ring and band_bank, and every planted fault was caught. Each
-figure is ngspice on the whole macro with the ring and band bank extracted
-and the other cells as schematics, except model_agreement (the Verilog-A
-model against that macro), band_monotonic (the model fitted from block
-runs) and phase_noise (an estimate from .noise). The worst is over the
-corners typ, slow_cold and fast_hot; the spur rows and
-startup_release_mismatch take the worst of 20 fixed-seed mismatch samples
-at typ. The rows from lock_point on are the project's own, and duty and
-phase_noise are stretch rows, which gate nothing. The datasheet, section 4,
-gives each figure at every corner.
+The table below comes from the CI run of commit fff584b (`bash .ci/run` on a
+clean clone with an empty HOME, 2026-12-26, exit status 0, 356.2 CPU minutes
+and 51 min 40 s on 8 cores). That is over the 175 CPU minutes and 30 minutes
+on 8 cores that CI is allowed, and `signoff/pending` lists it. The CI run of
+commit cca7811 did the same work in 162.4 CPU minutes and 24 min 36 s, and
+each bench took about twice as long on this run's machine (datasheet,
+section 11). Both runs, and that of commit 60d9ce7, gave the same figure in
+every row. `signoff run` ended SIGNOFF PASS on liatrio, ring and band_bank,
+and every planted fault was caught. Each figure is ngspice on the whole
+macro with the ring and band bank extracted and the other cells as
+schematics, except model_agreement (the Verilog-A model against that macro),
+band_monotonic (the model fitted from block runs) and phase_noise (an
+estimate from .noise). The worst is over the corners typ, slow_cold and
+fast_hot; the spur rows and startup_release_mismatch take the worst of 20
+fixed-seed mismatch samples at typ. The rows from lock_point on are the
+project's own, and duty and phase_noise are stretch rows, which gate
+nothing. The datasheet, section 4, gives each figure at every corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -88,7 +87,8 @@ gives each figure at every corner.
 | startup_ramp | at most 300 ns | 78.07 ns | slow_cold | met |
 | band_monotonic | at least 0 % | 6.831 % | fast_hot model_compare=0 | met |
 
-`signoff/pending` holds one entry, which no CI check judges: `make
+`signoff/pending` holds two entries, which no CI check judges. `make
 crossings` (outside CI) exits non-zero because the lo bench marks the
 supply current missed at the three ff crossings, against a limit that the
-specification states at typ alone (datasheet, section 10.2).
+specification states at typ alone (datasheet, section 10.2). The CI time
+of the run above is over its budget.
