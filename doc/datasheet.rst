@@ -127,11 +127,12 @@ ff, 85 C, 1.32 V. The lock VCTRL and band code are those of each corner's
 own search. It starts at code 3, predicts the x3 of the other codes from
 the last code read with a fixed step ratio, and keeps the code nearest
 915 MHz at VCTRL 0.5 V among the codes that it reads. At typ it reads
-code 3 alone (866.81 MHz at 0.5 V), because its fixed ratio, x3 as
-1 / (1 + 0.18 code), puts code 2 13% higher, near 981 MHz. Code 2 runs
-at about 948.2 MHz there (interpolated between the held-out points of
-section 7.2 at 0.45 and 0.7 V), so it is the nearer code, and it covers
-902 to 928 MHz as well.
+code 3 alone (866.81 MHz at 0.5 V, lo bench, extracted), because its
+fixed ratio, x3 as 1 / (1 + 0.18 code), puts code 2 13% higher, near
+981 MHz (hand calculation). Code 2 runs at about 948.2 MHz there
+(interpolated between the extracted held-out points of section 7.2 at
+0.45 and 0.7 V), so it is the nearer code, and it covers 902 to 928 MHz
+as well.
 
 5 Curves
 ========
@@ -584,5 +585,6 @@ Run, a corner                      commit cca7811   commit fff584b
 ================================== ================ ================
 model bench                        346 to 351 s     761 to 801 s
 model fit alone (band_monotonic)   146 to 169 s     271 to 291 s
+model fit, planted fault           not recorded     265 to 286 s
 noise bench                        86 to 128 s      186 to 278 s
 ================================== ================ ================
