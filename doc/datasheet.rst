@@ -76,10 +76,10 @@ rises, and for the VDD ramp before the supplies ramp.
 ============================
 
 The table below gives each figure at the three corners, from the CI run of
-commit fff584b (``.ci/run`` on a clean clone), which gave the same figures
-as the CI runs of commits cca7811 and 60d9ce7. The source column says what
-was simulated: "extracted" is ngspice on the whole macro with the ring core
-and band bank extracted from their layouts and the other cells as
+commit e2c6a2f (``.ci/run`` on a clean clone), which gave the same figures
+as the CI runs of commits fff584b, cca7811 and 60d9ce7. The source column
+says what was simulated: "extracted" is ngspice on the whole macro with
+the ring core and band bank extracted from their layouts and the other cells as
 schematics; "model" is the Verilog-A model of section 7; "estimate" is the
 phase-noise estimate of section 8, which is not a transient result. Min and
 max are over the corners; a figure that its row judges at typ alone has one
@@ -564,13 +564,13 @@ known-answer tests and then ``signoff run`` on each configuration in
 * ring and band_bank: DRC, LVS, extraction and each cell's own row
   (ring_f0_leak -57.2 dB, bank_ab_match 0.544%), and the planted layout
   fault (a bank unit on the wrong node) caught by LVS.
-* Cost: 356.2 CPU minutes (21306.7 s user, 66.9 s system) and 51 min 40 s
+* Cost: 352.7 CPU minutes (21094.5 s user, 66.7 s system) and 51 min 41 s
   of wall time on 8 cores, exit status 0. This is over the 175 CPU minutes
   allowed with the model bench and its fault and over 30 minutes on
   8 cores. The model bench, the noise bench and the fault on
-  band_monotonic took about 78 CPU minutes of it (below), and the rest
-  about 278. The liatrio spec check took 2691 s of wall time and its
-  faults check 289 s. Over 2 cores the CPU time is 178 minutes, past a
+  band_monotonic took about 82 CPU minutes of it (below), and the rest
+  about 271. The liatrio spec check took 2673 s of wall time and its
+  faults check 312 s. Over 2 cores the CPU time is 176 minutes, past a
   2-core machine's 120-minute limit. No 2-core run was made.
 
 The CI run of commit cca7811 did the same work in 162.4 CPU minutes and
@@ -581,10 +581,10 @@ eight cores, one thread each. The lo bench alone at typ (``make lo``) took
 203 s on the same machine with nothing else running.
 
 ================================== ================ ================
-Run, a corner                      commit cca7811   commit fff584b
+Run, a corner                      commit cca7811   commit e2c6a2f
 ================================== ================ ================
-model bench                        346 to 351 s     761 to 801 s
-model fit alone (band_monotonic)   146 to 169 s     271 to 291 s
-model fit, planted fault           not recorded     265 to 286 s
-noise bench                        86 to 128 s      186 to 278 s
+model bench                        346 to 351 s     797 to 826 s
+model fit alone (band_monotonic)   146 to 169 s     270 to 307 s
+model fit, planted fault           not recorded     289 to 308 s
+noise bench                        86 to 128 s      173 to 307 s
 ================================== ================ ================

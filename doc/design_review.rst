@@ -359,4 +359,4 @@ layouts; G1 and the model's figures are from the CI run of commit cca7811.
      - Four datasheet statements did not hold as written: the parameter
        table, the band search, VREF's order and the crossings' scope.
      - Datasheet sections 3, 4, 6.1, 7.3, 7.4 and 10.2 restated.
-     - 32 fitted parameters, CI run of commit fff584b.
+     - 32 fitted parameters, CI run of commit e2c6a2f.

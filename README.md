@@ -37,16 +37,16 @@ last line is SIGNOFF PASS is signed off. `make plots` needs gnuplot.
 
 ## Results
 
-The table below comes from the CI run of commit fff584b (`bash .ci/run` on a
-clean clone with an empty HOME, 2026-12-26, exit status 0, 356.2 CPU minutes
-and 51 min 40 s on 8 cores). That is over the 175 CPU minutes and 30 minutes
+The table below comes from the CI run of commit e2c6a2f (`bash .ci/run` on a
+clean clone with an empty HOME, 2026-12-26, exit status 0, 352.7 CPU minutes
+and 51 min 41 s on 8 cores). That is over the 175 CPU minutes and 30 minutes
 on 8 cores that CI is allowed, and `signoff/pending` lists it. The CI run of
 commit cca7811 did the same work in 162.4 CPU minutes and 24 min 36 s, and
 each bench took about twice as long on this run's machine (datasheet,
-section 11). Both runs, and that of commit 60d9ce7, gave the same figure in
-every row. `signoff run` ended SIGNOFF PASS on liatrio, ring and band_bank,
-and every planted fault was caught. Each figure is ngspice on the whole
-macro with the ring and band bank extracted and the other cells as
+section 11). These runs, and those of commits fff584b and 60d9ce7, gave the
+same figure in every row. `signoff run` ended SIGNOFF PASS on liatrio, ring
+and band_bank, and every planted fault was caught. Each figure is ngspice on
+the whole macro with the ring and band bank extracted and the other cells as
 schematics, except model_agreement (the Verilog-A model against that macro),
 band_monotonic (the model fitted from block runs) and phase_noise (an
 estimate from .noise). The worst is over the corners typ, slow_cold and
